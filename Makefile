@@ -1,0 +1,40 @@
+# nascam build targets
+
+PDK_ROOT ?= /opt/pdk
+STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+RTL      := $(sort $(wildcard rtl/*.sv))
+
+export PDK_ROOT
+export TMPDIR ?= /tmp
+
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PATTERN  ?= benches/macro.pattern
+
+.PHONY: all rtl test search stimulus
+
+all: rtl
+
+# LOGIC: synthesis onto sg13g2_stdcell (typical Liberty), then the SPICE netlist
+rtl: build/nascam_logic.spice
+
+build/nascam_logic.v: $(RTL) rtl/nascam_logic.tcl
+	mkdir -p build
+	yosys -q -l build/nascam_logic.yosys.log -c rtl/nascam_logic.tcl
+
+build/nascam_logic.spice: build/nascam_logic.v rtl/nascam_logic.sv scripts/verilog_to_spice.py
+	python3 scripts/verilog_to_spice.py build/nascam_logic.v rtl/nascam_logic.sv $(KIT_SPICE) $@
+
+# BENCH STIMULI: generated from the patterns, committed
+stimulus:
+	cd benches && for bench in macro array replica; do python3 pattern.py $$bench.pattern $$bench $${bench}_stimulus.inc; done
+
+# USE: one simulation of the whole macro at tt, a line per search
+search: rtl
+	python3 scripts/search.py $(PATTERN)
+
+# TESTS: the measurement code, then the sign-off of every configuration
+test: rtl
+	python3 -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status

@@ -1,0 +1,268 @@
+"""Operation patterns of the nascam macro: parser, reference model and ngspice stimulus."""
+
+import dataclasses
+import re
+import sys
+from pathlib import Path
+
+WORDS = 16
+BITS = 16
+EDGE_PS = 50
+FLAVOURS = ("macro", "array", "replica")
+
+
+class PatternError(ValueError):
+    """A pattern file that cannot be run, with the line that is wrong."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Operation:
+    kind: str              # search, write or idle
+    word: int = 0
+    data: int = 0
+    energy: bool = False
+    line: int = 0
+
+
+@dataclasses.dataclass
+class Pattern:
+    period_ns: float = 5.0
+    input_at: float = 0.5          # share of the period after an edge at which the next inputs change
+    trim: int = 4
+    presets: dict = dataclasses.field(default_factory=dict)
+    operations: list = dataclasses.field(default_factory=list)
+    name: str = "pattern"
+
+    # TIMING
+    def edge_ns(self, index):
+        """Rising CLK edge of operation index (0-based); the reset phase takes the first period."""
+        return (index + 1) * self.period_ns
+
+    @property
+    def stop_ns(self):
+        return (len(self.operations) + 1) * self.period_ns
+
+    @property
+    def reset_check_ns(self):
+        return self.period_ns - 0.5
+
+    # REFERENCE MODEL
+    def contents(self):
+        """Stored words before each operation, and after the last."""
+        words = dict(self.presets)
+        history = []
+        for operation in self.operations:
+            history.append(dict(words))
+            if operation.kind == "write":
+                words[operation.word] = operation.data
+        history.append(dict(words))
+        return history
+
+    def expected(self):
+        """(operation index, key, ADDR, HIT) of every search: the highest-index matching word wins."""
+        results = []
+        for index, (operation, words) in enumerate(zip(self.operations, self.contents())):
+            if operation.kind != "search":
+                continue
+            hits = [word for word, data in words.items() if data == operation.data]
+            results.append((index, operation.data, max(hits) if hits else 0, int(bool(hits))))
+        return results
+
+    def written_words(self):
+        return sorted({operation.word for operation in self.operations if operation.kind == "write"})
+
+
+def _number(text, bits, what, line):
+    if not re.fullmatch(r"[0-9A-Fa-f]{1,4}", text):
+        raise PatternError(f"line {line}: {what} {text!r} is not a hexadecimal number of at most 4 digits")
+    value = int(text, 16)
+    if value >= 1 << bits:
+        raise PatternError(f"line {line}: {what} {text} has more than {bits} bits")
+    return value
+
+
+def _word(text, line):
+    if not re.fullmatch(r"\d+", text) or not 0 <= int(text) < WORDS:
+        raise PatternError(f"line {line}: word {text!r} is not an address from 0 to {WORDS - 1}")
+    return int(text)
+
+
+def parse(text, name="pattern"):
+    """Read a pattern. Every word must be preset or written before a search reads it."""
+    pattern = Pattern(name=name)
+    seen_operation = False
+    for number, raw in enumerate(text.split("\n"), 1):
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        command, arguments = words[0].lower(), words[1:]
+        expected = {"period": 1, "trim": 1, "inputs": 1, "preset": 2, "write": 2, "search": (1, 2), "idle": 0}
+        if command not in expected:
+            raise PatternError(f"line {number}: unknown command {words[0]!r}; expected one of {', '.join(expected)}")
+        counts = expected[command] if isinstance(expected[command], tuple) else (expected[command],)
+        if len(arguments) not in counts:
+            raise PatternError(f"line {number}: {command} takes {' or '.join(map(str, counts))} arguments, not {len(arguments)}")
+        if command in ("period", "trim", "inputs", "preset") and seen_operation:
+            raise PatternError(f"line {number}: {command} must come before the first operation")
+        if command == "period":
+            try:
+                pattern.period_ns = float(arguments[0])
+            except ValueError:
+                raise PatternError(f"line {number}: period {arguments[0]!r} is not a number of ns") from None
+            if not 4.5 <= pattern.period_ns <= 100:
+                raise PatternError(f"line {number}: period {pattern.period_ns} ns is outside 4.5 to 100 ns")
+        elif command == "inputs":
+            try:
+                pattern.input_at = float(arguments[0])
+            except ValueError:
+                raise PatternError(f"line {number}: inputs {arguments[0]!r} is not a share of the period") from None
+            if not 0.3 <= pattern.input_at <= 0.9:
+                raise PatternError(f"line {number}: inputs must change between 0.3 and 0.9 of the period")
+        elif command == "trim":
+            if not re.fullmatch(r"[0-7]", arguments[0]):
+                raise PatternError(f"line {number}: trim {arguments[0]!r} is not a code from 0 to 7")
+            pattern.trim = int(arguments[0])
+        elif command == "preset":
+            word = _word(arguments[0], number)
+            if word in pattern.presets:
+                raise PatternError(f"line {number}: word {word} is preset twice")
+            pattern.presets[word] = _number(arguments[1], BITS, "data", number)
+        else:
+            seen_operation = True
+            if command == "write":
+                pattern.operations.append(Operation("write", _word(arguments[0], number), _number(arguments[1], BITS, "data", number), line=number))
+            elif command == "search":
+                if len(arguments) == 2 and arguments[1].lower() != "energy":
+                    raise PatternError(f"line {number}: the only option of search is 'energy', not {arguments[1]!r}")
+                pattern.operations.append(Operation("search", data=_number(arguments[0], BITS, "key", number),
+                                                    energy=len(arguments) == 2, line=number))
+            else:
+                pattern.operations.append(Operation("idle", line=number))
+    if not any(operation.kind == "search" for operation in pattern.operations):
+        raise PatternError(f"{name}: the pattern has no search")
+    if missing := sorted(set(range(WORDS)) - set(pattern.presets) - {op.word for op in pattern.operations if op.kind == "write"}):
+        raise PatternError(f"{name}: words {missing} are neither preset nor written, so their contents are unknown")
+    for operation, words in zip(pattern.operations, pattern.contents()):
+        if operation.kind == "search" and (absent := sorted(set(range(WORDS)) - set(words))):
+            raise PatternError(f"line {operation.line}: this search reads words {absent}, which are written only later")
+    if sum(operation.energy for operation in pattern.operations) > 1:
+        raise PatternError(f"{name}: more than one search is marked for energy")
+    return pattern
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PatternError(f"{path}: no such pattern file")
+    return parse(path.read_text(), path.name)
+
+
+# STIMULUS
+def _pwl(levels, start_level, edge_ps=EDGE_PS):
+    """PWL points for a list of (time_ns, level) steps, each taking edge_ps."""
+    points, level = [(0.0, start_level)], start_level
+    for time_ns, new in levels:
+        if new != level:
+            points += [(time_ns, level), (time_ns + edge_ps / 1000, new)]
+            level = new
+    return " ".join(f"{time:.4f}n {'{vdd}' if value else '0'}" for time, value in points)
+
+
+def _bit(value, index):
+    return (value >> index) & 1
+
+
+def stimulus(pattern, flavour):
+    """ngspice lines that drive the macro (flavour 'macro'), the bare core ('array') or the trim replica ('replica').
+
+    Sources named v_<pin> drive nodes in_<pin>, which the deck buffers onto the pin nets. The replica holds word 0 only.
+    """
+    if flavour not in FLAVOURS:
+        raise ValueError(f"unknown flavour {flavour}")
+    if flavour != "macro" and any(operation.kind == "write" for operation in pattern.operations):
+        raise PatternError(f"{pattern.name}: the array bench has no write path, so its pattern may not write")
+    period, change = pattern.period_ns, pattern.input_at * pattern.period_ns
+    lines = [f"* generated by benches/pattern.py from {pattern.name} ({flavour}); do not edit"]
+    steps = {}
+
+    def step(pin, time_ns, level):
+        steps.setdefault(pin, []).append((time_ns, level))
+
+    for index, operation in enumerate(pattern.operations):
+        edge = pattern.edge_ns(index)
+        at = edge - period + change if index else change
+        if flavour == "macro":
+            step("SEARCH", at, operation.kind == "search")
+            step("WE", at, operation.kind == "write")
+            for bit in range(BITS):
+                if operation.kind == "search":
+                    step(f"KEY{bit}", at, _bit(operation.data, bit))
+                if operation.kind == "write":
+                    step(f"DIN{bit}", at, _bit(operation.data, bit))
+            if operation.kind == "write":
+                for bit in range(4):
+                    step(f"WADDR{bit}", at, _bit(operation.word, bit))
+        else:
+            step("SEARCHQ", at, operation.kind == "search")
+            if operation.kind == "search":
+                for bit in range(BITS):
+                    step(f"KEYQ{bit}", at, _bit(operation.data, bit))
+        step("CLK", edge, 1)
+        step("CLK", edge + period / 2, 0)
+
+    pins = ["CLK"] + (["SEARCH", "WE"] + [f"KEY{b}" for b in range(BITS)] + [f"DIN{b}" for b in range(BITS)] + [f"WADDR{b}" for b in range(4)]
+                      if flavour == "macro" else ["SEARCHQ"] + [f"KEYQ{b}" for b in range(BITS)])
+    for pin in pins:
+        lines.append(f"v_{pin.lower()} in_{pin.lower()} 0 pwl({_pwl(steps.get(pin, []), 0)})")
+    lines.append(f"v_rst_n in_rst_n 0 pwl({_pwl([(0.6 * period, 1)], 0)})")
+
+    # STORED WORDS
+    core = "xdut.xcore" if flavour == "macro" else "xcore"
+    for word, data in sorted(pattern.presets.items()):
+        if flavour == "replica" and word:
+            continue
+        nodes = []
+        for bit in range(BITS):
+            one = _bit(data, bit)
+            nodes.append(f"v({core}.xw{word}.xc{bit}.q)={'{vdd}' if one else 0} v({core}.xw{word}.xc{bit}.qb)={0 if one else '{vdd}'}")
+        lines += [".ic " + " ".join(nodes[start:start + 4]) for start in range(0, BITS, 4)]
+    lines.append(f".tran 5p {pattern.stop_ns:g}n")
+    return "\n".join(lines + _probes(pattern, flavour)) + "\n"
+
+
+def _probes(pattern, flavour):
+    """The saved nodes and the waveform file that benches/post.py reads, under the names that it uses."""
+    if flavour == "macro":
+        named = {"pre": "xdut.xcore.pre", "srst": "xdut.xcore.srst", "slen": "xdut.xcore.slen", "lat": "xdut.xcore.lat"}
+        named |= {f"addr{bit}": f"addr{bit}" for bit in range(4)} | {"hit": "hit"}
+        named |= {f"keyq{bit}": f"xdut.keyq{bit}" for bit in range(BITS)}
+        named |= {f"q{word}_{bit}": f"xdut.xcore.xw{word}.xc{bit}.q" for word in pattern.written_words() for bit in range(BITS)}
+    else:
+        named = {"pre": "xcore.pre", "lat": "xcore.lat", "slen": "xcore.slen"}
+        for word in range(1 if flavour == "replica" else WORDS):
+            named |= {f"ml{word}": f"xcore.xw{word}.ml", f"ref{word}": f"xcore.xw{word}.xsa.ref", f"match{word}": f"match{word}"}
+    saves = ["v(clk)", "i(v_vdd)"] + [f"v({node})" for node in named.values()]
+    lines = [".save " + " ".join(saves[:8])] + ["+ " + " ".join(saves[start:start + 8]) for start in range(8, len(saves), 8)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "run", "let supply = i(v_vdd)"]
+    lines += [f"let {name} = v({node})" for name, node in named.items()]
+    names = ["clk", "supply", *named]
+    lines.append(f"wrdata {flavour}.dat " + " ".join(names))
+    lines.append(".endc")
+    return lines
+
+
+def main(argv):
+    if len(argv) != 4 or argv[2] not in FLAVOURS:
+        print(f"usage: pattern.py PATTERN {'|'.join(FLAVOURS)} OUTPUT", file=sys.stderr)
+        return 2
+    try:
+        pattern = load(argv[1])
+    except PatternError as error:
+        print(f"pattern.py: {error}", file=sys.stderr)
+        return 1
+    Path(argv[3]).write_text(stimulus(pattern, argv[2]).replace(pattern.name, Path(argv[1]).as_posix(), 1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,136 @@
+"""Trim procedure of nascam: pick the sense-delay code of a process corner, then run the array with it.
+
+The code is chosen at 27 C and 1.2 V on the mismatch-free models of the corner's process, by a three-step
+bisection on the one-word replica. The array then runs at the corner itself, on the sample's models.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import measure
+import pattern
+
+BENCHES = Path(__file__).resolve().parent
+CODES = range(8)
+GUARD = 1                  # codes added to the smallest passing one
+WINDOW_NS = 2.6            # search edge to DONE
+MARGIN_MV = 150            # least full-match minus single-miss ML at LAT
+TRIM_TEMP, TRIM_VDD = 27, 1.2
+
+
+class TrimError(RuntimeError):
+    """A step of the procedure that could not run or be read."""
+
+
+# CHOICE
+def decides(figures):
+    """A replica result that decides both searches right with at least the margin."""
+    return figures["errors"] == 0 and figures["margin_mv"] >= MARGIN_MV
+
+
+def bisect(evaluate, codes=CODES):
+    """Smallest code that decides, in log2(len(codes)) evaluations, taking that as monotonic in the code.
+
+    Returns (code, {code: figures}). Where no evaluated code decided, the slowest code is returned untested.
+    """
+    low, high, seen = 0, len(codes) - 1, {}
+    while low < high:
+        middle = (low + high) // 2
+        seen[codes[middle]] = evaluate(codes[middle])
+        if decides(seen[codes[middle]]):
+            high = middle
+        else:
+            low = middle + 1
+    return codes[low], seen
+
+
+def choose(evaluate, guard=GUARD, codes=CODES):
+    """The smallest passing code plus the guard, lowered while its DONE falls outside the window.
+
+    Returns (code, smallest passing code, {code: figures}).
+    """
+    smallest, seen = bisect(evaluate, codes)
+    code = min(smallest + guard, codes[-1])
+    while True:
+        if code not in seen:
+            seen[code] = evaluate(code)
+        if seen[code]["edge_done_ns"] <= WINDOW_NS or code <= smallest:
+            return code, smallest, seen
+        code -= 1
+
+
+# DECKS
+def nominal_header(text):
+    """The corner's header on mismatch-free models at 27 C and 1.2 V."""
+    if not re.search(r"(?m)^\.temp\s", text) or not re.search(r"(?m)^\.param vdd=", text):
+        raise TrimError("the header has no .temp or .param vdd line to replace")
+    if not re.search(r"(?m)^\.lib .*cornerMOSlv\.lib mos_\w+", text):
+        raise TrimError("the header loads no MOS corner section")
+    text = re.sub(r"(?m)^(\.lib \S+ \w+?)_mismatch\s*$", r"\1", text)
+    text = re.sub(r"(?m)^\.temp\s.*$", f".temp {TRIM_TEMP}", text)
+    return re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={TRIM_VDD}", text)
+
+
+def deck(title, header, netlist, bench, code, root):
+    """A runnable deck: header, the cells, and a bench deck's body with its code."""
+    body = Path(bench).read_text().split("\n")[1:]
+    body = [line for line in body if line.strip().lower() != ".end"]
+    text = "\n".join(body).replace("$ROOT", str(root)).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    return f"* {title}\n{header}\n.include {netlist}\n{text}\n.param code={code}\n.end\n"
+
+
+ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Undefined parameter|"
+                    r"Unable to open|IC on non-existent node|could not find a valid modelname")
+
+
+def simulate(folder, name, text):
+    """Run ngspice on one deck in its own folder; the waveforms land there."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          stdin=subprocess.DEVNULL, text=True, errors="replace")
+    (folder / f"{name}.log").write_text(done.stdout)
+    if done.returncode or (found := ERRORS.search(done.stdout)):
+        reason = f"exit code {done.returncode}" if done.returncode else found.group(0)
+        raise TrimError(f"ngspice failed on {name} ({reason}); see {folder / (name + '.log')}")
+    return folder
+
+
+def main():
+    try:
+        folder, header_path, netlist = Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("trim.py: run by signoff, with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set", file=sys.stderr)
+        return 2
+    root = Path.cwd()
+    try:
+        header = header_path.read_text()
+        nominal = nominal_header(header)
+        replica = pattern.load(BENCHES / "replica.pattern")
+        array = pattern.load(BENCHES / "array.pattern")
+
+        def evaluate(code):
+            place = simulate(folder / f"replica{code}", "replica",
+                             deck(f"trim replica, code {code}", nominal, netlist, BENCHES / "replica.sp", code, root))
+            figures = measure.array_figures(measure.read_waveforms(place / "replica.dat"), replica, TRIM_VDD, words=[0])
+            print(f"* replica code {code}: errors {figures['errors']}, margin {figures['margin_mv']:.1f} mV, "
+                  f"DONE {figures['edge_done_ns']:.3f} ns, {'decides' if decides(figures) else 'fails'}")
+            return figures
+
+        code, smallest, seen = choose(evaluate)
+        place = simulate(folder / "array", "array", deck(f"array at code {code}", header, netlist, BENCHES / "array.sp", code, root))
+        figures = measure.array_figures(measure.read_waveforms(place / "array.dat"), array, vdd)
+    except (TrimError, measure.WaveformError, pattern.PatternError, OSError) as error:
+        print(f"trim.py: {error}", file=sys.stderr)
+        return 1
+    measure.write_figures({"code": code, "smallest_code": smallest, "replica_margin_mv": seen[code]["margin_mv"],
+                           "replica_done_ns": seen[code]["edge_done_ns"]} | figures, sys.stdout)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -40,7 +40,8 @@ class Pattern:
 
     @property
     def stop_ns(self):
-        return (len(self.operations) + 1) * self.period_ns
+        """The last operation's cycle, and 1 ns for the edge that ends it to settle."""
+        return (len(self.operations) + 1) * self.period_ns + 1
 
     @property
     def reset_check_ns(self):
@@ -226,7 +227,7 @@ def stimulus(pattern, flavour):
             one = _bit(data, bit)
             nodes.append(f"v({core}.xw{word}.xc{bit}.q)={'{vdd}' if one else 0} v({core}.xw{word}.xc{bit}.qb)={0 if one else '{vdd}'}")
         lines += [".ic " + " ".join(nodes[start:start + 4]) for start in range(0, BITS, 4)]
-    lines.append(f".tran 5p {pattern.stop_ns:g}n")
+    lines.append(f".tran 20p {pattern.stop_ns:g}n")
     return "\n".join(lines + _probes(pattern, flavour)) + "\n"
 
 

@@ -4,6 +4,10 @@ nascam trim replica: one word with the array's searchline, sense and control loa
 .include $ROOT/benches/replica_stimulus.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param code=4
+* Compare-device gates of the 15 words left out, about 0.35 fF each on every searchline
+.param c_gates=5.3f
+* Matchline of a loading sense amplifier: wire 11 fF, 32 compare junctions and the input gate, about 30 fF
+.param c_ml=30f
 
 .subckt replica_core CLK RST_N SEARCHQ KEYQ0 KEYQ1 KEYQ2 KEYQ3 KEYQ4 KEYQ5 KEYQ6 KEYQ7 KEYQ8 KEYQ9 KEYQ10 KEYQ11 KEYQ12 KEYQ13 KEYQ14 KEYQ15 TRIM0 TRIM1 TRIM2 MATCH0 VDD VSS
 xtimer CLK RST_N SEARCHQ VSS lat pre srst slen start wlen open VDD VSS search_timer
@@ -123,36 +127,36 @@ v_vdd vdd 0 {vdd}
 v_drv vdrv 0 {vdd}
 
 * INPUT DRIVERS
-xb_clk in_clk clk vdrv 0 sg13g2_buf_4
-xb_rst_n in_rst_n rst_n vdrv 0 sg13g2_buf_2
-xb_searchq in_searchq searchq vdrv 0 sg13g2_buf_2
-xb_keyq0 in_keyq0 keyq0 vdrv 0 sg13g2_buf_2
-xb_keyq1 in_keyq1 keyq1 vdrv 0 sg13g2_buf_2
-xb_keyq2 in_keyq2 keyq2 vdrv 0 sg13g2_buf_2
-xb_keyq3 in_keyq3 keyq3 vdrv 0 sg13g2_buf_2
-xb_keyq4 in_keyq4 keyq4 vdrv 0 sg13g2_buf_2
-xb_keyq5 in_keyq5 keyq5 vdrv 0 sg13g2_buf_2
-xb_keyq6 in_keyq6 keyq6 vdrv 0 sg13g2_buf_2
-xb_keyq7 in_keyq7 keyq7 vdrv 0 sg13g2_buf_2
-xb_keyq8 in_keyq8 keyq8 vdrv 0 sg13g2_buf_2
-xb_keyq9 in_keyq9 keyq9 vdrv 0 sg13g2_buf_2
-xb_keyq10 in_keyq10 keyq10 vdrv 0 sg13g2_buf_2
-xb_keyq11 in_keyq11 keyq11 vdrv 0 sg13g2_buf_2
-xb_keyq12 in_keyq12 keyq12 vdrv 0 sg13g2_buf_2
-xb_keyq13 in_keyq13 keyq13 vdrv 0 sg13g2_buf_2
-xb_keyq14 in_keyq14 keyq14 vdrv 0 sg13g2_buf_2
-xb_keyq15 in_keyq15 keyq15 vdrv 0 sg13g2_buf_2
+xb_clk clk in_clk vdrv 0 sg13g2_buf_4
+xb_rst_n rst_n in_rst_n vdrv 0 sg13g2_buf_2
+xb_searchq searchq in_searchq vdrv 0 sg13g2_buf_2
+xb_keyq0 keyq0 in_keyq0 vdrv 0 sg13g2_buf_2
+xb_keyq1 keyq1 in_keyq1 vdrv 0 sg13g2_buf_2
+xb_keyq2 keyq2 in_keyq2 vdrv 0 sg13g2_buf_2
+xb_keyq3 keyq3 in_keyq3 vdrv 0 sg13g2_buf_2
+xb_keyq4 keyq4 in_keyq4 vdrv 0 sg13g2_buf_2
+xb_keyq5 keyq5 in_keyq5 vdrv 0 sg13g2_buf_2
+xb_keyq6 keyq6 in_keyq6 vdrv 0 sg13g2_buf_2
+xb_keyq7 keyq7 in_keyq7 vdrv 0 sg13g2_buf_2
+xb_keyq8 keyq8 in_keyq8 vdrv 0 sg13g2_buf_2
+xb_keyq9 keyq9 in_keyq9 vdrv 0 sg13g2_buf_2
+xb_keyq10 keyq10 in_keyq10 vdrv 0 sg13g2_buf_2
+xb_keyq11 keyq11 in_keyq11 vdrv 0 sg13g2_buf_2
+xb_keyq12 keyq12 in_keyq12 vdrv 0 sg13g2_buf_2
+xb_keyq13 keyq13 in_keyq13 vdrv 0 sg13g2_buf_2
+xb_keyq14 keyq14 in_keyq14 vdrv 0 sg13g2_buf_2
+xb_keyq15 keyq15 in_keyq15 vdrv 0 sg13g2_buf_2
 
 * TRIM CODE
 v_trim0 in_trim0 0 {vdd*(code - 2*floor(code/2))}
 v_trim1 in_trim1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 v_trim2 in_trim2 0 {vdd*floor(code/4)}
-xb_trim0 in_trim0 trim0 vdrv 0 sg13g2_buf_2
-xb_trim1 in_trim1 trim1 vdrv 0 sg13g2_buf_2
-xb_trim2 in_trim2 trim2 vdrv 0 sg13g2_buf_2
+xb_trim0 trim0 in_trim0 vdrv 0 sg13g2_buf_2
+xb_trim1 trim1 in_trim1 vdrv 0 sg13g2_buf_2
+xb_trim2 trim2 in_trim2 vdrv 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
 xcore clk rst_n searchq keyq0 keyq1 keyq2 keyq3 keyq4 keyq5 keyq6 keyq7 keyq8 keyq9 keyq10 keyq11 keyq12 keyq13 keyq14 keyq15 trim0 trim1 trim2 match0 vdd 0 replica_core
-xl_match0 match0 match0_b vdrv 0 sg13g2_inv_1
+xl_match0 match0_b match0 vdrv 0 sg13g2_inv_1
 cl_match0 match0 0 8f
 .end

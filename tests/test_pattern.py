@@ -15,7 +15,7 @@ def test_macro_pattern_expected_results():
     assert [(key, address, hit) for _, key, address, hit in run.expected()] == [
         (0xFFFF, 13, 1), (0x0000, 1, 1), (0xA5C3, 15, 1), (0x25C3, 0, 1), (0x5A3C, 0, 0)]
     assert run.written_words() == [0, 2, 3, 4, 11, 15]
-    assert run.stop_ns == 60
+    assert run.stop_ns == 61
 
 
 def test_written_words_start_opposite():

@@ -1,0 +1,125 @@
+Design review of the nascam plan
+================================
+
+The plan was reviewed twice by reading it against the nascam specification. Each case below was worked
+through the plan with concrete figures. The table keeps the failing case, its severity, the fix and the run
+or test that covers it. Where a case is still open it also stands in ``signoff/pending``. The coverage of each
+case at the current commit is kept in ``docs/review.md``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A reset pulse built from CLK in synthesised logic is zero wide or removed, so the sense amplifiers are
+       never re-armed and every search repeats the first result.
+     - high
+     - ``search_timer`` is hand-written SPICE and orders PRE, SRST, SLEN and START, each step started by the
+       previous one.
+     - ``macro`` spacings ``spacing_srst_slen_ns`` and ``spacing_srst_lat_ns``
+   * - R2
+     - The old key drives the searchlines on the edge (FFFF then 0000), and back-to-back writes to adjacent
+       words write the second word's data into the first.
+     - high
+     - Capture latches settle before the edge and hold until the operation ends; WLEN enters the last gate of
+       each wordline.
+     - ``macro`` runs FFFF then 0000 and writes words 3 and 4 back to back; ``spacing_key_slen_ns``; stored
+       bits are checked
+   * - R3
+     - A threshold set by a device does not follow the precharge level, so at ff a single miss reads as a match.
+     - high
+     - The sense amplifier compares ML with REF, precharged alike and pulled down by a half-strength replica stack.
+     - ``array`` ``dist_full_mv`` and ``dist_miss_mv`` at every corner
+   * - R4
+     - The precharge level depends on how long the line was precharged, so a line idle for long reads high.
+     - high
+     - A PRE-gated bleed device settles the level within the precharge phase.
+     - ``array`` starts after two clocked cycles and measures words with either history (``vpre_min_mv``,
+       ``vpre_max_mv``); ``macro`` searches after reset and after 30 ns of precharge
+   * - R5
+     - LAT falls as late as it rises, so it overlaps the next precharge or search edge.
+     - medium
+     - START low resets every delay stage; PRE rises only once LAT is seen low.
+     - ``macro`` ``spacing_latlow_prehigh_ns``; ``timer`` bench at code 7
+   * - R6
+     - The trim code has a dead code, the wrong order and no upper bound.
+     - medium
+     - Always-on base leg with 1-2-4 legs, code 0 fastest; trim rejects codes outside the window; the replica
+       carries the array's loads.
+     - ``delay`` bench at codes 0 and 7; ``trim`` ``code`` and ``replica_done_ns``
+   * - R7
+     - After reset ADDR and HIT come from latches in an unknown state.
+     - high
+     - SRST is held during reset; a result-valid flop cleared by RST_N gates ADDR and HIT.
+     - ``macro`` checks ADDR = 0 and HIT = 0 after reset, before any search
+   * - R8
+     - Edge order from synthesised logic differs 2.5 times between library corners.
+     - high
+     - As R1, at every corner.
+     - ``macro`` spacings at every corner
+   * - R9
+     - The macro bench with every word written would take about 70 minutes a corner.
+     - medium
+     - At most 12 cycles: six words written, ten preset.
+     - the simulation ledger in the README
+   * - R10
+     - The ledger left out the mismatch runs.
+     - medium
+     - Three-step trim bisection on a replica; the ledger is kept in core-minutes.
+     - the simulation ledger in the README
+   * - R11
+     - The energy budget left out the registers' clock energy.
+     - medium
+     - Write inputs clocked only in a write, the key only in a search.
+     - ``macro`` ``energy_pj`` beside ``array`` ``energy_core_pj``
+   * - R12
+     - Edge to searchline took 0.9 ns through clock buffer, flop and SLEN buffer.
+     - medium
+     - SLEN and START rise from CLK through the timer alone; the key is settled before the edge.
+     - ``macro`` ``edge_slen_ns`` and ``edge_lat_ns``
+   * - R13
+     - The offset budget left out both precharge devices.
+     - medium
+     - The sensing budget counts them.
+     - ``trim`` ``errors`` over 30 samples; the block mismatch runs of the model (not built yet)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Written words started from an undefined or already correct state, so a cell that cannot flip a stored
+       1 at sf would pass every row.
+     - high
+     - The six written words are preset to the complement of their data, with bits flipping both ways; the
+       bench searches the old data and checks every stored bit at the end.
+     - ``macro`` ``errors`` (outputs and stored bits), search ``5A3C``
+   * - S2
+     - The margin row reads code 4, while parts run at the trimmed code, which may sit closer to the threshold.
+     - high
+     - The trim rejects codes whose replica margin is under 150 mV; the array runs at the trimmed code over
+       the samples. The worst of both codes in ``array.margin_mv`` and the held code at the far supply and
+       temperature are still open.
+     - ``trim`` ``replica_margin_mv`` and ``margin_mv``
+   * - S3
+     - The 16 mV offset budget is spent by the precharge pair alone, so decisions are not 6 sigma.
+     - high
+     - Budget the precharge pair, latch pair, compare stack and REF replica together from block mismatch runs,
+       and require 6 sigma from REF at the trimmed code. Not built yet.
+     - ``trim`` ``errors`` over 30 samples (no sigma figure yet)

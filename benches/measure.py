@@ -100,7 +100,7 @@ def worst(values, pick):
 def array_figures(waves, pattern, vdd, words=range(WORDS)):
     """Matchline margin, droop, distances to REF and wrong decisions of every measured search.
 
-    The first two searches only set up the matchlines' history; every later search is measured. The margin is
+    The first search only sets up the matchlines' history; every later search is measured. The margin is
     the lowest full-match ML at LAT less the highest single-miss ML at LAT over the measured searches.
     Signals: clk, pre, lat, slen, supply, and ml<w>, ref<w>, match<w> for each word in words.
     """
@@ -109,8 +109,8 @@ def array_figures(waves, pattern, vdd, words=range(WORDS)):
     period = pattern.period_ns * 1e-9
     contents = pattern.contents()
     searches = [index for index, operation in enumerate(pattern.operations) if operation.kind == "search"]
-    if len(searches) < 3:
-        raise WaveformError("the array pattern needs two set-up searches and at least one measured search")
+    if len(searches) < 2:
+        raise WaveformError("the array pattern needs a set-up search and at least one measured search")
     figures = {"errors": 0}
     full, single, droops, full_distances, miss_distances, levels, done = [], [], [], [], [], [], []
     energy = None
@@ -132,7 +132,7 @@ def array_figures(waves, pattern, vdd, words=range(WORDS)):
             at_lat, ref = value_at(time, ml, lat), value_at(time, signal(waves, f"ref{word}"), lat)
             matched = value_at(time, signal(waves, f"match{word}"), decided) > half
             figures["errors"] += matched != (misses == 0)
-            if count < 2:
+            if count < 1:
                 continue
             if misses == 0:
                 start = value_at(time, ml, precharge_end)

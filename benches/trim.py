@@ -18,6 +18,7 @@ CODES = range(8)
 GUARD = 1                  # codes added to the smallest passing one
 WINDOW_NS = 2.6            # search edge to DONE
 MARGIN_MV = 150            # least full-match minus single-miss ML at LAT
+DISTANCE_MV = 100          # least distance of either line from REF at LAT
 TRIM_TEMP, TRIM_VDD = 27, 1.2
 
 
@@ -27,8 +28,9 @@ class TrimError(RuntimeError):
 
 # CHOICE
 def decides(figures):
-    """A replica result that decides both searches right with at least the margin."""
-    return figures["errors"] == 0 and figures["margin_mv"] >= MARGIN_MV
+    """A replica result that decides both searches right, with the margin, and with REF clear of both lines."""
+    return (figures["errors"] == 0 and figures["margin_mv"] >= MARGIN_MV
+            and min(figures["dist_full_mv"], figures["dist_miss_mv"]) >= DISTANCE_MV)
 
 
 def bisect(evaluate, codes=CODES):
@@ -50,11 +52,14 @@ def bisect(evaluate, codes=CODES):
 def choose(evaluate, guard=GUARD, codes=CODES):
     """The smallest passing code plus the guard, lowered while its DONE falls outside the window.
 
+    DONE grows with the code, so a code below one already seen inside the window needs no run of its own.
     Returns (code, smallest passing code, {code: figures}).
     """
     smallest, seen = bisect(evaluate, codes)
     code = min(smallest + guard, codes[-1])
     while True:
+        if any(other >= code and figures["edge_done_ns"] <= WINDOW_NS for other, figures in seen.items()):
+            return code, smallest, seen
         if code not in seen:
             seen[code] = evaluate(code)
         if seen[code]["edge_done_ns"] <= WINDOW_NS or code <= smallest:
@@ -118,6 +123,7 @@ def main():
                              deck(f"trim replica, code {code}", nominal, netlist, BENCHES / "replica.sp", code, root))
             figures = measure.array_figures(measure.read_waveforms(place / "replica.dat"), replica, TRIM_VDD, words=[0])
             print(f"* replica code {code}: errors {figures['errors']}, margin {figures['margin_mv']:.1f} mV, "
+                  f"REF {figures['dist_full_mv']:.1f} and {figures['dist_miss_mv']:.1f} mV clear, "
                   f"DONE {figures['edge_done_ns']:.3f} ns, {'decides' if decides(figures) else 'fails'}")
             return figures
 
@@ -127,8 +133,9 @@ def main():
     except (TrimError, measure.WaveformError, pattern.PatternError, OSError) as error:
         print(f"trim.py: {error}", file=sys.stderr)
         return 1
-    measure.write_figures({"code": code, "smallest_code": smallest, "replica_margin_mv": seen[code]["margin_mv"],
-                           "replica_done_ns": seen[code]["edge_done_ns"]} | figures, sys.stdout)
+    replica_figures = {f"replica_{name}": seen[code][name] for name in ("margin_mv", "dist_full_mv", "dist_miss_mv", "edge_done_ns")
+                       if code in seen}
+    measure.write_figures({"code": code, "smallest_code": smallest} | replica_figures | figures, sys.stdout)
     return 0
 
 

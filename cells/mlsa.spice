@@ -40,20 +40,24 @@ XR13 r12 VDD r13 VSS sg13_lv_nmos w=0.15u l=0.13u
 XR14 r13 sld VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * SENSE AMPLIFIER, STAGE 1
 * PMOS inputs: ML is 0.45 V at ss, under an NMOS threshold. While LAT is high dm and dr charge
-* from 0 V, the side with the lower input faster.
+* from 0 V, the side with the lower input faster. A strong tail let both inputs run as free current
+* sources when both gates were low (ML 0 V, REF 0.2 V): dm and dr rose together and stage-2 offset
+* decided; the limited tail steers its current to the lower input.
 XP20 latb LAT VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XN20 latb LAT VSS VSS sg13_lv_nmos w=1u l=0.13u    $ skewed: fast fall fires stage 1
-XP21 t latb VDD VDD sg13_lv_pmos w=2u l=0.13u      $ tail
+XP21 t latb VDD VDD sg13_lv_pmos w=0.5u l=0.13u    $ tail, current-limited: inputs steer
 XP22 dm ML t VDD sg13_lv_pmos w=2u l=0.3u          $ ML input, 2.8 mV sigma
 XP23 dr ref t VDD sg13_lv_pmos w=2u l=0.3u         $ REF input, matches XP22
 XN21 dm latb VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ reset while LAT low
 XN22 dr latb VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ reset while LAT low
 * SENSE AMPLIFIER, STAGE 2
 * om and orr are held at VDD by XP26/XP27 until dm/dr rise; the side released first falls.
-* ML above REF: orr falls (match). The tail fires one inverter after stage 1.
+* ML above REF: orr falls (match). The tail must open before dm/dr reset: released while the
+* tail still conducted, the rising side pulled the other one low and set a held MATCH.
 XP19 latd latb VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ stage 2 delay
 XN19 latd latb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XN23 u latd VSS VSS sg13_lv_nmos w=1u l=0.13u      $ tail
+XN23 u LAT u2 VSS sg13_lv_nmos w=2u l=0.13u        $ tail, off at once when LAT falls
+XN29 u2 latd VSS VSS sg13_lv_nmos w=2u l=0.13u     $ tail, on one inverter after stage 1
 XN24 om orr u VSS sg13_lv_nmos w=0.5u l=0.13u      $ latch pair
 XN25 orr om u VSS sg13_lv_nmos w=0.5u l=0.13u      $ latch pair
 XP24 om orr VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ latch pair

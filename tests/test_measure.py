@@ -78,7 +78,7 @@ def test_array_takes_the_lowest_full_match(array_pattern, low, high):
 
 def test_array_counts_wrong_decisions(array_pattern):
     figures = measure.array_figures(synthetic.array_waves(array_pattern, VDD, wrong=(4, 11)), array_pattern, VDD)
-    assert figures["errors"] == 2 * 4
+    assert figures["errors"] == 2 * 3
 
 
 def test_array_margin_sign(array_pattern):

@@ -14,7 +14,7 @@ def fake(threshold, done_base=1.5, done_step=0.1, margin_base=200.0, margin_step
     def evaluate(code):
         calls.append(code)
         return {"errors": int(code < threshold), "margin_mv": margin_base + margin_step * code if code >= threshold else 50,
-                "edge_done_ns": done_base + done_step * code}
+                "dist_full_mv": 150.0, "dist_miss_mv": 150.0, "edge_done_ns": done_base + done_step * code}
     return evaluate, calls
 
 
@@ -58,3 +58,21 @@ def test_nominal_header():
 def test_garbled_header_fails():
     with pytest.raises(trim.TrimError):
         trim.nominal_header((CASES / "header_garbled.spice").read_text())
+
+
+@pytest.mark.parametrize("near", ["dist_full_mv", "dist_miss_mv"])
+def test_ref_too_near_either_line_is_rejected(near):
+    # Decides with a wide margin from code 0, but REF sits 80 mV from one line below code 3.
+    def evaluate(code):
+        figures = {"errors": 0, "margin_mv": 400.0, "dist_full_mv": 150.0, "dist_miss_mv": 150.0, "edge_done_ns": 1.5}
+        if code < 3:
+            figures[near] = 80.0
+        return figures
+    assert trim.bisect(evaluate)[0] == 3
+
+
+def test_guarded_code_below_a_seen_one_is_not_run_again():
+    evaluate, calls = fake(1)
+    code, smallest, _ = trim.choose(evaluate)
+    assert (code, smallest) == (2, 1)
+    assert len(calls) == 3

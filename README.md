@@ -89,7 +89,7 @@ applies. A design change that adds such a block needs that row.
 
 ## Simulation ledger
 
-<!-- ledger: begin -->
+<!-- ledger: begin (written by scripts/ledger.py) -->
 <!-- ledger: end -->
 
 ## Documents

@@ -82,6 +82,16 @@ def _number(text, bits, what, line):
     return value
 
 
+def _ranged(text, low, high, what, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise PatternError(f"line {line}: {what} {text!r} is not a number") from None
+    if not low <= value <= high:
+        raise PatternError(f"line {line}: {what} {value:g} is outside {low:g} to {high:g}")
+    return value
+
+
 def _word(text, line):
     if not re.fullmatch(r"\d+", text) or not 0 <= int(text) < WORDS:
         raise PatternError(f"line {line}: word {text!r} is not an address from 0 to {WORDS - 1}")
@@ -106,19 +116,9 @@ def parse(text, name="pattern"):
         if command in ("period", "trim", "inputs", "preset") and seen_operation:
             raise PatternError(f"line {number}: {command} must come before the first operation")
         if command == "period":
-            try:
-                pattern.period_ns = float(arguments[0])
-            except ValueError:
-                raise PatternError(f"line {number}: period {arguments[0]!r} is not a number of ns") from None
-            if not 4.5 <= pattern.period_ns <= 100:
-                raise PatternError(f"line {number}: period {pattern.period_ns} ns is outside 4.5 to 100 ns")
+            pattern.period_ns = _ranged(arguments[0], 4.5, 100, "period in ns", number)
         elif command == "inputs":
-            try:
-                pattern.input_at = float(arguments[0])
-            except ValueError:
-                raise PatternError(f"line {number}: inputs {arguments[0]!r} is not a share of the period") from None
-            if not 0.3 <= pattern.input_at <= 0.9:
-                raise PatternError(f"line {number}: inputs must change between 0.3 and 0.9 of the period")
+            pattern.input_at = _ranged(arguments[0], 0.3, 0.9, "inputs, as a share of the period,", number)
         elif command == "trim":
             if not re.fullmatch(r"[0-7]", arguments[0]):
                 raise PatternError(f"line {number}: trim {arguments[0]!r} is not a code from 0 to 7")

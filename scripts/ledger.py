@@ -6,8 +6,9 @@ Each run folder holds the command line that started it (*.cmd) and the log it wr
 import sys
 from pathlib import Path
 
+from sections import fill
+
 ROOT = Path(__file__).resolve().parent.parent
-BEGIN, END = "<!-- ledger: begin (written by scripts/ledger.py) -->", "<!-- ledger: end -->"
 
 
 def minutes(folder):
@@ -37,13 +38,12 @@ def main(argv):
         print(f"ledger.py: {spec} is missing; run signoff run signoff/nascam.toml first", file=sys.stderr)
         return 1
     table, total = ledger(spec)
-    readme = (ROOT / "README.md").read_text()
-    if BEGIN not in readme or END not in readme:
-        print("ledger.py: README.md has no ledger markers", file=sys.stderr)
+    readme = ROOT / "README.md"
+    try:
+        readme.write_text(fill(readme.read_text(), "ledger", table, "scripts/ledger.py"))
+    except ValueError as error:
+        print(f"ledger.py: {error}", file=sys.stderr)
         return 1
-    head, rest = readme.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    (ROOT / "README.md").write_text(f"{head}{BEGIN}\n{table}\n{END}{tail}")
     print(f"{total:.0f} core-minutes")
     return 0
 

@@ -5,8 +5,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+from sections import fill
+
 ROOT = Path(__file__).resolve().parent.parent
-BEGIN, END = "<!-- results: begin (written by scripts/results.py) -->", "<!-- results: end -->"
 
 
 def limits():
@@ -17,24 +18,32 @@ def limits():
 def table(values_csv, pending):
     found = {}
     with open(values_csv, newline="") as stream:
-        for record in csv.DictReader(stream):
+        reader = csv.DictReader(stream)
+        if not {"row", "where", "value", "netlist"} <= set(reader.fieldnames or []):
+            raise ValueError(f"{values_csv}: the columns row, where, value and netlist are not all there")
+        for record in reader:
             try:
                 value = float(record["value"])
             except ValueError:
-                continue
+                raise ValueError(f"{values_csv}: {record['row']} at {record['where']} is not a number: {record['value']!r}") from None
             found.setdefault(record["row"], []).append((value, record["where"], record["netlist"]))
-    lines = ["| row | limit | worst | where | from | state |", "|---|---|---|---|---|---|"]
+    lines = ["| row | limit | worst | at | from | run | state |", "|---|---|---|---|---|---|---|"]
     for name, row in limits().items():
         bound = " and ".join(f"{word} {row[key]:g}" for key, word in (("min", ">="), ("max", "<=")) if key in row)
         unit = row.get("unit", "")
-        state = "stretch" if row.get("stretch") else "pending" if any(key == f"nascam:spec:{name}" for key in pending) else "met"
+        bench = row["figure"].split(".")[0]
+        listed = f"nascam:spec:{name}" in pending
         if name not in found:
-            lines.append(f"| {name} | {bound} {unit} | not measured | | | {'pending' if state != 'stretch' else state} |")
+            state = "stretch, not measured" if row.get("stretch") else "not measured, pending" if listed else "not measured"
+            lines.append(f"| {name} | {bound} {unit} | | | | bench `{bench}` not in this run | {state} |")
             continue
         pick = min if "min" in row else max
         value, where, netlist = pick(found[name], key=lambda entry: entry[0])
+        within = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+        state = ("met" if within else "missed") + (" (stretch)" if row.get("stretch") else ", pending" if listed and not within else "")
         source = "schematic" if netlist in ("schematic", "configured") else "extracted"
-        lines.append(f"| {name} | {bound} {unit} | {value:.4g} {unit} | {where} | {source} | {state} |")
+        lines.append(f"| {name} | {bound} {unit} | {value:.4g} {unit} | {where} | {source} | "
+                     f"`signoff run signoff/nascam.toml`, bench `{bench}` | {state} |")
     return "\n".join(lines)
 
 
@@ -44,13 +53,12 @@ def main(argv):
         print(f"results.py: {values} is missing; run signoff run signoff/nascam.toml first", file=sys.stderr)
         return 1
     pending = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().split("\n") if line.strip() and not line.startswith("#")]
-    readme = (ROOT / "README.md").read_text()
-    if BEGIN not in readme or END not in readme:
-        print("results.py: README.md has no results markers", file=sys.stderr)
+    readme = ROOT / "README.md"
+    try:
+        readme.write_text(fill(readme.read_text(), "results", table(values, pending), "scripts/results.py"))
+    except ValueError as error:
+        print(f"results.py: {error}", file=sys.stderr)
         return 1
-    head, rest = readme.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    (ROOT / "README.md").write_text(f"{head}{BEGIN}\n{table(values, pending)}\n{END}{tail}")
     return 0
 
 

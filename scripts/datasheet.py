@@ -1,0 +1,88 @@
+"""Write the measured tables of docs/datasheet.md from the figures that the last sign-off run printed."""
+
+import re
+import sys
+from pathlib import Path
+
+import sections
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+LINE = re.compile(r"^([a-z_]\w*) = (-?\d+(?:\.\d*)?(?:e[-+]?\d+)?)$")
+
+MACRO = [("t_search_ns", "search edge to valid ADDR and HIT", "ns"), ("edge_slen_ns", "edge to SLEN", "ns"),
+         ("edge_lat_ns", "edge to LAT", "ns"), ("edge_done_ns", "edge to DONE (SLEN falls)", "ns"),
+         ("spacing_pre_slen_ns", "PRE low to SLEN high, least", "ns"), ("spacing_srst_slen_ns", "SRST low to SLEN high, least", "ns"),
+         ("spacing_latlow_prehigh_ns", "LAT low to PRE high, least", "ns"), ("spacing_key_slen_ns", "last KEYQ change to SLEN high, least", "ns"),
+         ("energy_pj", "energy of a search with one word matching", "pJ"), ("errors", "wrong outputs and stored bits", "")]
+ARRAY = [("margin_mv", "full match minus single miss at LAT", "mV"), ("droop_mv", "full-match droop, end of precharge to LAT", "mV"),
+         ("dist_full_mv", "full match above REF at LAT, least", "mV"), ("dist_miss_mv", "single miss below REF at LAT, least", "mV"),
+         ("vpre_min_mv", "precharge level, lowest", "mV"), ("vpre_max_mv", "precharge level, highest", "mV"),
+         ("energy_core_pj", "core energy of a search with six words matching", "pJ"), ("errors", "wrong decisions", "")]
+
+
+class FiguresError(ValueError):
+    """A run's printed figures that are missing or cannot be read."""
+
+
+def read_figures(path):
+    """{name: value} of the 'name = number' lines that a bench printed; '*' lines are comments."""
+    path = Path(path)
+    if not path.is_file():
+        raise FiguresError(f"{path}: no printed figures")
+    found = {}
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise FiguresError(f"{path}:{number}: not a 'name = number' line: {line[:80]}")
+        found[match[1]] = float(match[2])
+    if not found:
+        raise FiguresError(f"{path}: no figure in it")
+    return found
+
+
+def corner_table(spec, bench, rows, log):
+    runs = {corner: read_figures(spec / bench / corner / log) for corner in CORNERS}
+    lines = ["| figure | unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for name, words, unit in rows:
+        lines.append(f"| {words} | {unit} | " + " | ".join(f"{runs[corner][name]:.4g}" for corner in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def trim_table(spec):
+    lines = ["| corner | samples | code | smallest deciding code | errors | margin, least (mV) | full match above REF, least (mV) | replica margin at 27 C, 1.2 V (mV) |",
+             "|---|---|---|---|---|---|---|---|"]
+    samples = {}
+    for folder in sorted((spec / "trim").iterdir()):
+        corner = folder.name.split("_sample_")[0]
+        samples.setdefault(corner, []).append(read_figures(folder / "command.log"))
+    if not samples:
+        raise FiguresError(f"{spec / 'trim'} holds no run")
+    for corner, runs in samples.items():
+        codes = {run["code"] for run in runs}
+        lines.append(f"| {corner} | {len(runs)} | {', '.join(f'{code:g}' for code in sorted(codes))} | {min(run['smallest_code'] for run in runs):g} | "
+                     f"{sum(run['errors'] for run in runs):g} | {min(run['margin_mv'] for run in runs):.4g} | "
+                     f"{min(run['dist_full_mv'] for run in runs):.4g} | {min(run['replica_margin_mv'] for run in runs):.4g} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    spec = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "nascam" / "spec"
+    sheet = ROOT / "docs" / "datasheet.md"
+    try:
+        text = sheet.read_text()
+        text = sections.fill(text, "macro", corner_table(spec, "macro", MACRO, "post.log"), "scripts/datasheet.py")
+        text = sections.fill(text, "array", corner_table(spec, "array", ARRAY, "post.log"), "scripts/datasheet.py")
+        text = sections.fill(text, "trim", trim_table(spec), "scripts/datasheet.py")
+    except (FiguresError, OSError, KeyError, ValueError) as error:
+        print(f"datasheet.py: {error}", file=sys.stderr)
+        return 1
+    sheet.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,46 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import datasheet  # noqa: E402
+
+
+def test_printed_figures_known_answer():
+    figures = datasheet.read_figures(CASES / "figures_ok.log")
+    assert figures == {"errors": 0.0, "t_search_ns": 2.89294, "energy_pj": 3.86, "spacing_key_slen_ns": -0.15}
+
+
+@pytest.mark.parametrize("name", ["figures_garbled.log", "absent.log"])
+def test_printed_figures_garbled_or_missing_fail(name):
+    with pytest.raises(datasheet.FiguresError):
+        datasheet.read_figures(CASES / name)
+
+
+@pytest.mark.parametrize("name,words", [("bad_key.pattern", "hexadecimal"), ("absent.pattern", "no such pattern")])
+def test_make_search_rejects_a_bad_pattern(name, words):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "search.py"), str(CASES / name)], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert words in done.stderr
+
+
+import results  # noqa: E402
+
+
+@pytest.mark.parametrize("name", ["values_energy.csv", "values_energy_reversed.csv"])
+def test_results_take_the_worst_corner_in_either_order(name):
+    text = results.table(CASES / name, ["nascam:spec:energy"])
+    energy = next(line for line in text.split("\n") if line.startswith("| energy |"))
+    margin = next(line for line in text.split("\n") if line.startswith("| ml_margin |"))
+    assert "5.15 pJ | tt" in energy and "missed, pending" in energy
+    assert "459.6 mV | ss" in margin and "| met |" in margin
+
+
+def test_results_reject_a_garbled_table():
+    with pytest.raises(ValueError):
+        results.table(CASES / "values_garbled.csv", [])

@@ -89,6 +89,11 @@ applies. A design change that adds such a block needs that row.
 
 ## Simulation ledger
 
+Core-minutes of each bench in the last `signoff run signoff/nascam.toml`, measured from its run folders by
+`python3 scripts/ledger.py` (one ngspice run is one core). The search-errors row alone runs the trim command 60
+times (30 samples at ss and at ff), each with three replica searches and one array run, so the whole sign-off
+takes well over the 30 minutes that CI aims at, on 8 cores. The aim is not met.
+
 <!-- ledger: begin (written by scripts/ledger.py) -->
 <!-- ledger: end -->
 

@@ -4,7 +4,7 @@ What failed: the first smoke run of build/nascam_logic.spice showed every intern
 0 V; the logic's VDD pin was left floating while the bench's VDD was at 1.2 V.
 
 Cause: ngspice 45 replaces a node name on an X line that equals a `.param` name with `{name}` from the
-100th node on (found by bisection: 99 nodes before it pass, 100 fail). The brief's order puts VDD at node
+100th node on (found by bisection: 99 nodes before it pass, 100 fail). The first port order put VDD at node
 130, and sign-off decks define `.param vdd`, so the logic's VDD becomes a separate, floating node named
 `{vdd}`, with no warning. Yosys (read_slang) also writes the top module's ports in its own order (ADDR
 first), so the netlist header is no source for the order either.

@@ -65,7 +65,8 @@ Simulate the whole macro at the typical corner and print each search's key, ADDR
     make search                                   # the macro bench's own pattern
     make search PATTERN=tests/cases/short.pattern # any pattern file
 
-A pattern file holds one operation a line (`preset WORD HEX`, `write WORD HEX`, `search HEX`, `idle`) after
+`tests/cases/all_words.pattern` writes all 16 words over their complements and searches each; its last
+record is in `docs/records/all_words_tt.txt`. A pattern file holds one operation a line (`preset WORD HEX`, `write WORD HEX`, `search HEX`, `idle`) after
 optional `period NS` and `trim CODE` lines; a malformed file is rejected with the line that is wrong.
 
 Run the tests, which run pytest and then `signoff run` on every configuration in `signoff/`:

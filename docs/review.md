@@ -15,7 +15,7 @@ results table and in that run's `spec/values.csv`. Every figure is from the sche
 | R6 trim code dead, reversed, unbounded | `delay` bench: codes 0 to 7 monotonic at every corner; `trim`: `code`, `replica_edge_done_ns` and the window of 2.6 ns | fixed: base leg plus 1-2-4 legs, code 0 fastest; the trim rejects codes outside the window |
 | R7 outputs undefined after reset | `macro`: ADDR = 0 and HIT = 0 checked after reset, before any search (in `errors`) | fixed in the macro; the Icarus reset test with MATCH as X is not built yet (pending) |
 | R8 edge order across library corners | `macro` spacings at every corner | fixed: as R1 |
-| R9 macro bench run time | the simulation ledger in the README | fixed: 12 cycles, six words written, ten preset |
+| R9 macro bench run time | the simulation ledger in the README; `make search PATTERN=tests/cases/all_words.pattern` writes and searches all 16 words outside CI, record in `docs/records/all_words_tt.txt` | fixed: 12 cycles, six words written, ten preset; the full record is at tt only |
 | R10 ledger left out the mismatch runs | the simulation ledger in the README | the trim bisection runs on a one-word replica; the ledger is measured |
 | R11 register clock energy | `macro`: `energy_pj`; `array`: `energy_core_pj` (the core alone, six words matching) | the split into supply branches is only core against macro; the energy row is not met (pending) |
 | R12 edge to searchline | `macro`: `edge_slen_ns`, `edge_lat_ns` | SLEN rises from CLK through the timer alone; the 0.3 ns budget of the plan is missed at ss, while the search time meets its row |

@@ -15,8 +15,12 @@ def limits():
     return {row["name"]: row for row in rows}
 
 
+def benches():
+    return {entry["name"] for entry in tomllib.loads((ROOT / "signoff" / "nascam.toml").read_text()).get("bench", [])}
+
+
 def table(values_csv, pending):
-    found = {}
+    found, defined = {}, benches()
     with open(values_csv, newline="") as stream:
         reader = csv.DictReader(stream)
         if not {"row", "where", "value", "netlist"} <= set(reader.fieldnames or []):
@@ -35,7 +39,8 @@ def table(values_csv, pending):
         listed = f"nascam:spec:{name}" in pending
         if name not in found:
             state = "stretch, not measured" if row.get("stretch") else "not measured, pending" if listed else "not measured"
-            lines.append(f"| {name} | {bound} {unit} | | | | bench `{bench}` not in this run | {state} |")
+            where = f"bench `{bench}` not in this run" if bench in defined else f"no bench `{bench}` yet"
+            lines.append(f"| {name} | {bound} {unit} | | | | {where} | {state} |")
             continue
         pick = min if "min" in row else max
         value, where, netlist = pick(found[name], key=lambda entry: entry[0])

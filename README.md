@@ -42,9 +42,39 @@ loads; no figure comes from an extracted layout yet, since the core is not drawn
 `python3 scripts/results.py` from that run's `spec/values.csv`.
 
 <!-- results: begin (written by scripts/results.py) -->
+| row | limit | worst | at | from | run | state |
+|---|---|---|---|---|---|---|
+| function_typical | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
+| function | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
+| search_time | <= 4 ns | 2.893 ns | ss | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
+| energy | <= 3 pJ | 5.213 pJ | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | missed, pending |
+| ml_margin | >= 150 mV | 459.6 mV | ss | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
+| ml_droop | <= 40 mV | 4.581 mV | ff | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
+| search_errors | <= 0  | 0  | ss sample 1 | schematic | `signoff run signoff/nascam.toml`, bench `trim` | met |
+| model_margin | <= 30 mV | | | | no bench `model` yet | not measured, pending |
+| search_time_stretch | <= 2.5 ns | 2.893 ns | ss | schematic | `signoff run signoff/nascam.toml`, bench `macro` | missed (stretch) |
+| model_ser_stretch | <= -9  | | | | no bench `model` yet | stretch, not measured |
+| logic_bench | <= 0  | | | | no bench `logic` yet | not measured, pending |
+| logic_reset | <= 0  | | | | no bench `logic` yet | not measured, pending |
+| flow_setup_slow | >= 0 ns | | | | no bench `flow` yet | not measured, pending |
+| flow_hold_slow | >= 0 ns | | | | no bench `flow` yet | not measured, pending |
+| flow_setup_fast | >= 0 ns | | | | no bench `flow` yet | not measured, pending |
+| flow_hold_fast | >= 0 ns | | | | no bench `flow` yet | not measured, pending |
+| flow_routing | <= 0  | | | | no bench `flow` yet | not measured, pending |
 <!-- results: end -->
 
-The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The open items, with their reasons, are listed in `signoff/pending`, which CI prints. The datasheet
+(`docs/datasheet.md`) gives the figures of every corner and the trim codes from the same run.
+
+![Matchlines at tt](docs/plots/matchlines_tt.png)
+
+Array bench at tt (schematic, from the same run): a word that full-matches and then misses by one bit, a word
+that does the reverse, and the first word's REF, which LAT compares with its matchline.
+
+![One search at tt](docs/plots/search_tt.png)
+
+Macro bench at tt (schematic, from the same run): the search for 25C3, where only word 0 matches. The plots
+are drawn by `python3 scripts/plots.py` from that run's waveforms.
 
 ## Pins
 
@@ -93,9 +123,16 @@ applies. A design change that adds such a block needs that row.
 Core-minutes of each bench in the last `signoff run signoff/nascam.toml`, measured from its run folders by
 `python3 scripts/ledger.py` (one ngspice run is one core). The search-errors row alone runs the trim command 60
 times (30 samples at ss and at ff), each with three replica searches and one array run, so the whole sign-off
-takes well over the 30 minutes that CI aims at, on 8 cores. The aim is not met.
+takes well over the 30 minutes that CI aims at: the last `.ci/run` took 71 minutes on 8 cores, with a 37-minute
+`make search` run beside it. The aim is not met.
 
 <!-- ledger: begin (written by scripts/ledger.py) -->
+| bench | runs | core-minutes | longest run, minutes |
+|---|---|---|---|
+| array | 5 | 17 | 3.7 |
+| macro | 5 | 61 | 12.7 |
+| trim | 60 | 451 | 8.9 |
+| all | | 529 | |
 <!-- ledger: end -->
 
 ## Documents

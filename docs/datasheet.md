@@ -35,9 +35,10 @@ commit. The core is not drawn yet, so no figure is from an extracted layout. The
 | HIT | out | at least one word matched |
 
 Inputs must be set up before the rising edge and held until the capture latches have closed, which happens
-when the timer's OPEN falls about 0.1 ns after the edge (0.13 ns at ss). The benches change inputs 2.5 ns after
-the edge. An input that changes within about 0.45 ns after an edge that starts no operation can start a late
-cycle, so that time is the hold time. Outputs are loaded in the benches with a flip-flop's D pin and 5 fF.
+when the timer's OPEN falls, 0.08 ns after the edge at tt and 0.13 ns at ss (timer bench, schematic). The benches change inputs 2.5 ns after
+the edge. An input that changes while the timer's trigger window is still open after an edge that starts no
+operation can start a late cycle. No bench prints that window's length yet, so the hold time is given as the
+2.5 ns that the benches hold inputs. Outputs are loaded in the benches with a flip-flop's D pin and 5 fF.
 
 ## Timing and energy of the macro
 
@@ -47,6 +48,18 @@ rises and OPEN rises again. The figures below are the worst over the five search
 default trim code 4 (before trim).
 
 <!-- macro: begin (written by scripts/datasheet.py) -->
+| figure | unit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| search edge to valid ADDR and HIT | ns | 1.832 | 2.893 | 1.364 | 2.289 | 2.339 |
+| edge to SLEN | ns | 0.344 | 0.5319 | 0.2573 | 0.427 | 0.4419 |
+| edge to LAT | ns | 1.083 | 1.69 | 0.8347 | 1.38 | 1.35 |
+| edge to DONE (SLEN falls) | ns | 1.476 | 2.313 | 1.132 | 1.883 | 1.855 |
+| PRE low to SLEN high, least | ns | 0.2486 | 0.3826 | 0.1845 | 0.3007 | 0.3231 |
+| SRST low to SLEN high, least | ns | 0.1005 | 0.1526 | 0.0777 | 0.1238 | 0.1308 |
+| LAT low to PRE high, least | ns | 0.191 | 0.2422 | 0.137 | 0.2204 | 0.2536 |
+| last KEYQ change to SLEN high, least | ns | 2.54 | 1.818 | 2.542 | 2.422 | 2.383 |
+| energy of a search with one word matching | pJ | 5.213 | 3.862 | 7.017 | 4.122 | 4.126 |
+| wrong outputs and stored bits |  | 0 | 0 | 0 | 0 | 0 |
 <!-- macro: end -->
 
 The energy row of the nascam specification (3 pJ at tt) is not met.
@@ -57,6 +70,16 @@ From the array bench: the 16 words with their real drivers, delay line and timer
 after a set-up search, with words that matched and words that missed the search before.
 
 <!-- array: begin (written by scripts/datasheet.py) -->
+| figure | unit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| full match minus single miss at LAT | mV | 612.9 | 459.6 | 740 | 531.2 | 519.6 |
+| full-match droop, end of precharge to LAT | mV | 1.018 | -0.561 | 4.581 | 1.009 | 0.6512 |
+| full match above REF at LAT, least | mV | 285.9 | 227.6 | 306.1 | 213.8 | 270.9 |
+| single miss below REF at LAT, least | mV | 310.6 | 220.1 | 413.7 | 303.5 | 237.2 |
+| precharge level, lowest | mV | 663.3 | 476.8 | 879.1 | 609.4 | 539.4 |
+| precharge level, highest | mV | 663.4 | 477.8 | 879.2 | 612.5 | 539.6 |
+| core energy of a search with six words matching | pJ | 4.311 | 3.211 | 5.703 | 3.384 | 3.446 |
+| wrong decisions |  | 0 | 0 | 0 | 0 | 0 |
 <!-- array: end -->
 
 ## Trim
@@ -70,6 +93,10 @@ temperature. The table gives the array at the corner itself with that code (afte
 samples of the search-errors row.
 
 <!-- trim: begin (written by scripts/datasheet.py) -->
+| corner | samples | code | smallest deciding code | errors | margin, least (mV) | full match above REF, least (mV) | replica margin at 27 C, 1.2 V (mV) |
+|---|---|---|---|---|---|---|---|
+| ff | 30 | 1 | 0 | 0 | 603.3 | 224.7 | 593.8 |
+| ss | 30 | 1 | 0 | 0 | 374.3 | 149.1 | 533.4 |
 <!-- trim: end -->
 
 ## Not characterised yet

@@ -1,10 +1,10 @@
 # Energy of the first build
 
-What failed: the macro bench gives 5.2 pJ for the search with one word matching at tt, against the 3 pJ of
+What failed: the macro bench gives 5.21 pJ for the search with one word matching at tt, against the 3 pJ of
 the nascam specification (3.9 pJ at ss and 7.0 pJ at ff, where the row does not apply).
 
-Cause, as far as it is measured: the core alone takes 4.6 pJ in the array bench's search with six words
-matching (`signoff sim signoff/nascam.toml array --corner tt`, schematic). The word bench at tt
+Cause, as far as it is measured: the core alone takes 4.3 pJ in the array bench's search with six words
+matching (both from `signoff run signoff/nascam.toml`, schematic). The word bench at tt
 (`signoff sim signoff/nascam.toml word --corner tt`) prints e_miss_fj of about 114 fJ a word for a miss, so the
 16 words take about 1.8 pJ. How that splits between the double-tail latch with its LAT inverters, the
 precharge and bleed, the matchline restore and the REF path has not been measured by a committed bench. The

@@ -110,7 +110,8 @@ The project needs:
   signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (PSP models through OSDI).
 - Yosys with read_slang built in.
-- Python 3 with numpy, scipy, pytest and matplotlib, which `.ci/run` installs.
+- Python 3 with numpy, pytest and matplotlib, which `.ci/run` installs. scipy, which the nascam specification names, is
+  imported by nothing yet, so it is not installed until the model needs it.
 
 ## Stability and start-up
 

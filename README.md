@@ -140,4 +140,7 @@ takes well over the 30 minutes that CI aims at: the last `.ci/run` took 71 minut
 
 - `docs/review.md`: the review table, with the bench, figure or test that covers each finding.
 - `doc/design_review.rst`: the design review of the plan.
-- `docs/notes/`: a short note for each design failure met on the way, with cause and fix.
+- `docs/notes/`: a short note for each design failure met on the way, with cause and fix. Their figures come
+  from the block benches (`word`, `delay`, `slew`, `timer`, run by `signoff sim` on the schematic at the corners
+  that each note names) and from exploratory decks while the block was designed; CI does not rerun them.
+- `docs/records/`: records of runs too long for CI.

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,23 +10,19 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 import pattern  # noqa: E402
+import trim  # noqa: E402
 
 CELLS = ["cam_cell", "mlsa", "sl_driver", "delay_line", "search_timer"]
-LEVELS = ["cam_word", "nascam_core", "nascam"]
+HEADER = ".lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n.option klu method=gear reltol=1e-4"
 
 
 def deck(run, folder, pdk):
-    models = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-    body = (ROOT / "benches" / "macro.sp").read_text().split("\n")[1:]
-    body = [line for line in body if line.strip().lower() != ".end" and "macro_stimulus.inc" not in line]
-    includes = [f".include {ROOT}/cells/{name}.spice" for name in CELLS]
-    text = "\n".join(body).replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", pdk)
-    text = "\n".join(line for line in text.split("\n") if not any(f"cells/{name}.spice" in line for name in LEVELS))
-    text = "\n".join([f"* make search: {run.name} at tt, 1.2 V, 27 C", f".lib {models} mos_tt", ".temp 27", ".param vdd=1.2",
-                      ".option klu method=gear reltol=1e-4", *includes,
-                      *(f".include {ROOT}/cells/{name}.spice" for name in LEVELS), text, ".include stimulus.inc", ".end"])
+    """The macro bench with this pattern's stimulus, at tt, and the .spiceinit that loads the kit's OSDI models."""
+    cells = folder / "cells.spice"
+    cells.write_text("".join(f".include {ROOT}/cells/{name}.spice\n" for name in CELLS))
+    text = trim.deck(f"make search: {run.name} at tt, 1.2 V, 27 C", HEADER.format(pdk=pdk), cells, ROOT / "benches" / "macro.sp", run.trim, ROOT)
     (folder / "stimulus.inc").write_text(pattern.stimulus(run, "macro"))
-    (folder / "search.sp").write_text(text + "\n")
+    (folder / "search.sp").write_text(text.replace(f"{ROOT}/benches/macro_stimulus.inc", "stimulus.inc"))
     osdi = sorted(Path(pdk, "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi))
 
@@ -53,12 +48,11 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
     deck(run, folder, pdk)
     print(f"simulating {args.pattern} at tt ({len(run.operations)} operations, {run.stop_ns:g} ns) in {folder}")
-    done = subprocess.run(["ngspice", "-b", "search.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          stdin=subprocess.DEVNULL, text=True, errors="replace",
-                          env=os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder)})
-    (folder / "search.log").write_text(done.stdout)
-    if done.returncode or "simulation(s) aborted" in done.stdout or "Timestep too small" in done.stdout:
-        print(f"make search: ngspice failed; see {folder / 'search.log'}", file=sys.stderr)
+    os.environ |= {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder)}
+    try:
+        trim.simulate(folder, "search", (folder / "search.sp").read_text())
+    except trim.TrimError as error:
+        print(f"make search: {error}", file=sys.stderr)
         return 1
     try:
         figures, lines = measure.macro_figures(measure.read_waveforms(folder / "macro.dat"), run, 1.2)

@@ -25,9 +25,10 @@ build/nascam_logic.v: $(RTL) rtl/nascam_logic.tcl
 build/nascam_logic.spice: build/nascam_logic.v rtl/nascam_logic.sv scripts/verilog_to_spice.py
 	python3 scripts/verilog_to_spice.py build/nascam_logic.v rtl/nascam_logic.sv $(KIT_SPICE) $@
 
-# BENCH STIMULI: generated from the patterns, committed
+# BENCH STIMULI AND THE MACRO'S SPLIT-SUPPLY COPY: generated, committed
 stimulus:
 	cd benches && for bench in macro array replica; do python3 pattern.py $$bench.pattern $$bench $${bench}_stimulus.inc; done
+	python3 benches/split.py benches/macro_split.inc
 
 # USE: one simulation of the whole macro at tt, a line per search
 search: rtl

@@ -1,7 +1,6 @@
 nascam macro bench: the whole macro with its logic, reset, writes and back-to-back searches
 
-.include $ROOT/cells/nascam.spice
-.include $ROOT/cells/nascam_core.spice
+.include $ROOT/benches/macro_split.inc
 .include $ROOT/cells/cam_word.spice
 .include $ROOT/build/nascam_logic.spice
 .include $ROOT/benches/macro_stimulus.inc
@@ -9,8 +8,14 @@ nascam macro bench: the whole macro with its logic, reset, writes and back-to-ba
 .param code=4
 
 * SUPPLIES
-* The macro's supply is measured; bench drivers and loads have theirs.
+* The macro runs as its copy with a supply for each block, whose currents add up to the VDD pin's; bench
+* drivers and loads have theirs.
 v_vdd vdd 0 {vdd}
+v_vdd_logic vdd_logic 0 {vdd}
+v_vdd_timer vdd_timer 0 {vdd}
+v_vdd_delay vdd_delay 0 {vdd}
+v_vdd_sl vdd_sl 0 {vdd}
+v_vdd_word vdd_word 0 {vdd}
 v_drv vdrv 0 {vdd}
 
 * INPUT DRIVERS
@@ -64,7 +69,7 @@ xb_trim1 trim1 in_trim1 vdrv 0 sg13g2_buf_2
 xb_trim2 trim2 in_trim2 vdrv 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
-xdut clk rst_n search we key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 waddr0 waddr1 waddr2 waddr3 trim0 trim1 trim2 addr0 addr1 addr2 addr3 hit vdd 0 nascam
+xdut clk rst_n search we key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 waddr0 waddr1 waddr2 waddr3 trim0 trim1 trim2 addr0 addr1 addr2 addr3 hit vdd 0 nascam_split
 
 * OUTPUT LOADS
 * Each output drives a flip-flop's D pin and 5 fF of wire.

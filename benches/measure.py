@@ -101,7 +101,9 @@ def array_figures(waves, pattern, vdd, words=range(WORDS)):
     """Matchline margin, droop, distances to REF and wrong decisions of every measured search.
 
     The first search only sets up the matchlines' history; every later search is measured. The margin is
-    the lowest full-match ML at LAT less the highest single-miss ML at LAT over the measured searches.
+    the lowest full-match ML at LAT less the highest single-miss ML at LAT over the measured searches; the
+    precharge levels at the end of precharge are those of every word in them, whatever its history. LAT's rise
+    is taken from 10 to 90% of the supply.
     Signals: clk, pre, lat, slen, supply, and ml<w>, ref<w>, match<w> for each word in words.
     """
     time = signal(waves, "time")
@@ -112,14 +114,16 @@ def array_figures(waves, pattern, vdd, words=range(WORDS)):
     if len(searches) < 2:
         raise WaveformError("the array pattern needs a set-up search and at least one measured search")
     figures = {"errors": 0}
-    full, single, droops, full_distances, miss_distances, levels, done = [], [], [], [], [], [], []
+    full, single, droops, full_distances, miss_distances, levels, done, rises = [], [], [], [], [], [], [], []
     energy = None
     for count, index in enumerate(searches):
         edge = first_crossing(time, signal(waves, "clk"), half, "rise", pattern.edge_ns(index) * 1e-9 - period / 4,
                               pattern.edge_ns(index) * 1e-9 + period / 4, "CLK")
         precharge_end = first_crossing(time, signal(waves, "pre"), half, "fall", edge - period / 4, edge + period / 2, "PRE")
         lat = first_crossing(time, signal(waves, "lat"), half, "rise", edge, edge + period, "LAT")
-        decided = min(lat + 1e-9, edge + period - 0.05e-9)
+        rises.append(first_crossing(time, signal(waves, "lat"), 0.9 * vdd, "rise", lat, edge + period, "LAT")
+                     - first_crossing(time, signal(waves, "lat"), 0.1 * vdd, "rise", edge, lat, "LAT"))
+        decided = min(lat + 1e-9, edge + period - 0.05e-9, time[-1])
         if pattern.operations[index].energy:
             energy = -vdd * integral(time, signal(waves, "supply"), edge, edge + period)
         key = pattern.operations[index].data
@@ -134,9 +138,9 @@ def array_figures(waves, pattern, vdd, words=range(WORDS)):
             figures["errors"] += matched != (misses == 0)
             if count < 1:
                 continue
+            start = value_at(time, ml, precharge_end)
+            levels.append(start)
             if misses == 0:
-                start = value_at(time, ml, precharge_end)
-                levels.append(start)
                 droops.append(start - at_lat)
                 full.append(at_lat)
                 full_distances.append(at_lat - ref)
@@ -152,10 +156,52 @@ def array_figures(waves, pattern, vdd, words=range(WORDS)):
         "dist_miss_mv": 1e3 * worst(miss_distances, min),
         "vpre_min_mv": 1e3 * worst(levels, min),
         "vpre_max_mv": 1e3 * worst(levels, max),
+        "vpre_spread_mv": 1e3 * (worst(levels, max) - worst(levels, min)),
         "edge_done_ns": 1e9 * worst(done, max),
+        "lat_rise_ns": 1e9 * worst(rises, max),
     }
     if energy is not None:
         figures["energy_core_pj"] = 1e12 * energy
+    return figures
+
+
+# REPLICA
+def replica_figures(waves, pattern, vdd, codes=range(8)):
+    """Every code's figures from one replica search: the lines at that code's LAT, read from the waveforms.
+
+    Word 0 matches in full and word 1 misses by one bit. The timer runs on the loaded delay line at the last
+    code; lat_code<c> are unloaded copies, so each copy's LAT is moved by the load's delay, which the loaded
+    line and the last copy give. DONE (SLEN falling) follows LAT by the decision replica, the same at every code.
+    Returns {code: figures} with errors (lines on the wrong side of their REF), margin, distances and DONE.
+    """
+    time = signal(waves, "time")
+    half = vdd / 2
+    searches = [index for index, operation in enumerate(pattern.operations) if operation.kind == "search"]
+    if len(searches) != 1:
+        raise WaveformError("the replica pattern must hold exactly one search")
+    nominal = pattern.edge_ns(searches[0]) * 1e-9
+    period = pattern.period_ns * 1e-9
+    edge = first_crossing(time, signal(waves, "clk"), half, "rise", nominal - period / 4, nominal + period / 4, "CLK")
+    stop = time[-1]
+    lat = first_crossing(time, signal(waves, "lat"), half, "rise", edge, stop, "LAT")
+    slen_rise = first_crossing(time, signal(waves, "slen"), half, "rise", edge, stop, "SLEN")
+    done = first_crossing(time, signal(waves, "slen"), half, "fall", slen_rise, stop, "SLEN")
+    copies = {code: first_crossing(time, signal(waves, f"lat_code{code}"), half, "rise", edge, stop, f"LAT of code {code}")
+              for code in codes}
+    load = lat - copies[codes[-1]]
+    matched, missed = (value_at(time, signal(waves, name), stop) > half for name in ("match0", "match1"))
+    figures = {}
+    for code in codes:
+        at = copies[code] + load
+        if at > stop:
+            raise WaveformError(f"LAT of code {code} falls after the end of the run")
+        full, miss = value_at(time, signal(waves, "ml0"), at), value_at(time, signal(waves, "ml1"), at)
+        ref_full, ref_miss = value_at(time, signal(waves, "ref0"), at), value_at(time, signal(waves, "ref1"), at)
+        figures[code] = {"errors": int(full <= ref_full) + int(miss >= ref_miss),
+                         "margin_mv": 1e3 * (full - miss), "dist_full_mv": 1e3 * (full - ref_full),
+                         "dist_miss_mv": 1e3 * (ref_miss - miss), "edge_lat_ns": 1e9 * (at - edge),
+                         "edge_done_ns": 1e9 * (done - lat + at - edge)}
+    figures[codes[-1]]["latch_errors"] = int(not matched) + int(missed)
     return figures
 
 
@@ -165,7 +211,10 @@ def _bus(waves, time, names, at, half):
 
 
 def macro_figures(waves, pattern, vdd, supply="supply"):
-    """Output errors, search time, energy and edge spacings of a whole-macro run.
+    """Output errors, search time, output hold time, energy and edge spacings of a whole-macro run.
+
+    The hold time is the earliest change of any output after a search edge; the search time the latest.
+    Energy is taken over one period from the marked search's edge, from the supply and from every supply_<block>.
 
     errors counts wrong ADDR or HIT after reset and 4 ns after every search edge, and every stored bit of a
     written word that differs from its data at the end of the run.
@@ -174,7 +223,7 @@ def macro_figures(waves, pattern, vdd, supply="supply"):
     half = vdd / 2
     period = pattern.period_ns * 1e-9
     outputs = [f"addr{bit}" for bit in range(4)] + ["hit"]
-    errors, lines, times, energy = 0, [], [], None
+    errors, lines, times, holds, energy = 0, [], [], [], None
     spacings = {name: [] for name in ("pre_slen", "srst_slen", "srst_lat", "latlow_prehigh", "key_slen")}
     edge_slen, edge_lat, edge_done = [], [], []
 
@@ -198,6 +247,8 @@ def macro_figures(waves, pattern, vdd, supply="supply"):
         errors += wrong
         last = [crossing for name in outputs for crossing in crossings(time, signal(waves, name), half, "either", edge, edge + period)]
         times.append(max(last, default=edge) - edge)
+        if last:
+            holds.append(min(last) - edge)
         lines.append(f"search {key:04X}: ADDR {got[0][0]:2d} HIT {got[0][1]} at 4 ns (expected {address:2d} {hit}), "
                      f"valid {1e9 * times[-1]:.3f} ns{'  WRONG' if wrong else ''}")
         pre_fall = first_crossing(time, signal(waves, "pre"), half, "fall", edge - period / 4, edge + period / 2, "PRE")
@@ -218,7 +269,8 @@ def macro_figures(waves, pattern, vdd, supply="supply"):
         edge_lat.append(lat_rise - edge)
         edge_done.append(slen_fall - edge)
         if operation.energy:
-            energy = -vdd * integral(time, signal(waves, supply), edge, edge + period)
+            energy = {name: -vdd * integral(time, signal(waves, name), edge, edge + period)
+                      for name in [supply] + [other for other in waves if other.startswith(supply + "_")]}
 
     # STORED WORDS
     final = pattern.contents()[-1]
@@ -229,9 +281,10 @@ def macro_figures(waves, pattern, vdd, supply="supply"):
                 errors += 1
                 lines.append(f"word {word} bit {bit}: stored {int(stored)}, written {(final[word] >> bit) & 1}")
 
-    figures = {"errors": errors, "t_search_ns": 1e9 * worst(times, max)}
+    figures = {"errors": errors, "t_search_ns": 1e9 * worst(times, max), "t_hold_ns": 1e9 * worst(holds, min)}
     if energy is not None:
-        figures["energy_pj"] = 1e12 * energy
+        figures["energy_pj"] = 1e12 * energy.pop(supply)
+        figures |= {f"energy_{name.removeprefix(supply + '_')}_pj": 1e12 * value for name, value in energy.items()}
     figures |= {"edge_slen_ns": 1e9 * worst(edge_slen, max), "edge_lat_ns": 1e9 * worst(edge_lat, max),
                "edge_done_ns": 1e9 * worst(edge_done, max)}
     figures |= {f"spacing_{name}_ns": 1e9 * worst(values, min) for name, values in spacings.items()}

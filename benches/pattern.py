@@ -9,6 +9,12 @@ WORDS = 16
 BITS = 16
 EDGE_PS = 50
 FLAVOURS = ("macro", "array", "replica")
+REPLICA_WORDS = 2          # the trim replica holds a full-match word and a single-miss word
+REPLICA_TAIL_NS = 3.0      # the replica stops this long after its last edge: the window and DONE
+CODES = 8
+TMAX_PS = 100              # largest time step: the idle stretches need no finer one
+SUPPLIES = ("logic", "timer", "delay", "sl", "word")   # the macro bench's blocks, each on its own source
+STOP_PRE_V = 0.5           # the array and the replica end once PRE rises after their last search
 
 
 class PatternError(ValueError):
@@ -176,7 +182,8 @@ def _bit(value, index):
 def stimulus(pattern, flavour):
     """ngspice lines that drive the macro (flavour 'macro'), the bare core ('array') or the trim replica ('replica').
 
-    Sources named v_<pin> drive nodes in_<pin>, which the deck buffers onto the pin nets. The replica holds word 0 only.
+    Sources named v_<pin> drive nodes in_<pin>, which the deck buffers onto the pin nets. The replica holds words 0 and 1
+    and stops once its last search has been decided at every code.
     """
     if flavour not in FLAVOURS:
         raise ValueError(f"unknown flavour {flavour}")
@@ -220,14 +227,15 @@ def stimulus(pattern, flavour):
     # STORED WORDS
     core = "xdut.xcore" if flavour == "macro" else "xcore"
     for word, data in sorted(pattern.presets.items()):
-        if flavour == "replica" and word:
+        if flavour == "replica" and word >= REPLICA_WORDS:
             continue
         nodes = []
         for bit in range(BITS):
             one = _bit(data, bit)
             nodes.append(f"v({core}.xw{word}.xc{bit}.q)={'{vdd}' if one else 0} v({core}.xw{word}.xc{bit}.qb)={0 if one else '{vdd}'}")
         lines += [".ic " + " ".join(nodes[start:start + 4]) for start in range(0, BITS, 4)]
-    lines.append(f".tran 20p {pattern.stop_ns:g}n")
+    stop = pattern.edge_ns(len(pattern.operations) - 1) + REPLICA_TAIL_NS if flavour == "replica" else pattern.stop_ns
+    lines.append(f".tran 20p {stop:g}n 0 {TMAX_PS}p")
     return "\n".join(lines + _probes(pattern, flavour)) + "\n"
 
 
@@ -240,13 +248,21 @@ def _probes(pattern, flavour):
         named |= {f"q{word}_{bit}": f"xdut.xcore.xw{word}.xc{bit}.q" for word in pattern.written_words() for bit in range(BITS)}
     else:
         named = {"pre": "xcore.pre", "lat": "xcore.lat", "slen": "xcore.slen"}
-        for word in range(1 if flavour == "replica" else WORDS):
+        for word in range(REPLICA_WORDS if flavour == "replica" else WORDS):
             named |= {f"ml{word}": f"xcore.xw{word}.ml", f"ref{word}": f"xcore.xw{word}.xsa.ref", f"match{word}": f"match{word}"}
-    saves = ["v(clk)", "i(v_vdd)"] + [f"v({node})" for node in named.values()]
+        if flavour == "replica":
+            named |= {f"lat_code{code}": f"xcore.lat{code}" for code in range(CODES)}
+    supplies = [f"v_vdd_{block}" for block in SUPPLIES] if flavour == "macro" else []
+    saves = ["v(clk)", "i(v_vdd)"] + [f"i({source})" for source in supplies] + [f"v({node})" for node in named.values()]
     lines = [".save " + " ".join(saves[:8])] + ["+ " + " ".join(saves[start:start + 8]) for start in range(8, len(saves), 8)]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "run", "let supply = i(v_vdd)"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    if flavour != "macro":
+        last = pattern.edge_ns(len(pattern.operations) - 1) + 0.5
+        lines.append(f"stop when time > {last:g}n when v(xcore.pre) > {STOP_PRE_V}")
+    lines += ["run", "let supply = " + " + ".join(f"i({source})" for source in ["v_vdd", *supplies])]
+    lines += [f"let supply_{block} = i(v_vdd_{block})" for block in SUPPLIES if supplies]
     lines += [f"let {name} = v({node})" for name, node in named.items()]
-    names = ["clk", "supply", *named]
+    names = ["clk", "supply", *(f"supply_{block}" for block in SUPPLIES if supplies), *named]
     lines.append(f"wrdata {flavour}.dat " + " ".join(names))
     lines.append(".endc")
     return lines

@@ -1,15 +1,15 @@
-nascam trim replica: one word with the array's searchline, sense and control loads
+nascam trim replica: two words with the array's searchline, sense and control loads, and a LAT copy for every code
 
 .include $ROOT/cells/cam_word.spice
 .include $ROOT/benches/replica_stimulus.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param code=4
-* Compare-device gates of the 15 words left out, about 0.35 fF each on every searchline
-.param c_gates=5.3f
+.param code=7
+* Compare-device gates of the 14 words left out, about 0.35 fF each on every searchline
+.param c_gates=4.9f
 * Matchline of a loading sense amplifier: wire 11 fF, 32 compare junctions and the input gate, about 30 fF
 .param c_ml=30f
 
-.subckt replica_core CLK RST_N SEARCHQ KEYQ0 KEYQ1 KEYQ2 KEYQ3 KEYQ4 KEYQ5 KEYQ6 KEYQ7 KEYQ8 KEYQ9 KEYQ10 KEYQ11 KEYQ12 KEYQ13 KEYQ14 KEYQ15 TRIM0 TRIM1 TRIM2 MATCH0 VDD VSS
+.subckt replica_core CLK RST_N SEARCHQ KEYQ0 KEYQ1 KEYQ2 KEYQ3 KEYQ4 KEYQ5 KEYQ6 KEYQ7 KEYQ8 KEYQ9 KEYQ10 KEYQ11 KEYQ12 KEYQ13 KEYQ14 KEYQ15 TRIM0 TRIM1 TRIM2 MATCH0 MATCH1 VDD VSS
 xtimer CLK RST_N SEARCHQ VSS lat pre srst slen start wlen open VDD VSS search_timer
 xdelay start TRIM0 TRIM1 TRIM2 lat VDD VSS delay_line
 cw_pre pre VSS 16f
@@ -70,14 +70,35 @@ cw_slb14 slb14 VSS {10f + c_gates}
 cw_sl15 sl15 VSS {10f + c_gates}
 cw_slb15 slb15 VSS {10f + c_gates}
 
-* THE WORD
+* THE WORDS
+* Word 0 matches the key in full, word 1 misses it in its last bit.
 xw0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 VSS pre srst lat slen MATCH0 VDD VSS cam_word
+xw1 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 VSS pre srst lat slen MATCH1 VDD VSS cam_word
+
+* LAT OF EVERY CODE
+* Eight copies of the delay line, one a code, started with the timer's START through one buffer and loaded by
+* the LAT wire alone. The code-7 copy beside the loaded line at code 7 gives the delay that the sense
+* amplifiers add, the same for every code.
+xb_start startc start VDD VSS sg13g2_buf_4
+xcode0 startc VSS VSS VSS lat0 VDD VSS delay_line
+xcode1 startc VDD VSS VSS lat1 VDD VSS delay_line
+xcode2 startc VSS VDD VSS lat2 VDD VSS delay_line
+xcode3 startc VDD VDD VSS lat3 VDD VSS delay_line
+xcode4 startc VSS VSS VDD lat4 VDD VSS delay_line
+xcode5 startc VDD VSS VDD lat5 VDD VSS delay_line
+xcode6 startc VSS VDD VDD lat6 VDD VSS delay_line
+xcode7 startc VDD VDD VDD lat7 VDD VSS delay_line
+cw_lat0 lat0 VSS 16f
+cw_lat1 lat1 VSS 16f
+cw_lat2 lat2 VSS 16f
+cw_lat3 lat3 VSS 16f
+cw_lat4 lat4 VSS 16f
+cw_lat5 lat5 VSS 16f
+cw_lat6 lat6 VSS 16f
+cw_lat7 lat7 VSS 16f
 
 * SENSE LOADS
-* Fifteen more sense amplifiers load PRE, SRST, LAT and SLEN as in the core; each holds a full-match line.
-xsa1 ml1 pre srst lat slen match1 VDD VSS mlsa
-cl_ml1 ml1 VSS {c_ml}
-cl_match1 match1 VSS 8f
+* Fourteen more sense amplifiers load PRE, SRST, LAT and SLEN as in the core; each holds a full-match line.
 xsa2 ml2 pre srst lat slen match2 VDD VSS mlsa
 cl_ml2 ml2 VSS {c_ml}
 cl_match2 match2 VSS 8f
@@ -156,7 +177,9 @@ xb_trim1 trim1 in_trim1 vdrv 0 sg13g2_buf_2
 xb_trim2 trim2 in_trim2 vdrv 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
-xcore clk rst_n searchq keyq0 keyq1 keyq2 keyq3 keyq4 keyq5 keyq6 keyq7 keyq8 keyq9 keyq10 keyq11 keyq12 keyq13 keyq14 keyq15 trim0 trim1 trim2 match0 vdd 0 replica_core
+xcore clk rst_n searchq keyq0 keyq1 keyq2 keyq3 keyq4 keyq5 keyq6 keyq7 keyq8 keyq9 keyq10 keyq11 keyq12 keyq13 keyq14 keyq15 trim0 trim1 trim2 match0 match1 vdd 0 replica_core
 xl_match0 match0_b match0 vdrv 0 sg13g2_inv_1
 cl_match0 match0 0 8f
+xl_match1 match1_b match1 vdrv 0 sg13g2_inv_1
+cl_match1 match1 0 8f
 .end

@@ -1,7 +1,7 @@
 """Trim procedure of nascam: pick the sense-delay code of a process corner, then run the array with it.
 
-The code is chosen at 27 C and 1.2 V on the mismatch-free models of the corner's process, by a three-step
-bisection on the one-word replica. The array then runs at the corner itself, on the sample's models.
+The code is chosen at 27 C and 1.2 V on the mismatch-free models of the corner's process, from one search of the
+replica, which gives every code's LAT. The array then runs at the corner itself, on the sample's models.
 """
 
 import os
@@ -14,7 +14,7 @@ import measure
 import pattern
 
 BENCHES = Path(__file__).resolve().parent
-CODES = range(8)
+CODES = range(8)           # TRIM[2:0]; the replica's timer runs at the last
 GUARD = 1                  # codes added to the smallest passing one
 WINDOW_NS = 2.6            # search edge to DONE
 MARGIN_MV = 150            # least full-match minus single-miss ML at LAT
@@ -33,38 +33,22 @@ def decides(figures):
             and min(figures["dist_full_mv"], figures["dist_miss_mv"]) >= DISTANCE_MV)
 
 
-def bisect(evaluate, codes=CODES):
-    """Smallest code that decides, in log2(len(codes)) evaluations, taking that as monotonic in the code.
+def choose(seen, guard=GUARD):
+    """The smallest deciding code plus the guard, lowered while its DONE falls outside the window.
 
-    Returns (code, {code: figures}). Where no evaluated code decided, the slowest code is returned untested.
+    seen holds the figures of every code. Where no code decides, the slowest code is returned, and the smallest
+    deciding code is None. Returns (code, smallest deciding code).
     """
-    low, high, seen = 0, len(codes) - 1, {}
-    while low < high:
-        middle = (low + high) // 2
-        seen[codes[middle]] = evaluate(codes[middle])
-        if decides(seen[codes[middle]]):
-            high = middle
-        else:
-            low = middle + 1
-    return codes[low], seen
-
-
-def choose(evaluate, guard=GUARD, codes=CODES):
-    """The smallest passing code plus the guard, lowered while its DONE falls outside the window.
-
-    DONE grows with the code, so a code below one already seen inside the window needs no run of its own.
-    Returns (code, smallest passing code, {code: figures}).
-    """
-    smallest, seen = bisect(evaluate, codes)
+    codes = sorted(seen)
+    if missing := sorted(set(CODES) - set(codes)):
+        raise TrimError(f"the replica gives no figures for codes {missing}")
+    smallest = next((code for code in codes if decides(seen[code])), None)
+    if smallest is None:
+        return codes[-1], None
     code = min(smallest + guard, codes[-1])
-    while True:
-        if any(other >= code and figures["edge_done_ns"] <= WINDOW_NS for other, figures in seen.items()):
-            return code, smallest, seen
-        if code not in seen:
-            seen[code] = evaluate(code)
-        if seen[code]["edge_done_ns"] <= WINDOW_NS or code <= smallest:
-            return code, smallest, seen
+    while code > smallest and seen[code]["edge_done_ns"] > WINDOW_NS:
         code -= 1
+    return code, smallest
 
 
 # DECKS
@@ -104,7 +88,11 @@ def simulate(folder, name, text):
     return folder
 
 
-def main():
+def main(argv):
+    if len(argv) > 2 or argv[1:] not in ([], ["held"]):
+        print("usage: trim.py [held]  (run by signoff)", file=sys.stderr)
+        return 2
+    held = argv[1:] == ["held"]
     try:
         folder, header_path, netlist = Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -117,27 +105,44 @@ def main():
         nominal = nominal_header(header)
         replica = pattern.load(BENCHES / "replica.pattern")
         array = pattern.load(BENCHES / "array.pattern")
+        if replica.trim != CODES[-1]:
+            raise TrimError(f"the replica's timer must run at code {CODES[-1]}, not {replica.trim}")
 
-        def evaluate(code):
-            place = simulate(folder / f"replica{code}", "replica",
-                             deck(f"trim replica, code {code}", nominal, netlist, BENCHES / "replica.sp", code, root))
-            figures = measure.array_figures(measure.read_waveforms(place / "replica.dat"), replica, TRIM_VDD, words=[0])
-            print(f"* replica code {code}: errors {figures['errors']}, margin {figures['margin_mv']:.1f} mV, "
+        place = simulate(folder / "replica", "replica",
+                         deck("trim replica, every code", nominal, netlist, BENCHES / "replica.sp", replica.trim, root))
+        seen = measure.replica_figures(measure.read_waveforms(place / "replica.dat"), replica, TRIM_VDD, CODES)
+        for number, figures in seen.items():
+            print(f"* replica code {number}: errors {figures['errors']}, margin {figures['margin_mv']:.1f} mV, "
                   f"REF {figures['dist_full_mv']:.1f} and {figures['dist_miss_mv']:.1f} mV clear, "
-                  f"DONE {figures['edge_done_ns']:.3f} ns, {'decides' if decides(figures) else 'fails'}")
-            return figures
+                  f"LAT {figures['edge_lat_ns']:.3f} ns, DONE {figures['edge_done_ns']:.3f} ns, "
+                  f"{'decides' if decides(figures) else 'fails'}")
+        code, smallest = choose(seen)
 
-        code, smallest, seen = choose(evaluate)
-        place = simulate(folder / "array", "array", deck(f"array at code {code}", header, netlist, BENCHES / "array.sp", code, root))
-        figures = measure.array_figures(measure.read_waveforms(place / "array.dat"), array, vdd)
+        # ARRAY AT THE HELD CODE, AND AT THE DEFAULT CODE FOR THE HELD ROWS
+        runs = {}
+        for run in [code] + ([array.trim] if held and array.trim != code else []):
+            place = simulate(folder / f"array{run}", "array", deck(f"array at code {run}", header, netlist, BENCHES / "array.sp", run, root))
+            runs[run] = measure.array_figures(measure.read_waveforms(place / "array.dat"), array, vdd)
     except (TrimError, measure.WaveformError, pattern.PatternError, OSError) as error:
         print(f"trim.py: {error}", file=sys.stderr)
         return 1
-    replica_figures = {f"replica_{name}": seen[code][name] for name in ("margin_mv", "dist_full_mv", "dist_miss_mv", "edge_done_ns")
-                       if code in seen}
-    measure.write_figures({"code": code, "smallest_code": smallest} | replica_figures | figures, sys.stdout)
+    if smallest is None:
+        print("* no code decides on the replica: the slowest code is held")
+    figures = {"code": code, "smallest_code": CODES[-1] if smallest is None else smallest,
+               "replica_latch_errors": seen[CODES[-1]]["latch_errors"]}
+    figures |= {f"replica_{name}": seen[code][name] for name in ("margin_mv", "dist_full_mv", "dist_miss_mv", "edge_done_ns")}
+    if held:
+        for run, values in runs.items():
+            print(f"* array at code {run}: errors {values['errors']}, margin {values['margin_mv']:.1f} mV, "
+                  f"REF {values['dist_full_mv']:.1f} and {values['dist_miss_mv']:.1f} mV clear")
+        figures |= {"errors": sum(values["errors"] for values in runs.values()),
+                    "margin_mv": min(values["margin_mv"] for values in runs.values()),
+                    "dist_mv": min(min(values["dist_full_mv"], values["dist_miss_mv"]) for values in runs.values())}
+    else:
+        figures |= runs[code]
+    measure.write_figures(figures, sys.stdout)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -67,10 +67,15 @@ def array_waves(run, vdd, full=0.6, miss=0.3, ref=0.45, droop=0.01, lat_ns=1.2, 
     return waves
 
 
-def macro_waves(run, vdd, valid_ns=None, wrong_search=None, srst_late=False, stored_wrong=None):
-    """A whole-macro run whose outputs settle valid_ns[i] after search i's edge (default 2.0 ns)."""
+def macro_waves(run, vdd, valid_ns=None, wrong_search=None, srst_late=False, stored_wrong=None, clear_ns=None, blocks=None):
+    """A whole-macro run whose outputs clear clear_ns[i] (default 0.5 ns) and settle valid_ns[i] (default 2.0 ns)
+    after search i's edge. blocks: {name: supply current} of block supplies, which also make up the total."""
     time = grid(run)
     waves = {"time": time, "clk": clock(run, time, vdd), "supply": np.full_like(time, -1e-3)}
+    for name, current in (blocks or {}).items():
+        waves[f"supply_{name}"] = np.full_like(time, current)
+    if blocks:
+        waves["supply"] = np.full_like(time, sum(blocks.values()))
     expected = run.expected()
     outputs = {name: [] for name in ("addr0", "addr1", "addr2", "addr3", "hit")}
     pre, srst, slen, lat = [], [], [], []
@@ -78,11 +83,12 @@ def macro_waves(run, vdd, valid_ns=None, wrong_search=None, srst_late=False, sto
     for number, (index, key, address, hit) in enumerate(expected):
         edge = run.edge_ns(index) * 1e-9
         settle = edge + (valid_ns[number] if valid_ns else 2.0) * 1e-9
+        clear = edge + (clear_ns[number] if clear_ns else 0.5) * 1e-9
         if number == wrong_search:
             address ^= 1
         for bit in range(4):
-            outputs[f"addr{bit}"] += [(edge + 0.5e-9, 0), (settle, (address >> bit) & 1)]
-        outputs["hit"] += [(edge + 0.5e-9, 0), (settle, hit)]
+            outputs[f"addr{bit}"] += [(clear, 0), (settle, (address >> bit) & 1)]
+        outputs["hit"] += [(clear, 0), (settle, hit)]
         pre += [(edge + 0.1e-9, 0), (edge + 2.3e-9, 1)]
         srst += [(edge + 0.15e-9, 1), (edge + (0.5 if srst_late else 0.3) * 1e-9, 0)]
         slen += [(edge + 0.4e-9, 1), (edge + 1.8e-9, 0)]
@@ -102,4 +108,29 @@ def macro_waves(run, vdd, valid_ns=None, wrong_search=None, srst_late=False, sto
             if stored_wrong == (word, bit):
                 value ^= 1
             waves[f"q{word}_{bit}"] = np.full_like(time, value * vdd)
+    return waves
+
+
+def replica_waves(run, vdd, copy_ns=0.9, code_step_ns=0.05, lat_ns=1.4, done_ns=1.75, swapped_match=False):
+    """One replica search: word 0 holds 0.6 V, word 1 falls 0.5 V/ns and both REFs 0.25 V/ns from SLEN rising.
+
+    The unloaded LAT copies start rising copy_ns + code_step_ns * code after the edge, the loaded LAT at lat_ns;
+    every edge takes 50 ps, so each crosses half the supply 25 ps after its start.
+    """
+    time = grid(run)
+    edge = run.edge_ns(0) * 1e-9
+    slen_at = edge + 0.3e-9
+    waves = {"time": time, "clk": clock(run, time, vdd), "supply": np.full_like(time, -1e-3)}
+    waves["pre"] = steps(time, [(edge + 0.1e-9, 0), (edge + 2.2e-9, 1)], 1, vdd)
+    waves["slen"] = steps(time, [(slen_at, 1), (edge + done_ns * 1e-9, 0)], 0, vdd)
+    waves["lat"] = steps(time, [(edge + lat_ns * 1e-9, 1), (edge + 1.9e-9, 0)], 0, vdd)
+    for code in range(8):
+        waves[f"lat_code{code}"] = steps(time, [(edge + (copy_ns + code_step_ns * code) * 1e-9, 1)], 0, vdd)
+    since = np.clip(time - slen_at, 0, None) * 1e9
+    waves["ml0"] = np.full_like(time, 0.6)
+    waves["ml1"] = np.clip(0.6 - 0.5 * since, 0, None)
+    waves["ref0"] = waves["ref1"] = np.clip(0.6 - 0.25 * since, 0, None)
+    decided = time >= edge + (lat_ns + 0.2) * 1e-9
+    waves["match0"] = np.where(decided, 0.0 if swapped_match else vdd, 0.0)
+    waves["match1"] = np.where(decided, vdd if swapped_match else 0.0, 0.0)
     return waves

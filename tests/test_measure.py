@@ -49,6 +49,58 @@ def test_worst_of_nothing_fails():
         measure.worst([], min)
 
 
+# REPLICA
+@pytest.fixture(scope="module")
+def replica_pattern():
+    return pattern.load(ROOT / "benches" / "replica.pattern")
+
+
+def test_replica_known_answer(replica_pattern):
+    # Code c decides at 1.075 + 0.05 c ns after the edge starts (1.05 + 0.05 c after CLK crosses half the
+    # supply): the copy's crossing at 0.925 + 0.05 c plus the load's 0.15. Word 1 has then fallen for
+    # 0.775 + 0.05 c ns since SLEN rose.
+    seen = measure.replica_figures(synthetic.replica_waves(replica_pattern, VDD), replica_pattern, VDD)
+    assert sorted(seen) == list(range(8))
+    assert seen[0]["edge_lat_ns"] == pytest.approx(1.05, abs=0.005)
+    assert seen[7]["edge_lat_ns"] == pytest.approx(1.40, abs=0.005)
+    assert seen[0]["margin_mv"] == pytest.approx(387.5, abs=2)
+    assert seen[4]["margin_mv"] == pytest.approx(487.5, abs=2)
+    assert seen[0]["dist_full_mv"] == pytest.approx(193.75, abs=2)
+    assert seen[0]["dist_miss_mv"] == pytest.approx(193.75, abs=2)
+    assert seen[7]["edge_done_ns"] == pytest.approx(1.75, abs=0.005)
+    assert seen[0]["edge_done_ns"] == pytest.approx(1.40, abs=0.005)
+    assert all(figures["errors"] == 0 for figures in seen.values())
+    assert seen[7]["latch_errors"] == 0
+
+
+def test_replica_full_line_under_ref(replica_pattern):
+    # A full-match line at 0.34 V stays under REF until 1.34 ns after the edge: codes 0 to 5 decide it wrong.
+    waves = synthetic.replica_waves(replica_pattern, VDD)
+    waves["ml0"] = np.full_like(waves["time"], 0.34)
+    seen = measure.replica_figures(waves, replica_pattern, VDD)
+    assert [seen[code]["errors"] for code in range(8)] == [1, 1, 1, 1, 1, 1, 0, 0]
+    assert seen[0]["dist_full_mv"] < 0 < seen[7]["dist_full_mv"]
+
+
+def test_replica_swapped_latch(replica_pattern):
+    seen = measure.replica_figures(synthetic.replica_waves(replica_pattern, VDD, swapped_match=True), replica_pattern, VDD)
+    assert seen[7]["latch_errors"] == 2
+
+
+@pytest.mark.parametrize("missing", ["lat_code3", "ml1", "lat"])
+def test_replica_missing_signal_fails(replica_pattern, missing):
+    waves = synthetic.replica_waves(replica_pattern, VDD)
+    del waves[missing]
+    with pytest.raises(measure.WaveformError):
+        measure.replica_figures(waves, replica_pattern, VDD)
+
+
+def test_replica_needs_one_search(array_pattern):
+    waves = synthetic.replica_waves(array_pattern, VDD)
+    with pytest.raises(measure.WaveformError):
+        measure.replica_figures(waves, array_pattern, VDD)
+
+
 # ARRAY
 @pytest.fixture(scope="module")
 def array_pattern():
@@ -63,22 +115,25 @@ def test_array_known_answer(array_pattern):
     assert figures["dist_full_mv"] == pytest.approx(140, abs=1)
     assert figures["dist_miss_mv"] == pytest.approx(150, abs=1)
     assert figures["edge_done_ns"] == pytest.approx(1.8, abs=0.03)
-    assert figures["energy_core_pj"] == pytest.approx(6.0, rel=0.01)
+    assert figures["lat_rise_ns"] == pytest.approx(0.04, abs=0.002)
+    assert figures["vpre_spread_mv"] == pytest.approx(0, abs=0.1)
+    assert "energy_core_pj" not in figures
 
 
 @pytest.mark.parametrize("low,high", [(0, 15), (15, 0), (3, 9), (9, 3)])
 def test_array_takes_the_lowest_full_match(array_pattern, low, high):
-    # Words 0, 3, 9 and 15 all full-match in the first measured search.
+    # Words 0, 3, 9 and 15 all full-match in the measured search.
     levels = {low: 0.55, high: 0.62}
     figures = measure.array_figures(synthetic.array_waves(array_pattern, VDD, levels=levels), array_pattern, VDD)
     assert figures["margin_mv"] == pytest.approx(240, abs=1)
     assert figures["vpre_min_mv"] == pytest.approx(550, abs=1)
     assert figures["vpre_max_mv"] == pytest.approx(620, abs=1)
+    assert figures["vpre_spread_mv"] == pytest.approx(70, abs=1)
 
 
 def test_array_counts_wrong_decisions(array_pattern):
     figures = measure.array_figures(synthetic.array_waves(array_pattern, VDD, wrong=(4, 11)), array_pattern, VDD)
-    assert figures["errors"] == 2 * 3
+    assert figures["errors"] == 2 * 2
 
 
 def test_array_margin_sign(array_pattern):
@@ -133,6 +188,23 @@ def test_macro_wrong_address_and_stored_bit(macro_pattern):
 def test_macro_swapped_edges_give_negative_spacing(macro_pattern):
     figures, _ = measure.macro_figures(synthetic.macro_waves(macro_pattern, VDD, srst_late=True), macro_pattern, VDD)
     assert figures["spacing_srst_slen_ns"] == pytest.approx(-0.1, abs=0.02)
+
+
+def test_macro_energy_by_block(macro_pattern):
+    # 0.25 mA and 0.75 mA over a 5 ns period at 1.2 V: 1.5 and 4.5 pJ, 6 pJ in all.
+    waves = synthetic.macro_waves(macro_pattern, VDD, blocks={"logic": -0.25e-3, "word": -0.75e-3})
+    figures, _ = measure.macro_figures(waves, macro_pattern, VDD)
+    assert figures["energy_logic_pj"] == pytest.approx(1.5, rel=0.01)
+    assert figures["energy_word_pj"] == pytest.approx(4.5, rel=0.01)
+    assert figures["energy_pj"] == pytest.approx(6.0, rel=0.01)
+
+
+@pytest.mark.parametrize("clear", [[0.3, 0.8, 0.8, 0.8, 0.8], [0.8, 0.8, 0.8, 0.8, 0.3]])
+def test_macro_output_hold_is_the_earliest_change(macro_pattern, clear):
+    # The first search starts from reset with every output low, so only later searches can clear one.
+    waves = synthetic.macro_waves(macro_pattern, VDD, clear_ns=clear)
+    figures, _ = measure.macro_figures(waves, macro_pattern, VDD)
+    assert figures["t_hold_ns"] == pytest.approx(0.8 if clear[0] == 0.3 else 0.3, abs=0.03)
 
 
 def test_write_figures_rejects_nan(capsys):

@@ -1,6 +1,7 @@
-"""Write the README's simulation ledger: measured core-minutes of each bench in the last sign-off run.
+"""Write the README's simulation ledger: measured core-minutes of each check and bench in the last sign-off runs.
 
-Each run folder holds the command line that started it (*.cmd) and the log it wrote last; one run is one core.
+Every tool run of signoff leaves its command line (NAME.cmd) beside the log that it writes to the end (NAME);
+one run is one core. Runs are grouped by configuration, check and, for the specification's benches, bench.
 """
 
 import sys
@@ -9,39 +10,49 @@ from pathlib import Path
 from sections import fill
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ["nascam", "cam_word"]
 
 
-def minutes(folder):
-    started = [path.stat().st_mtime for path in folder.glob("*.cmd")]
-    ended = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
-    if not started:
-        raise ValueError(f"{folder} has no command line, so its start is unknown")
-    return (max(ended) - min(started)) / 60
+def minutes(command):
+    """Minutes from a run's command line to the last write of its log."""
+    log = command.with_suffix("")
+    if not log.is_file():
+        raise ValueError(f"{command} has no log beside it, so its end is unknown")
+    return max(0.0, log.stat().st_mtime - command.stat().st_mtime) / 60
 
 
-def ledger(spec):
-    lines = ["| bench | runs | core-minutes | longest run, minutes |", "|---|---|---|---|"]
+def group(config, command):
+    parts = command.relative_to(config).parts
+    if len(parts) > 2 and parts[0] == "spec":
+        return f"{config.name} {parts[1]}"
+    return f"{config.name} {parts[0] if len(parts) > 1 else 'setup'}"
+
+
+def ledger(configs):
+    runs = {}
+    for config in configs:
+        if not config.is_dir():
+            raise ValueError(f"{config} is missing; run signoff run on its configuration first")
+        for command in sorted(config.rglob("*.cmd")):
+            runs.setdefault(group(config, command), []).append(minutes(command))
+    if not runs:
+        raise ValueError("no run found")
+    lines = ["| configuration and check | runs | core-minutes | longest run, minutes |", "|---|---|---|---|"]
     total = 0.0
-    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        runs = [minutes(folder) for folder in sorted(bench.iterdir()) if folder.is_dir()]
-        if not runs:
-            continue
-        total += sum(runs)
-        lines.append(f"| {bench.name} | {len(runs)} | {sum(runs):.0f} | {max(runs):.1f} |")
+    for name, times in runs.items():
+        total += sum(times)
+        lines.append(f"| {name} | {len(times)} | {sum(times):.1f} | {max(times):.1f} |")
     lines.append(f"| all | | {total:.0f} | |")
     return "\n".join(lines), total
 
 
 def main(argv):
-    spec = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "nascam" / "spec"
-    if not spec.is_dir():
-        print(f"ledger.py: {spec} is missing; run signoff run signoff/nascam.toml first", file=sys.stderr)
-        return 1
-    table, total = ledger(spec)
-    readme = ROOT / "README.md"
+    configs = [Path(path) for path in argv[1:]] or [ROOT / "build" / "signoff" / name for name in CONFIGS]
     try:
+        table, total = ledger(configs)
+        readme = ROOT / "README.md"
         readme.write_text(fill(readme.read_text(), "ledger", table, "scripts/ledger.py"))
-    except ValueError as error:
+    except (ValueError, OSError) as error:
         print(f"ledger.py: {error}", file=sys.stderr)
         return 1
     print(f"{total:.0f} core-minutes")

@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PATTERN  ?= benches/macro.pattern
 
-.PHONY: all rtl test search stimulus
+.PHONY: all rtl test search stimulus crossings
 
 all: rtl
 
@@ -33,6 +33,10 @@ stimulus:
 # USE: one simulation of the whole macro at tt, a line per search
 search: rtl
 	python3 scripts/search.py $(PATTERN)
+
+# CROSSINGS: every block bench at the other ends of supply and temperature, outside CI
+crossings: rtl
+	python3 scripts/crossings.py
 
 # TESTS: the measurement code, then the sign-off of every configuration
 test: rtl

@@ -196,7 +196,7 @@ xw bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 bl
 .ic v(xw.xc15.q)={0} v(xw.xc15.qb)={vdd}
 .ic v(xw.ml)=0 v(xw.xsa.ref)=0
 
-.save v(xw.ml) v(xw.xsa.ref) v(match) v(lat) v(pre) v(srst) v(slen) v(wl) v(sl15) v(slb15) v(xw.xc0.q) v(xw.xc1.q) v(xw.xc2.q) v(xw.xc3.q) v(xw.xc4.q) v(xw.xc5.q) v(xw.xc6.q) v(xw.xc7.q) v(xw.xc8.q) v(xw.xc9.q) v(xw.xc10.q) v(xw.xc11.q) v(xw.xc12.q) v(xw.xc13.q) v(xw.xc14.q) v(xw.xc15.q) v(vdd) i(v_vdd)
+.save v(xw.ml) v(xw.xsa.ref) v(match) v(lat) v(pre) v(srst) v(slen) v(wl) v(sl15) v(slb15) v(xw.xc0.q) v(xw.xc1.q) v(xw.xc2.q) v(xw.xc3.q) v(xw.xc4.q) v(xw.xc5.q) v(xw.xc6.q) v(xw.xc7.q) v(xw.xc8.q) v(xw.xc9.q) v(xw.xc10.q) v(xw.xc11.q) v(xw.xc12.q) v(xw.xc13.q) v(xw.xc14.q) v(xw.xc15.q) v(vdd) i(v_vdd) @n.xw.xsa.xn1.nsg13_lv_nmos[ids] @n.xw.xsa.xn6.nsg13_lv_nmos[ids]
 
 .control
 tran 5p 19.9n
@@ -306,12 +306,28 @@ meas tran tm2 when v(match)=$&vhalf rise=1 from=12.5n > /dev/null
 * ENERGY of the word from its own supply, one 5 ns period from the search edge
 meas tran qmiss integ i(v_vdd) from=7.5n to=12.5n > /dev/null
 meas tran qfull integ i(v_vdd) from=12.5n to=17.5n > /dev/null
+* SPLIT of the word's energy: the channel current of the ML and REF precharge devices carries the
+* restore and the bleed; the rest of the word's supply is the sense amplifier's latch side.
+meas tran qml_miss integ @n.xw.xsa.xn1.nsg13_lv_nmos[ids] from=7.5n to=12.5n > /dev/null
+meas tran qref_miss integ @n.xw.xsa.xn6.nsg13_lv_nmos[ids] from=7.5n to=12.5n > /dev/null
+meas tran qml_full integ @n.xw.xsa.xn1.nsg13_lv_nmos[ids] from=12.5n to=17.5n > /dev/null
+meas tran qref_full integ @n.xw.xsa.xn6.nsg13_lv_nmos[ids] from=12.5n to=17.5n > /dev/null
+* IDLE CURRENT of the word at the end of the last precharge
+meas tran iidle avg i(v_vdd) from=12.2n to=12.5n > /dev/null
 * FIGURES
 let e_miss_fj = -1e15*qmiss*vddv
 let e_full_fj = -1e15*qfull*vddv
 let vpre_first_mv = 1000*vp0
 let vpre_mv = 1000*vp2
 let vpre_after_match_mv = 1000*vp3
+let pre_spread_mv = 1000*abs(vp3 - vp2)
+let e_ml_miss_fj = 1e15*qml_miss*vddv
+let e_ref_miss_fj = 1e15*qref_miss*vddv
+let e_latch_miss_fj = e_miss_fj - e_ml_miss_fj - e_ref_miss_fj
+let e_ml_full_fj = 1e15*qml_full*vddv
+let e_ref_full_fj = 1e15*qref_full*vddv
+let e_latch_full_fj = e_full_fj - e_ml_full_fj - e_ref_full_fj
+let i_idle_ua = -1e6*iidle
 let droop_mv = 1000*(vp2 - ml2)
 let margin_mv = 1000*(ml2 - ml3)
 let dist_full_mv = 1000*(ml2 - rf2)
@@ -328,6 +344,7 @@ let t_match_ns = 1e9*(tm2 - tl2)
 print vpre_first_mv
 print vpre_mv
 print vpre_after_match_mv
+print pre_spread_mv
 print droop_mv
 print margin_mv
 print dist_full_mv
@@ -343,6 +360,13 @@ print t_lat_ns
 print t_match_ns
 print e_miss_fj
 print e_full_fj
+print e_ml_miss_fj
+print e_ref_miss_fj
+print e_latch_miss_fj
+print e_ml_full_fj
+print e_ref_full_fj
+print e_latch_full_fj
+print i_idle_ua
 print search_errors
 print write_errors
 .endc

@@ -2,15 +2,20 @@
 * ML PRECHARGE
 XN1 VDD PRE ML VSS sg13_lv_nmos w=1u l=0.13u      $ ML to VDD - VTHN; 11 mV sigma
 XN2 ML PRE b1 VSS sg13_lv_nmos w=0.15u l=0.13u    $ bleed switch, ML side
-XN3 b1 VDD VSS VSS sg13_lv_nmos w=0.15u l=10u     $ bleed, 1.5 to 2 uA
-* The bleed device's 1.5 um2 gate sits at VDD: gated by PRE, it coupled 250 mV of PRE's fall into ML.
-XP4 preb PRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ PRE inverter, light load
-XN4 preb PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XN12 b1 preb b3 VSS sg13_lv_nmos w=0.15u l=0.13u  $ bleed window
+XN3 b3 VDD VSS VSS sg13_lv_nmos w=0.15u l=4u      $ bleed, about 5 uA in the window
+* The bleed conducts only while preb falls after PRE rises, so no bleed current flows in the idle;
+* ML and REF then creep up together.
+XP4 preb PRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ PRE inverter, fast rise
+XN14 preb VDD p4 VSS sg13_lv_nmos w=0.15u l=6u    $ slow fall: the bleed window
+XN4 p4 PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* Below the switch, the long device's channel took preb's charge at once and shut the window.
 XN5 ML preb ML VSS sg13_lv_nmos w=0.3u l=0.13u    $ dummy: cancels PRE feedthrough
 * REFERENCE PRECHARGE
 XN6 VDD PRE ref VSS sg13_lv_nmos w=1u l=0.13u     $ matches XN1
 XN7 ref PRE b2 VSS sg13_lv_nmos w=0.15u l=0.13u   $ matches XN2
-XN8 b2 VDD VSS VSS sg13_lv_nmos w=0.15u l=10u     $ matches XN3
+XN13 b2 preb b4 VSS sg13_lv_nmos w=0.15u l=0.13u  $ matches XN12
+XN8 b4 VDD VSS VSS sg13_lv_nmos w=0.15u l=4u      $ matches XN3
 XN9 ref preb ref VSS sg13_lv_nmos w=0.3u l=0.13u  $ matches XN5
 * REFERENCE LINE
 * REF runs beside ML as a dummy line of the same length, so that REF and ML see about the same
@@ -20,44 +25,46 @@ cw_ref ref VSS 11f
 * Two inverters stand in for the searchline driver's delay from SLEN to SL.
 XP10 sln SLEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
 XN10 sln SLEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XP11 sld sln VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ drives 7 replica gates
+XP11 sld sln VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ drives one replica gate
 XN11 sld sln VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * Seven compare stacks in series. A single miss empties ML well before LAT, so a half-strength
 * replica would put REF near 0 V; at a seventh of a stack's current REF sits near V_pre/2 at LAT.
+* While searching, every gate of the stack is high, as when all seven SL gates were switched; only
+* the second device switches, so sld drives one gate. r2 to r13 then rest at VSS.
 XR1 ref VDD r1 VSS sg13_lv_nmos w=0.15u l=0.13u  $ data device, gate high
 XR2 r1 sld r2 VSS sg13_lv_nmos w=0.15u l=0.13u   $ SL device
 XR3 r2 VDD r3 VSS sg13_lv_nmos w=0.15u l=0.13u
-XR4 r3 sld r4 VSS sg13_lv_nmos w=0.15u l=0.13u
+XR4 r3 VDD r4 VSS sg13_lv_nmos w=0.15u l=0.13u
 XR5 r4 VDD r5 VSS sg13_lv_nmos w=0.15u l=0.13u
-XR6 r5 sld r6 VSS sg13_lv_nmos w=0.15u l=0.13u
+XR6 r5 VDD r6 VSS sg13_lv_nmos w=0.15u l=0.13u
 XR7 r6 VDD r7 VSS sg13_lv_nmos w=0.15u l=0.13u
-XR8 r7 sld r8 VSS sg13_lv_nmos w=0.15u l=0.13u
+XR8 r7 VDD r8 VSS sg13_lv_nmos w=0.15u l=0.13u
 XR9 r8 VDD r9 VSS sg13_lv_nmos w=0.15u l=0.13u
-XR10 r9 sld r10 VSS sg13_lv_nmos w=0.15u l=0.13u
+XR10 r9 VDD r10 VSS sg13_lv_nmos w=0.15u l=0.13u
 XR11 r10 VDD r11 VSS sg13_lv_nmos w=0.15u l=0.13u
-XR12 r11 sld r12 VSS sg13_lv_nmos w=0.15u l=0.13u
+XR12 r11 VDD r12 VSS sg13_lv_nmos w=0.15u l=0.13u
 XR13 r12 VDD r13 VSS sg13_lv_nmos w=0.15u l=0.13u
-XR14 r13 sld VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XR14 r13 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * SENSE AMPLIFIER, STAGE 1
 * PMOS inputs: ML is 0.45 V at ss, under an NMOS threshold. While LAT is high dm and dr charge
 * from 0 V, the side with the lower input faster. A strong tail let both inputs run as free current
 * sources when both gates were low (ML 0 V, REF 0.2 V): dm and dr rose together and stage-2 offset
 * decided; the limited tail steers its current to the lower input.
-XP20 latb LAT VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XN20 latb LAT VSS VSS sg13_lv_nmos w=1u l=0.13u    $ skewed: fast fall fires stage 1
+XP20 latb LAT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XN20 latb LAT VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ skewed: fast fall fires stage 1
 XP21 t latb VDD VDD sg13_lv_pmos w=0.5u l=0.13u    $ tail, current-limited: inputs steer
 XP22 dm ML t VDD sg13_lv_pmos w=2u l=0.3u          $ ML input, 2.8 mV sigma
 XP23 dr ref t VDD sg13_lv_pmos w=2u l=0.3u         $ REF input, matches XP22
-XN21 dm latb VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ reset while LAT low
-XN22 dr latb VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ reset while LAT low
+XN21 dm latb VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ reset while LAT low
+XN22 dr latb VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ reset while LAT low
 * SENSE AMPLIFIER, STAGE 2
 * om and orr are held at VDD by XP26/XP27 until dm/dr rise; the side released first falls.
 * ML above REF: orr falls (match). The tail must open before dm/dr reset: released while the
 * tail still conducted, the rising side pulled the other one low and set a held MATCH.
-XP19 latd latb VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ stage 2 delay
-XN19 latd latb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XN23 u LAT u2 VSS sg13_lv_nmos w=2u l=0.13u        $ tail, off at once when LAT falls
-XN29 u2 latd VSS VSS sg13_lv_nmos w=2u l=0.13u     $ tail, on one inverter after stage 1
+XP19 latd latb VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ stage 2 delay, minimum
+XN19 latd latb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XN23 u LAT u2 VSS sg13_lv_nmos w=1u l=0.13u        $ tail, off at once when LAT falls
+XN29 u2 latd VSS VSS sg13_lv_nmos w=1u l=0.13u     $ tail, on one inverter after stage 1
 XN24 om orr u VSS sg13_lv_nmos w=0.5u l=0.13u      $ latch pair
 XN25 orr om u VSS sg13_lv_nmos w=0.5u l=0.13u      $ latch pair
 XP24 om orr VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ latch pair
@@ -65,19 +72,17 @@ XP25 orr om VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ latch pair
 XP26 om dm VDD VDD sg13_lv_pmos w=0.3u l=0.13u     $ release
 XP27 orr dr VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ release
 * OUTPUT LATCH
-* MATCH = not(orr and b), b = not(om and MATCH and not SRST). om and orr each drive one equal
-* gate with its NMOS at VSS: unequal loads here gave 60 mV of offset.
-* SRST clears MATCH while LAT is low (orr high); the timer never raises both.
-XP28 srstb SRST VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
-XN28 srstb SRST VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XP30 MATCH orr VDD VDD sg13_lv_pmos w=1u l=0.13u   $ drives one gate and 5 fF
-XP31 MATCH b VDD VDD sg13_lv_pmos w=0.3u l=0.13u   $ hold
+* MATCH = not(orr and b), b = not(om and MATCH). om and orr each drive one equal gate with its NMOS
+* at VSS: unequal loads here gave 60 mV of offset.
+* SRST clears MATCH while LAT is low (orr high); the timer never raises both. XN33 overrides the
+* hold device XP31 until b rises; against a 0.3 um hold device MATCH stayed at 0.35 V at ss.
+XP30 MATCH orr VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives one gate and 5 fF
+XP31 MATCH b VDD VDD sg13_lv_pmos w=0.15u l=0.13u  $ hold, weak: SRST overrides it
 XN30 m1 orr VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XN31 MATCH b m1 VSS sg13_lv_nmos w=0.5u l=0.13u
-XP32 b om VDD VDD sg13_lv_pmos w=1u l=0.13u        $ matches XP30
+XN31 MATCH b m1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XN33 MATCH SRST VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ clear, 8 times XP31
+XP32 b om VDD VDD sg13_lv_pmos w=1u l=0.13u      $ matches XP30
 XP33 b MATCH VDD VDD sg13_lv_pmos w=0.3u l=0.13u   $ hold
-XP34 b srstb VDD VDD sg13_lv_pmos w=0.3u l=0.13u   $ clear
 XN32 m2 om VSS VSS sg13_lv_nmos w=0.5u l=0.13u     $ matches XN30
-XN33 m3 srstb m2 VSS sg13_lv_nmos w=0.5u l=0.13u
-XN34 b MATCH m3 VSS sg13_lv_nmos w=0.5u l=0.13u
+XN34 b MATCH m2 VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends

@@ -1,0 +1,22 @@
+# mlsa: energy cut, bleed window and output clear (schematic)
+
+Figures from `word` (one word, the single-miss period, one 5 ns period from the edge) unless named.
+
+- Before: 114 fJ a word at tt, of which ML precharge and bleed 38 fJ, REF 20 fJ, latch side 56 fJ; the
+  bleeds drew about 4 uA a word through the whole idle. After: 99 fJ at tt (ML 34, REF 15, latch side 51),
+  idle 0.8 uA a word at tt including the cells.
+- Stage-2 pull-downs gated each by its own stage-1 node (dm, dr) in place of the delayed tail removed the
+  stage-2 crowbar, but at ss an NMOS gated by dr conducts only once dr passes about 0.8 V: orr fell 0.29 ns
+  after LAT, MATCH 0.45 ns after LAT, 2 errors (word, ss). Back to the delayed shared tail, with the delay
+  inverter at minimum size and the two tail devices at 1 um.
+- SRST cleared MATCH through one NMOS against a 0.3 um hold PMOS without the SRST inverter: at ss MATCH
+  stayed at 0.35 V through the 0.2 ns pulse and the next single miss read as a match (word, ss). The hold
+  device is now 0.15 um against a 0.6 um clear device: 0 errors at tt and ss.
+- Bleed window from a slow fall of preb: with the long current-limiting device below the PRE switch, its
+  channel took preb's charge at once (preb 1.2 to 0.47 V in 0.1 ns), the window closed and the spread
+  between histories was 14 mV (word, tt and ss). With the long device above the switch, preb falls over
+  about 1 ns and the spread is 3.0 mV at tt, 3.6 at ss, 2.1 at ff.
+- Without a bleed the spread is 20 to 25 mV at tt, ss and ff (word).
+- Open: after 240 ns of idle at ff REF sits 80 mV above ML (idle, ff: ML 1058 mV, REF 1137 mV); both
+  decisions are right (distances 346 and 396 mV), but the lines do not creep together: REF has less
+  capacitance and no cell leakage.

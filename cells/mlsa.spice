@@ -2,20 +2,16 @@
 * ML PRECHARGE
 XN1 VDD PRE ML VSS sg13_lv_nmos w=1u l=0.13u      $ ML to VDD - VTHN; 11 mV sigma
 XN2 ML PRE b1 VSS sg13_lv_nmos w=0.15u l=0.13u    $ bleed switch, ML side
-XN12 b1 preb b3 VSS sg13_lv_nmos w=0.15u l=0.13u  $ bleed window
-XN3 b3 VDD VSS VSS sg13_lv_nmos w=0.15u l=4u      $ bleed, about 5 uA in the window
-* The bleed conducts only while preb falls after PRE rises, so no bleed current flows in the idle;
-* ML and REF then creep up together.
-XP4 preb PRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ PRE inverter, fast rise
-XN14 preb VDD p4 VSS sg13_lv_nmos w=0.15u l=6u    $ slow fall: the bleed window
-XN4 p4 PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* Below the switch, the long device's channel took preb's charge at once and shut the window.
+XN3 b1 VDD VSS VSS sg13_lv_nmos w=0.15u l=10u     $ bleed, 1.5 to 2 uA
+* The bleed device's 1.5 um2 gate sits at VDD: gated by PRE, it coupled 250 mV of PRE's fall into ML.
+* A bleed cut by a window after PRE rises let lines left precharged creep 170 mV above restored ones (array, ss).
+XP4 preb PRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ PRE inverter, light load
+XN4 preb PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XN5 ML preb ML VSS sg13_lv_nmos w=0.3u l=0.13u    $ dummy: cancels PRE feedthrough
 * REFERENCE PRECHARGE
 XN6 VDD PRE ref VSS sg13_lv_nmos w=1u l=0.13u     $ matches XN1
 XN7 ref PRE b2 VSS sg13_lv_nmos w=0.15u l=0.13u   $ matches XN2
-XN13 b2 preb b4 VSS sg13_lv_nmos w=0.15u l=0.13u  $ matches XN12
-XN8 b4 VDD VSS VSS sg13_lv_nmos w=0.15u l=4u      $ matches XN3
+XN8 b2 VDD VSS VSS sg13_lv_nmos w=0.15u l=10u     $ matches XN3
 XN9 ref preb ref VSS sg13_lv_nmos w=0.3u l=0.13u  $ matches XN5
 * REFERENCE LINE
 * REF runs beside ML as a dummy line of the same length, so that REF and ML see about the same

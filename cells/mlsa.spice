@@ -59,8 +59,8 @@ XN22 dr latb VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ reset while LAT low
 * tail still conducted, the rising side pulled the other one low and set a held MATCH.
 XP19 latd latb VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ stage 2 delay, minimum
 XN19 latd latb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XN23 u LAT u2 VSS sg13_lv_nmos w=1u l=0.13u        $ tail, off at once when LAT falls
-XN29 u2 latd VSS VSS sg13_lv_nmos w=1u l=0.13u     $ tail, on one inverter after stage 1
+XN23 u LAT u2 VSS sg13_lv_nmos w=2u l=0.13u        $ tail, off at once when LAT falls; at 1 um MATCH took 0.36 ns at ss
+XN29 u2 latd VSS VSS sg13_lv_nmos w=2u l=0.13u     $ tail, on one inverter after stage 1
 XN24 om orr u VSS sg13_lv_nmos w=0.5u l=0.13u      $ latch pair
 XN25 orr om u VSS sg13_lv_nmos w=0.5u l=0.13u      $ latch pair
 XP24 om orr VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ latch pair

@@ -123,3 +123,72 @@ Second review
      - Budget the precharge pair, latch pair, compare stack and REF replica together from block mismatch runs,
        and require 6 sigma from REF at the trimmed code. Not built yet.
      - ``trim`` ``errors`` over 30 samples (no sigma figure yet)
+
+Review of the first build
+-------------------------
+
+The first build was read as netlists and waveforms and measured outside the sign-off (an energy split by block
+at tt, the supply and temperature crossings of each process, the held trim code at the far ends), and the
+revised plan was then reviewed by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A search costs 5.21 pJ at tt against 3 pJ, and no bench prints where it goes.
+     - high
+     - Each block's energy is measured on its own supply; the cuts go where the energy is far above the CV^2
+       of the nodes switched.
+     - ``macro`` ``energy_pj`` and ``energy_<block>_pj`` at every corner
+   * - V2
+     - LAT rises over about 0.5 ns with a notch, so the 16 sense amplifiers fire at their own thresholds.
+     - medium
+     - A regenerating stage between the starved node and the LAT driver.
+     - ``array`` ``lat_rise_ns`` at every corner (at most 0.1 ns at tt)
+   * - V3
+     - The sign-off costs 529 core-minutes, 451 of them in replica runs that repeat in every sample.
+     - high
+     - One replica search a sample gives every code's LAT and lines; the array stops once PRE rises after its
+       last search.
+     - the README's ledger
+   * - V4
+     - The specification asks for a script of the project's own for LU.b and the wide-metal spacing rules.
+     - low
+     - None built: the sign-off's drc runs the kit's deck, which holds both rules.
+     - ``signoff/pending`` and the README say so
+   * - V5
+     - REF drawn beside ML couples its fall into a floating full-match line (about 50 mV at ff).
+     - high
+     - A VSS shield track between ML and REF; extracted coupling under 1 fF.
+     - ``scripts/coupling.py`` on the extracted word; ``word_margin``
+   * - V6
+     - Six lines of the first energy budget were under the CV^2 of the nodes they switch.
+     - medium
+     - The budget gives each part's floor.
+     - as V1
+   * - V7
+     - The verification budget was under the measured runs.
+     - medium
+     - Budget from measured runs, capped at 360 core-minutes.
+     - the README's ledger
+   * - V8
+     - Halving the matching-critical devices for energy spends the offset budget.
+     - high
+     - The ML and REF precharge pair and the latch input pair keep their sizes.
+     - ``search_errors`` over 30 samples at ss and ff; the word bench with 30 samples at ss
+   * - V9
+     - A weak or windowed bleed brings back the history dependence of R4.
+     - high
+     - The bleed conducts through the precharge phase.
+     - ``array`` ``vpre_spread_mv`` at every corner; the ``idle`` bench at ff
+   * - V10
+     - HIT falls to 0 between two hits, from 0.73 to 1.64 ns after the edge.
+     - low
+     - The datasheet gives the output hold and valid times.
+     - ``macro`` ``t_hold_ns`` beside ``t_search_ns``

@@ -2,6 +2,7 @@ search_timer: cycle ordering from reset through a write and three searches
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
+VDDT vddt 0 {vdd}
 
 * STIMULUS
 * Edges every 5 ns from 2 ns, CLK high for 2.5 ns. RST_N is low over the first two edges (with SEARCH
@@ -28,7 +29,8 @@ xlsearch searchq search open VDD VSS sg13g2_dlhq_1
 xlwe weq we open VDD VSS sg13g2_dlhq_1
 
 * DEVICES UNDER TEST
-xtimer clk rst_n searchq weq lat pre srst slen start wlen open VDD VSS search_timer
+* The timer has its own supply VDDT, so its energy is read alone.
+xtimer clk rst_n searchq weq lat pre srst slen start wlen open vddt VSS search_timer
 xdelay start trim0 trim1 trim2 lat VDD VSS delay_line
 xsl VDD slen sl slb VDD VSS sl_driver
 
@@ -47,7 +49,7 @@ copen open VSS 60f
 cwlen wlen VSS 10f
 xiwlen wlenb wlen VDD VSS sg13g2_inv_1
 
-.save i(VCLKI) v(clk) v(rst_n) v(searchq) v(weq) v(pre) v(srst) v(slen) v(start) v(lat) v(wlen) v(open) v(sl) v(xtimer.done) v(VDD)
+.save i(VCLKI) v(clk) v(rst_n) v(searchq) v(weq) v(pre) v(srst) v(slen) v(start) v(lat) v(wlen) v(open) v(sl) v(xtimer.done) v(VDD) i(VDDT)
 .tran 5p 36n
 
 .control
@@ -272,6 +274,9 @@ meas tran qclk integ i(VCLKI) from=16.9n to=17.6n
 let clk_cin_ff = 1e15 * qclk / vsup
 let retrigger_mv = 1000 * max(max(retrigger_1, retrigger_2), retrigger_3)
 let min_period_ns = max(edge_to_pre_high_ns_1, edge_to_pre_high_ns_3) + 1.5
+let e1_end = e1 + 5e-9
+meas tran qtimer integ i(VDDT) from=$&e1 to=$&e1_end
+let energy_fj = -1e15 * qtimer * vsup
 echo "edge_to_open_low_ns = $&edge_to_open_low_ns"
 echo "edge_to_pre_low_ns = $&edge_to_pre_low_ns"
 echo "edge_to_srst_high_ns = $&edge_to_srst_high_ns"
@@ -316,5 +321,6 @@ echo "reset_moves_mv = $&reset_moves_mv"
 echo "idle_moves_mv = $&idle_moves_mv"
 echo "retrigger_mv = $&retrigger_mv"
 echo "clk_cin_ff = $&clk_cin_ff"
+echo "energy_fj = $&energy_fj"
 .endc
 .end

@@ -2,94 +2,66 @@
 
 * TRIM INVERSION
 * A set TRIM bit turns its leg off, so code 0 is fastest and code 7 runs on the base leg alone.
-XMT0N TB0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMT0P TB0 TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMT1N TB1 TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMT1P TB1 TRIM1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMT2N TB2 TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMT2P TB2 TRIM2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMT0N TB0 TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMT0P TB0 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMT1N TB1 TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMT1P TB1 TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMT2N TB2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMT2P TB2 TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
-* STARVED STAGE 1
-* Every unit is a two-high stack of minimum NMOS like a compare stack, so the delay follows the
-* matchline pull-down over process, supply and temperature. Units are repeated, not widened: a 0.15 um
-* device carries less than half the current of a 0.3 um one, which would make the odd codes uneven.
-XMP1 S1 START VDD VDD sg13_lv_pmos w=1u l=0.13u          $ reset, S1 high while START is low
-XMN1 S1 START F1 VSS sg13_lv_nmos w=2u l=0.13u           $ launch switch, never limits the current
-XMC1 VSS S1 VSS VSS sg13_lv_nmos w=4.6u l=1.5u           $ timing capacitor, about 90 fF: code 4 near 0.7 ns at tt
-* base leg, 5 units: code 7 at ss within 1.6 ns
-XMB10A F1 VDD B1 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB10B B1 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB11A F1 VDD B1 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB11B B1 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB12A F1 VDD B1 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB12B B1 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB13A F1 VDD B1 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB13B B1 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB14A F1 VDD B1 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB14B B1 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* STARVED STAGE
+* One stage on a small timing node: its energy goes as the starved current times the delay, so the current
+* is cut rather than the node made large. The base leg is a stack of minimum NMOS, the compare stack's
+* device, so code 7 follows the matchline pull-down over process, supply and temperature. The trim units
+* are identical long two-high stacks repeated 1, 2 and 4 times, so each bit weighs twice the one below.
+* The launch switch sits on the S side: the legs' inner nodes start at VSS and take their charge from S,
+* not from VDD.
+XMRS S START VDD VDD sg13_lv_pmos w=0.3u l=0.13u         $ reset, S high while START is low
+XMLN S START F VSS sg13_lv_nmos w=0.3u l=0.13u          $ launch switch
+XMCS VSS S VSS VSS sg13_lv_nmos w=0.95u l=1u           $ timing capacitor, about 14 fF: code 4 about 0.9 ns at ss
+* base leg, six high: about 16 uA at tt, code 7 at ss within the edge-to-DONE window
+XMB0 F VDD B1 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMB1 B1 VDD B2 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMB2 B2 VDD B3 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMB3 B3 VDD B4 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMB4 B4 VDD B5 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMB5 B5 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * TRIM0 leg, 1 unit
-XML100A F1 TB0 L10 VSS sg13_lv_nmos w=0.15u l=0.13u
-XML100B L10 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMU00A F TB0 U00 VSS sg13_lv_nmos w=0.15u l=4u   $ unit, about 2.3 uA at tt
+XMU00B U00 VDD VSS VSS sg13_lv_nmos w=0.15u l=4u
 * TRIM1 leg, 2 units
-XML110A F1 TB1 L11 VSS sg13_lv_nmos w=0.15u l=0.13u
-XML110B L11 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XML111A F1 TB1 L11 VSS sg13_lv_nmos w=0.15u l=0.13u
-XML111B L11 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMU10A F TB1 U10 VSS sg13_lv_nmos w=0.15u l=4u
+XMU10B U10 VDD VSS VSS sg13_lv_nmos w=0.15u l=4u
+XMU11A F TB1 U11 VSS sg13_lv_nmos w=0.15u l=4u
+XMU11B U11 VDD VSS VSS sg13_lv_nmos w=0.15u l=4u
 * TRIM2 leg, 4 units
-XML120A F1 TB2 L12 VSS sg13_lv_nmos w=0.15u l=0.13u
-XML120B L12 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XML121A F1 TB2 L12 VSS sg13_lv_nmos w=0.15u l=0.13u
-XML121B L12 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XML122A F1 TB2 L12 VSS sg13_lv_nmos w=0.15u l=0.13u
-XML122B L12 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XML123A F1 TB2 L12 VSS sg13_lv_nmos w=0.15u l=0.13u
-XML123B L12 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMU20A F TB2 U20 VSS sg13_lv_nmos w=0.15u l=4u
+XMU20B U20 VDD VSS VSS sg13_lv_nmos w=0.15u l=4u
+XMU21A F TB2 U21 VSS sg13_lv_nmos w=0.15u l=4u
+XMU21B U21 VDD VSS VSS sg13_lv_nmos w=0.15u l=4u
+XMU22A F TB2 U22 VSS sg13_lv_nmos w=0.15u l=4u
+XMU22B U22 VDD VSS VSS sg13_lv_nmos w=0.15u l=4u
+XMU23A F TB2 U23 VSS sg13_lv_nmos w=0.15u l=4u
+XMU23B U23 VDD VSS VSS sg13_lv_nmos w=0.15u l=4u
 
-XMR1N R1 S1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMR1P R1 S1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-
-* STARVED STAGE 2
-XMP2 S2 R1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMP2R S2 START VDD VDD sg13_lv_pmos w=1u l=0.13u         $ reset from START, not through stage 1
-XMN2 S2 R1 F2 VSS sg13_lv_nmos w=2u l=0.13u
-XMC2 VSS S2 VSS VSS sg13_lv_nmos w=4.6u l=1.5u
-* base leg, 5 units: code 7 at ss within 1.6 ns
-XMB20A F2 VDD B2 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB20B B2 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB21A F2 VDD B2 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB21B B2 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB22A F2 VDD B2 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB22B B2 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB23A F2 VDD B2 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB23B B2 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB24A F2 VDD B2 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB24B B2 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* TRIM0 leg, 1 unit
-XML200A F2 TB0 L20 VSS sg13_lv_nmos w=0.15u l=0.13u
-XML200B L20 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* TRIM1 leg, 2 units
-XML210A F2 TB1 L21 VSS sg13_lv_nmos w=0.15u l=0.13u
-XML210B L21 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XML211A F2 TB1 L21 VSS sg13_lv_nmos w=0.15u l=0.13u
-XML211B L21 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* TRIM2 leg, 4 units
-XML220A F2 TB2 L22 VSS sg13_lv_nmos w=0.15u l=0.13u
-XML220B L22 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XML221A F2 TB2 L22 VSS sg13_lv_nmos w=0.15u l=0.13u
-XML221B L22 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XML222A F2 TB2 L22 VSS sg13_lv_nmos w=0.15u l=0.13u
-XML222B L22 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XML223A F2 TB2 L22 VSS sg13_lv_nmos w=0.15u l=0.13u
-XML223B L22 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* REGENERATION
+* R is a dynamic node: cleared by SB while START is low, charged by the PMOS once S has fallen by a PMOS
+* threshold. R then pulls S down through XMF1, so R snaps high; no inverter conducts through the slow fall of S.
+XMSBN SB START VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMSBP SB START VDD VDD sg13_lv_pmos w=1.5u l=0.13u      $ SB drives the LAT pull-down, 5 fF
+XMRP R S VDD VDD sg13_lv_pmos w=1u l=0.13u              $ detector, its gate is part of the timing node
+XMRN R SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u           $ clear
+XMF1 S R G VSS sg13_lv_nmos w=0.5u l=0.13u              $ positive feedback
+XMF2 G START VSS VSS sg13_lv_nmos w=0.5u l=0.13u        $ off in reset, so S rises freely
 
 * LAT DRIVER
-* LAT = START and not S2. START low pulls LAT down through SB in two gate delays, whatever the
-* state of the starved stages.
-XMSBN SB START VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XMSBP SB START VDD VDD sg13_lv_pmos w=4u l=0.13u
-XMON1 LAT S2 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMON2 LAT SB VSS VSS sg13_lv_nmos w=5u l=0.13u           $ fast reset of 65 fF
-XMOP1 LAT S2 LP VDD sg13_lv_pmos w=8u l=0.13u            $ 16 sense amplifiers and wire
-XMOP2 LP SB VDD VDD sg13_lv_pmos w=8u l=0.13u
+* X = not (START and R); LAT = not X, pulled down by SB. The pull-up and pull-down have separate gates
+* so neither conducts through the other's edge, and START low turns LAT off in two gate delays.
+XMD1N X R DM VSS sg13_lv_nmos w=2u l=0.13u
+XMD2N DM START VSS VSS sg13_lv_nmos w=2u l=0.13u        $ X falls in 0.08 ns at tt
+XMD1P X R VDD VDD sg13_lv_pmos w=0.3u l=0.13u           $ hold only, R never falls while START is high
+XMD2P X START VDD VDD sg13_lv_pmos w=1.5u l=0.13u       $ reset
+XMON LAT SB VSS VSS sg13_lv_nmos w=2.5u l=0.13u         $ LAT reset in 0.14 ns at tt
+XMOP LAT X VDD VDD sg13_lv_pmos w=10u l=0.13u           $ 136 fF of LAT load: 10 to 90% in 0.1 ns at tt
 
 .ends delay_line

@@ -179,10 +179,16 @@ def _bit(value, index):
     return (value >> index) & 1
 
 
-def stimulus(pattern, flavour):
+def inner(path, name, flat):
+    """A net inside a word: the schematic's hierarchy (xc0.q) or the extracted word's flat name (xc0_q)."""
+    return f"{path}{'_' if flat else '.'}{name}"
+
+
+def stimulus(pattern, flavour, flat=False):
     """ngspice lines that drive the macro (flavour 'macro'), the bare core ('array') or the trim replica ('replica').
 
-    Sources named v_<pin> drive nodes in_<pin>, which the deck buffers onto the pin nets. The replica holds words 0 and 1
+    flat names the nets inside a word as the extracted word does. Sources named v_<pin> drive nodes in_<pin>,
+    which the deck buffers onto the pin nets. The replica holds words 0 and 1
     and stops once its last search has been decided at every code.
     """
     if flavour not in FLAVOURS:
@@ -232,24 +238,25 @@ def stimulus(pattern, flavour):
         nodes = []
         for bit in range(BITS):
             one = _bit(data, bit)
-            nodes.append(f"v({core}.xw{word}.xc{bit}.q)={'{vdd}' if one else 0} v({core}.xw{word}.xc{bit}.qb)={0 if one else '{vdd}'}")
+            cell = f"{core}.xw{word}.xc{bit}"
+            nodes.append(f"v({inner(cell, 'q', flat)})={'{vdd}' if one else 0} v({inner(cell, 'qb', flat)})={0 if one else '{vdd}'}")
         lines += [".ic " + " ".join(nodes[start:start + 4]) for start in range(0, BITS, 4)]
     stop = pattern.edge_ns(len(pattern.operations) - 1) + REPLICA_TAIL_NS if flavour == "replica" else pattern.stop_ns
     lines.append(f".tran 20p {stop:g}n 0 {TMAX_PS}p")
-    return "\n".join(lines + _probes(pattern, flavour)) + "\n"
+    return "\n".join(lines + _probes(pattern, flavour, flat)) + "\n"
 
 
-def _probes(pattern, flavour):
+def _probes(pattern, flavour, flat):
     """The saved nodes and the waveform file that benches/post.py reads, under the names that it uses."""
     if flavour == "macro":
         named = {"pre": "xdut.xcore.pre", "srst": "xdut.xcore.srst", "slen": "xdut.xcore.slen", "lat": "xdut.xcore.lat"}
         named |= {f"addr{bit}": f"addr{bit}" for bit in range(4)} | {"hit": "hit"}
         named |= {f"keyq{bit}": f"xdut.keyq{bit}" for bit in range(BITS)}
-        named |= {f"q{word}_{bit}": f"xdut.xcore.xw{word}.xc{bit}.q" for word in pattern.written_words() for bit in range(BITS)}
+        named |= {f"q{word}_{bit}": inner(f"xdut.xcore.xw{word}.xc{bit}", "q", flat) for word in pattern.written_words() for bit in range(BITS)}
     else:
         named = {"pre": "xcore.pre", "lat": "xcore.lat", "slen": "xcore.slen"}
         for word in range(REPLICA_WORDS if flavour == "replica" else WORDS):
-            named |= {f"ml{word}": f"xcore.xw{word}.ml", f"ref{word}": f"xcore.xw{word}.xsa.ref", f"match{word}": f"match{word}"}
+            named |= {f"ml{word}": f"xcore.xw{word}.ml", f"ref{word}": inner(f"xcore.xw{word}.xsa", "ref", flat), f"match{word}": f"match{word}"}
         if flavour == "replica":
             named |= {f"lat_code{code}": f"xcore.lat{code}" for code in range(CODES)}
     supplies = [f"v_vdd_{block}" for block in SUPPLIES] if flavour == "macro" else []
@@ -269,15 +276,15 @@ def _probes(pattern, flavour):
 
 
 def main(argv):
-    if len(argv) != 4 or argv[2] not in FLAVOURS:
-        print(f"usage: pattern.py PATTERN {'|'.join(FLAVOURS)} OUTPUT", file=sys.stderr)
+    if len(argv) not in (4, 5) or argv[2] not in FLAVOURS or argv[4:] not in ([], ["flat"]):
+        print(f"usage: pattern.py PATTERN {'|'.join(FLAVOURS)} OUTPUT [flat]", file=sys.stderr)
         return 2
     try:
         pattern = load(argv[1])
     except PatternError as error:
         print(f"pattern.py: {error}", file=sys.stderr)
         return 1
-    Path(argv[3]).write_text(stimulus(pattern, argv[2]).replace(pattern.name, Path(argv[1]).as_posix(), 1))
+    Path(argv[3]).write_text(stimulus(pattern, argv[2], flat=argv[4:] == ["flat"]).replace(pattern.name, Path(argv[1]).as_posix(), 1))
     return 0
 
 

@@ -46,8 +46,8 @@ XR14 r13 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * from 0 V, the side with the lower input faster. A strong tail let both inputs run as free current
 * sources when both gates were low (ML 0 V, REF 0.2 V): dm and dr rose together and stage-2 offset
 * decided; the limited tail steers its current to the lower input.
-XP20 latb LAT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XN20 latb LAT VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ skewed: fast fall fires stage 1
+XP20 latb LAT VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ halved, MATCH came late at ss
+XN20 latb LAT VSS VSS sg13_lv_nmos w=1u l=0.13u  $ skewed: fast fall fires stage 1
 XP21 t latb VDD VDD sg13_lv_pmos w=0.5u l=0.13u    $ tail, current-limited: inputs steer
 XP22 dm ML t VDD sg13_lv_pmos w=2u l=0.3u          $ ML input, 2.8 mV sigma
 XP23 dr ref t VDD sg13_lv_pmos w=2u l=0.3u         $ REF input, matches XP22
@@ -57,10 +57,10 @@ XN22 dr latb VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ reset while LAT low
 * om and orr are held at VDD by XP26/XP27 until dm/dr rise; the side released first falls.
 * ML above REF: orr falls (match). The tail must open before dm/dr reset: released while the
 * tail still conducted, the rising side pulled the other one low and set a held MATCH.
-XP19 latd latb VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ stage 2 delay, minimum
-XN19 latd latb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XN23 u LAT u2 VSS sg13_lv_nmos w=2u l=0.13u        $ tail, off at once when LAT falls; at 1 um MATCH took 0.36 ns at ss
-XN29 u2 latd VSS VSS sg13_lv_nmos w=2u l=0.13u     $ tail, on one inverter after stage 1
+XP19 latd latb VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ stage 2 delay: at minimum size MATCH came late at ss
+XN19 latd latb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XN23 u LAT u2 VSS sg13_lv_nmos w=1u l=0.13u        $ tail, off at once when LAT falls
+XN29 u2 latd VSS VSS sg13_lv_nmos w=1u l=0.13u     $ tail, on one inverter after stage 1
 XN24 om orr u VSS sg13_lv_nmos w=0.5u l=0.13u      $ latch pair
 XN25 orr om u VSS sg13_lv_nmos w=0.5u l=0.13u      $ latch pair
 XP24 om orr VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ latch pair

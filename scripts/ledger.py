@@ -1,7 +1,8 @@
 """Write the README's simulation ledger: measured core-minutes of each check and bench in the last sign-off runs.
 
 Every tool run of signoff leaves its command line (NAME.cmd) beside the log that it writes to the end (NAME);
-one run is one core. Runs are grouped by configuration, check and, for the specification's benches, bench.
+one run is one core. Runs are grouped by configuration, check and, for the specification's benches, bench. A
+planted fault's sign-off of a copy is counted by its own runs.
 """
 
 import sys
@@ -21,6 +22,12 @@ def minutes(command):
     return max(0.0, log.stat().st_mtime - command.stat().st_mtime) / 60
 
 
+def nested(command):
+    """A run that started a whole sign-off of its own (a planted fault): its inner runs are counted instead."""
+    inner = command.parent / command.name.split(".")[0]
+    return inner.is_dir() and any(inner.rglob("*.cmd"))
+
+
 def group(config, command):
     parts = command.relative_to(config).parts
     if len(parts) > 2 and parts[0] == "spec":
@@ -34,6 +41,8 @@ def ledger(configs):
         if not config.is_dir():
             raise ValueError(f"{config} is missing; run signoff run on its configuration first")
         for command in sorted(config.rglob("*.cmd")):
+            if nested(command):
+                continue
             runs.setdefault(group(config, command), []).append(minutes(command))
     if not runs:
         raise ValueError("no run found")

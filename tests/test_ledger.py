@@ -48,3 +48,13 @@ def test_missing_log_fails(tmp_path):
 def test_missing_configuration_fails(tmp_path):
     with pytest.raises(ValueError):
         ledger.ledger([tmp_path / "absent"])
+
+
+def test_fault_counts_its_inner_runs_once(tmp_path):
+    config = tmp_path / "nascam"
+    run(config / "faults" / "slip", "run.log", 1000, 600)
+    run(config / "faults" / "slip" / "run" / "spec" / "array" / "ff", "run.log", 1100, 120)
+    run(config / "faults" / "slip", "patch.log", 1000, 6)
+    table, total = ledger.ledger([config])
+    assert total == pytest.approx(2.1)
+    assert "| nascam faults | 2 | 2.1 | 2.0 |" in table

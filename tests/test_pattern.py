@@ -57,3 +57,11 @@ def test_array_pattern_may_not_write():
     text = "\n".join(f"preset {word} 0000" for word in range(16)) + "\nwrite 0 0001\nsearch 0001\n"
     with pytest.raises(pattern.PatternError):
         pattern.stimulus(pattern.parse(text), "array")
+
+
+def test_flat_names_follow_the_extracted_word():
+    run = pattern.load(ROOT / "benches" / "array.pattern")
+    flat, nested = pattern.stimulus(run, "array", flat=True), pattern.stimulus(run, "array")
+    assert "v(xcore.xw0.xc0_q)=" in flat and "v(xcore.xw0.xsa_ref)" in flat
+    assert "xc0.q" not in flat and "xsa.ref" not in flat
+    assert "v(xcore.xw0.xc0.q)=" in nested and "v(xcore.xw0.xsa.ref)" in nested

@@ -20,3 +20,15 @@ Figures from `word` (one word, the single-miss period, one 5 ns period from the 
 - Open: after 240 ns of idle at ff REF sits 80 mV above ML (idle, ff: ML 1058 mV, REF 1137 mV); both
   decisions are right (distances 346 and 396 mV), but the lines do not creep together: REF has less
   capacitance and no cell leakage.
+
+Kept and reverted when the cut was merged (schematic):
+
+- The windowed bleed was taken out again. In the array bench at ss the precharge levels then spanned 513 to
+  682 mV: lines that had stayed precharged crept far above lines that were restored, the history dependence
+  that the bleed is there to remove (R4, V9). The window saved only about 4 fJ of ML energy and 5 fJ of REF
+  energy a word, since the ML restore itself is about 26 fJ of a missed line. With the bleed conducting through
+  the precharge the spread is 0.14 mV at tt, 0.58 at ss and 0.17 at ff (word).
+- The smaller LAT inverter and stage-2 delay inverter made MATCH late at ss: in the word bench with 30
+  mismatch samples at ss, MATCH had not crossed half the supply 0.35 ns after LAT in 3 to 8 samples (t_match
+  up to 0.368 ns), although every held decision was right. Both inverters are back at 0.6/1 um and 0.6/0.3 um;
+  the stage-2 tail stays at 1 um.

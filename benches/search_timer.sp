@@ -23,29 +23,180 @@ xbtrim0 trim0 trim01_src VDD VSS sg13g2_buf_2
 xbtrim1 trim1 trim01_src VDD VSS sg13g2_buf_2
 xbtrim2 trim2 trim2_src VDD VSS sg13g2_buf_2
 
-* CAPTURE LATCHES
-* As in the logic: transparent while OPEN is high.
+* CAPTURE LATCHES AND LATCH GATES
+* As in the logic: OPEN drives the two operation latches and the two AND gates that open the 16 key
+* latches and the 20 write-data and address latches (about 2.3 fF a latch gate), over 100 um of wire.
 xlsearch searchq search open VDD VSS sg13g2_dlhq_1
 xlwe weq we open VDD VSS sg13g2_dlhq_1
+xkeyopen key_open open search VDD VSS sg13g2_and2_2
+xwropen wr_open open we VDD VSS sg13g2_and2_2
+ckeyopen key_open VSS 37f
+cwropen wr_open VSS 46f
+cw_open open VSS 20f
 
 * DEVICES UNDER TEST
 * The timer has its own supply VDDT, so its energy is read alone.
 xtimer clk rst_n searchq weq lat pre srst slen start wlen open vddt VSS search_timer
 xdelay start trim0 trim1 trim2 lat VDD VSS delay_line
-xsl VDD slen sl slb VDD VSS sl_driver
 
-* LOADS
-* PRE: 16 precharge and bleed gates and wire. SRST: 16 reset gates and wire. SLEN: the other 15
-* searchline drivers and 16 sense amplifiers. LAT: 16 sense amplifiers and wire, and an inverter.
-* OPEN: about 40 latch gates and wire. WLEN: one cell input and wire.
-cpre pre VSS 80f
-csrst srst VSS 50f
-cslen slen VSS 57f
-csl sl VSS 25f
-cslb slb VSS 25f
-clat lat VSS 60f
-xilat latb lat VDD VSS sg13g2_inv_1
-copen open VSS 60f
+* CONTROL WIRES
+* As in the core: each control line runs the sense-amplifier column and about 30 um from the timer.
+cw_pre pre VSS 16f
+cw_srst srst VSS 16f
+cw_slen slen VSS 16f
+cw_lat lat VSS 16f
+
+* SEARCHLINE DRIVERS
+* All 16, each on its 25 fF column. Driver 0's SL is measured; with its key high it follows SLEN.
+xsl0 VDD slen sl slb VDD VSS sl_driver
+csl0 sl VSS 25f
+cslb0 slb VSS 25f
+xsl1 VDD slen sl1 slb1 VDD VSS sl_driver
+csl1 sl1 VSS 25f
+cslb1 slb1 VSS 25f
+xsl2 VDD slen sl2 slb2 VDD VSS sl_driver
+csl2 sl2 VSS 25f
+cslb2 slb2 VSS 25f
+xsl3 VDD slen sl3 slb3 VDD VSS sl_driver
+csl3 sl3 VSS 25f
+cslb3 slb3 VSS 25f
+xsl4 VDD slen sl4 slb4 VDD VSS sl_driver
+csl4 sl4 VSS 25f
+cslb4 slb4 VSS 25f
+xsl5 VDD slen sl5 slb5 VDD VSS sl_driver
+csl5 sl5 VSS 25f
+cslb5 slb5 VSS 25f
+xsl6 VDD slen sl6 slb6 VDD VSS sl_driver
+csl6 sl6 VSS 25f
+cslb6 slb6 VSS 25f
+xsl7 VDD slen sl7 slb7 VDD VSS sl_driver
+csl7 sl7 VSS 25f
+cslb7 slb7 VSS 25f
+xsl8 VDD slen sl8 slb8 VDD VSS sl_driver
+csl8 sl8 VSS 25f
+cslb8 slb8 VSS 25f
+xsl9 VDD slen sl9 slb9 VDD VSS sl_driver
+csl9 sl9 VSS 25f
+cslb9 slb9 VSS 25f
+xsl10 VDD slen sl10 slb10 VDD VSS sl_driver
+csl10 sl10 VSS 25f
+cslb10 slb10 VSS 25f
+xsl11 VDD slen sl11 slb11 VDD VSS sl_driver
+csl11 sl11 VSS 25f
+cslb11 slb11 VSS 25f
+xsl12 VDD slen sl12 slb12 VDD VSS sl_driver
+csl12 sl12 VSS 25f
+cslb12 slb12 VSS 25f
+xsl13 VDD slen sl13 slb13 VDD VSS sl_driver
+csl13 sl13 VSS 25f
+cslb13 slb13 VSS 25f
+xsl14 VDD slen sl14 slb14 VDD VSS sl_driver
+csl14 sl14 VSS 25f
+cslb14 slb14 VSS 25f
+xsl15 VDD slen sl15 slb15 VDD VSS sl_driver
+csl15 sl15 VSS 25f
+cslb15 slb15 VSS 25f
+
+* SENSE AMPLIFIERS
+* All 16 on PRE, SRST, LAT and SLEN. Each matchline is its wire and 16 cells, about 28 fF; words 1 to 15
+* miss through one compare stack on SL, word 0 matches. Each MATCH sees an encoder gate and its wire.
+xsa0 ml0 pre srst lat slen match0 VDD VSS mlsa
+cml0 ml0 VSS 28f
+xenc0 matchb0 match0 VDD VSS sg13g2_inv_1
+cmatch0 match0 VSS 8f
+xsa1 ml1 pre srst lat slen match1 VDD VSS mlsa
+cml1 ml1 VSS 28f
+xmc1 ml1 VDD mc1 VSS sg13_lv_nmos w=0.15u l=0.13u
+xms1 mc1 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xenc1 matchb1 match1 VDD VSS sg13g2_inv_1
+cmatch1 match1 VSS 8f
+xsa2 ml2 pre srst lat slen match2 VDD VSS mlsa
+cml2 ml2 VSS 28f
+xmc2 ml2 VDD mc2 VSS sg13_lv_nmos w=0.15u l=0.13u
+xms2 mc2 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xenc2 matchb2 match2 VDD VSS sg13g2_inv_1
+cmatch2 match2 VSS 8f
+xsa3 ml3 pre srst lat slen match3 VDD VSS mlsa
+cml3 ml3 VSS 28f
+xmc3 ml3 VDD mc3 VSS sg13_lv_nmos w=0.15u l=0.13u
+xms3 mc3 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xenc3 matchb3 match3 VDD VSS sg13g2_inv_1
+cmatch3 match3 VSS 8f
+xsa4 ml4 pre srst lat slen match4 VDD VSS mlsa
+cml4 ml4 VSS 28f
+xmc4 ml4 VDD mc4 VSS sg13_lv_nmos w=0.15u l=0.13u
+xms4 mc4 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xenc4 matchb4 match4 VDD VSS sg13g2_inv_1
+cmatch4 match4 VSS 8f
+xsa5 ml5 pre srst lat slen match5 VDD VSS mlsa
+cml5 ml5 VSS 28f
+xmc5 ml5 VDD mc5 VSS sg13_lv_nmos w=0.15u l=0.13u
+xms5 mc5 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xenc5 matchb5 match5 VDD VSS sg13g2_inv_1
+cmatch5 match5 VSS 8f
+xsa6 ml6 pre srst lat slen match6 VDD VSS mlsa
+cml6 ml6 VSS 28f
+xmc6 ml6 VDD mc6 VSS sg13_lv_nmos w=0.15u l=0.13u
+xms6 mc6 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xenc6 matchb6 match6 VDD VSS sg13g2_inv_1
+cmatch6 match6 VSS 8f
+xsa7 ml7 pre srst lat slen match7 VDD VSS mlsa
+cml7 ml7 VSS 28f
+xmc7 ml7 VDD mc7 VSS sg13_lv_nmos w=0.15u l=0.13u
+xms7 mc7 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xenc7 matchb7 match7 VDD VSS sg13g2_inv_1
+cmatch7 match7 VSS 8f
+xsa8 ml8 pre srst lat slen match8 VDD VSS mlsa
+cml8 ml8 VSS 28f
+xmc8 ml8 VDD mc8 VSS sg13_lv_nmos w=0.15u l=0.13u
+xms8 mc8 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xenc8 matchb8 match8 VDD VSS sg13g2_inv_1
+cmatch8 match8 VSS 8f
+xsa9 ml9 pre srst lat slen match9 VDD VSS mlsa
+cml9 ml9 VSS 28f
+xmc9 ml9 VDD mc9 VSS sg13_lv_nmos w=0.15u l=0.13u
+xms9 mc9 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xenc9 matchb9 match9 VDD VSS sg13g2_inv_1
+cmatch9 match9 VSS 8f
+xsa10 ml10 pre srst lat slen match10 VDD VSS mlsa
+cml10 ml10 VSS 28f
+xmc10 ml10 VDD mc10 VSS sg13_lv_nmos w=0.15u l=0.13u
+xms10 mc10 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xenc10 matchb10 match10 VDD VSS sg13g2_inv_1
+cmatch10 match10 VSS 8f
+xsa11 ml11 pre srst lat slen match11 VDD VSS mlsa
+cml11 ml11 VSS 28f
+xmc11 ml11 VDD mc11 VSS sg13_lv_nmos w=0.15u l=0.13u
+xms11 mc11 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xenc11 matchb11 match11 VDD VSS sg13g2_inv_1
+cmatch11 match11 VSS 8f
+xsa12 ml12 pre srst lat slen match12 VDD VSS mlsa
+cml12 ml12 VSS 28f
+xmc12 ml12 VDD mc12 VSS sg13_lv_nmos w=0.15u l=0.13u
+xms12 mc12 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xenc12 matchb12 match12 VDD VSS sg13g2_inv_1
+cmatch12 match12 VSS 8f
+xsa13 ml13 pre srst lat slen match13 VDD VSS mlsa
+cml13 ml13 VSS 28f
+xmc13 ml13 VDD mc13 VSS sg13_lv_nmos w=0.15u l=0.13u
+xms13 mc13 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xenc13 matchb13 match13 VDD VSS sg13g2_inv_1
+cmatch13 match13 VSS 8f
+xsa14 ml14 pre srst lat slen match14 VDD VSS mlsa
+cml14 ml14 VSS 28f
+xmc14 ml14 VDD mc14 VSS sg13_lv_nmos w=0.15u l=0.13u
+xms14 mc14 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xenc14 matchb14 match14 VDD VSS sg13g2_inv_1
+cmatch14 match14 VSS 8f
+xsa15 ml15 pre srst lat slen match15 VDD VSS mlsa
+cml15 ml15 VSS 28f
+xmc15 ml15 VDD mc15 VSS sg13_lv_nmos w=0.15u l=0.13u
+xms15 mc15 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xenc15 matchb15 match15 VDD VSS sg13g2_inv_1
+cmatch15 match15 VSS 8f
+
+* WRITE ENABLE
+* One cell input and wire.
 cwlen wlen VSS 10f
 xiwlen wlenb wlen VDD VSS sg13g2_inv_1
 

@@ -71,7 +71,7 @@ XMH2P HP2 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMH3P HP2 SEEN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMH5N SEEN NSEEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMH5P SEEN NSEEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMS1N SRST TRB SM1 VSS sg13_lv_nmos w=4u l=0.13u         $ 45 fF: 16 reset gates, wire, the SLEN and START inputs
+XMS1N SRST TRB SM1 VSS sg13_lv_nmos w=4u l=0.13u         $ 16 reset gates, wire, SLEN and START inputs
 XMS2N SM1 RST_N VSS VSS sg13_lv_nmos w=8u l=0.13u        $ static gate: width costs no switching
 XMS1P SRST TRB VDD VDD sg13_lv_pmos w=7u l=0.13u         $ edge to SRST high 0.10 ns at tt, 0.15 at ss
 XMS2P SRST RST_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u     $ static hold in reset
@@ -79,7 +79,7 @@ XMS2P SRST RST_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u     $ static hold in reset
 * PRECHARGE
 * PRE = not (CLK and ARMS, or RUN and NPRET), NPRET = not (SQB or DONE and LAT seen low): PRE falls from CLK
 * in one stage, stays high in a write, and returns high only once LAT is low.
-XMP1N PRE CLK PM1 VSS sg13_lv_nmos w=4u l=0.13u          $ 85 fF: 16 precharge and bleed gates, wire
+XMP1N PRE CLK PM1 VSS sg13_lv_nmos w=4u l=0.13u          $ 88 fF: 16 precharge and bleed gates, wire
 XMP2N PM1 ARMS VSS VSS sg13_lv_nmos w=4u l=0.13u
 XMP3N PRE RUN PM2 VSS sg13_lv_nmos w=1u l=0.13u          $ hold only
 XMP4N PM2 NPRET VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -109,7 +109,7 @@ XMZ6P Z DONEB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMZ7P Z DRB VDD VDD sg13_lv_pmos w=2.5u l=0.13u          $ DONE to SLEN and START low
 XML1N SLEN SRST VSS VSS sg13_lv_nmos w=0.7u l=0.13u      $ hold while SRST is high
 XML2N SLEN Z VSS VSS sg13_lv_nmos w=2.5u l=0.13u         $ DONE to SLEN low
-XML1P SLEN SRST LP1 VDD sg13_lv_pmos w=10u l=0.13u       $ 85 fF: 16 searchline drivers, 16 sense amplifiers, wire
+XML1P SLEN SRST LP1 VDD sg13_lv_pmos w=10u l=0.13u       $ 98 fF: 16 searchline drivers and sense amplifiers
 XML2P LP1 Z VDD VDD sg13_lv_pmos w=10u l=0.13u
 XMK1N START SRST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMK2N START Z VSS VSS sg13_lv_nmos w=1u l=0.13u

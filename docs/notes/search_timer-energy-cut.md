@@ -47,8 +47,23 @@ SL low to PRE high 0.132 and the SRST width 0.107 ns, all at ff, where the SRST 
 Whether that 0.107 ns pulse clears every MATCH at ff is not yet shown: the array and macro benches ran at tt
 and ss only.
 
-Macro bench at tt after the cut: 0 errors, t_search_ns 1.561, energy_pj 4.403, of which logic 0.848, timer
-0.889, delay line 0.289, searchline drivers 0.705, words 1.673; edge to SLEN 0.347 ns, to LAT 0.827 ns.
+Macro bench at tt, before and after (each on its own commit's netlists, from `signoff sim ... macro`):
+
+| | before | after |
+|---|---|---|
+| errors | 0 | 0 |
+| t_search_ns | 1.569 | 1.561 |
+| energy_pj | 4.717 | 4.403 |
+| energy_timer_pj | 1.232 | 0.889 |
+| energy_logic_pj / delay / sl / word | 0.837 / 0.294 / 0.708 / 1.647 | 0.848 / 0.289 / 0.705 / 1.673 |
+| edge_slen_ns / edge_lat_ns | 0.346 / 0.839 | 0.347 / 0.827 |
+| edge_done_ns | 1.147 | 1.245 |
+
+DONE comes 0.1 ns later in the macro (0.007 ns later in the timer bench): the decision replica's DRB gate is
+now 0.5 um and Z's pull-down gates load it more; the words then spend 26 fJ more. Not yet looked into.
+
+Macro bench at ss after the cut (no run before it on this base): 0 errors, t_search_ns 2.619, energy_pj 3.256,
+timer 0.681; edge_slen_ns 0.536, edge_lat_ns 1.371, edge_done_ns 2.023.
 Array bench: 0 errors and margin 446 mV at tt, 0 errors and 390 mV at ss.
 
 The budget of 0.42 pJ is not met: the charge drawn into the outputs alone is 0.38 to 0.39 pJ at tt, and the

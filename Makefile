@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PATTERN  ?= benches/macro.pattern
 
-.PHONY: all rtl test search stimulus
+.PHONY: all rtl layout test search stimulus
 
 all: rtl
 
@@ -24,6 +24,14 @@ build/nascam_logic.v: $(RTL) rtl/nascam_logic.tcl
 
 build/nascam_logic.spice: build/nascam_logic.v rtl/nascam_logic.sv scripts/verilog_to_spice.py
 	python3 scripts/verilog_to_spice.py build/nascam_logic.v rtl/nascam_logic.sv $(KIT_SPICE) $@
+
+# LAYOUT: the drawn word, from cells/cam_cell.spice and cells/mlsa.spice
+PYTHON_EXE ?= python3
+
+layout: build/layout/cam_word.gds
+
+build/layout/cam_word.gds: layout/cam_word.py cells/mlsa.spice cells/cam_cell.spice
+	$(PYTHON_EXE) layout/cam_word.py $@
 
 # BENCH STIMULI: generated from the patterns, committed
 stimulus:

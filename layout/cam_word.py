@@ -28,7 +28,7 @@ VDD_RAIL = (3390, 3670)         # Metal1
 NWELL_BAND = (2620, 3540)
 
 # SENSE AMPLIFIER (nm)
-FINGER = 500                    # widest finger
+FINGER = 1000                   # widest finger
 ROW_Y = 400                     # bottom of the device row
 TRACK = 410                     # Metal2 track pitch
 STUB = 400                      # least pitch of the Metal1 stubs
@@ -72,24 +72,28 @@ class Drawing:
 
 # NETLIST
 def subcircuit(path, name):
-    """{device name: (drain, gate, source, body, model, w nm, l nm)} of .subckt name, in file order."""
-    lines, inside, devices = [], False, {}
+    """{device name: (drain, gate, source, body, model, w nm, l nm, section)} of .subckt name, in file order.
+    A section is the capitalised comment line above a group of devices, such as '* ML PRECHARGE'."""
+    lines, inside, devices, section = [], False, {}, ""
     for raw in path.read_text().splitlines():
         line = raw.split("$")[0].strip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
+        elif line:
             lines.append(line)
     for line in lines:
         words = line.split()
-        if words[0].lower() == ".subckt":
+        if words[0] == "*":
+            title = line[1:].strip()
+            section = title if title and title == title.upper() and re.search("[A-Z]", title) else section
+        elif words[0].lower() == ".subckt":
             inside = words[1] == name
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and words[0][0] in "Xx":
             values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
             size = {key: round(float(re.sub(r"u$", "", values[key])) * 1000) for key in ("w", "l")}
-            devices[words[0]] = (*words[1:6], size["w"], size["l"])
+            devices[words[0]] = (*words[1:6], size["w"], size["l"], section)
     if not devices:
         sys.exit(f"cam_word.py: {path} has no transistors in .subckt {name}")
     return devices
@@ -210,7 +214,7 @@ def tap(layout):
 def transistor(s, x0, name, device):
     """One finger per FINGER of width, each drawn from its activ's left edge at x0, with a Metal1 stub at
     source, gate and drain. Returns the next free x, the stubs [(x, y from, net)] and the activ's box."""
-    drain, gate, source, body, model, w, l = device
+    drain, gate, source, body, model, w, l, _ = device
     fingers = max(1, math.ceil(w / FINGER))
     w = w // fingers
     if w * fingers != device[5] or w % 5:
@@ -256,21 +260,30 @@ def well_tie(s, x0, net):
 
 
 def order(devices):
-    """Netlist order, NMOS first, each matched pair side by side."""
+    """Section by section, those with most terminals on ML or REF first; NMOS and PMOS alternate between
+    sections so that PMOS of neighbouring sections share a well. Long-channel devices go last. Each matched
+    pair side by side."""
     for pair in MATCHED:
         missing = [name for name in pair if name not in devices]
         if missing:
             sys.exit(f"cam_word.py: the matched pair {'/'.join(pair)} needs {', '.join(missing)}, "
                      f"which cells/mlsa.spice no longer has; name the new pair in MATCHED")
     partner = {a: b for pair in MATCHED for a, b in (pair, pair[::-1])}
+    sections = list(dict.fromkeys(device[7] for device in devices.values()))
+    on_lines = {section: sum(net in ("ML", "ref") for device in devices.values() if device[7] == section
+                             for net in device[:3]) for section in sections}
+    sections.sort(key=lambda section: -on_lines[section])
     ranked, seen = [], set()
-    for kind in ("nmos", "pmos"):
-        for name, device in devices.items():
-            if kind in device[4] and name not in seen:
-                for each in (name, partner.get(name)):
-                    if each and each not in seen:
-                        ranked.append(each)
-                        seen.add(each)
+    for k, section in enumerate(sections + ["long"]):
+        kinds = ("nmos", "pmos") if k % 2 == 0 else ("pmos", "nmos")
+        for kind in kinds:
+            for name, device in devices.items():
+                long = device[6] >= 1000
+                if kind in device[4] and (device[7] == section and not long or section == "long" and long):
+                    for each in (name, partner.get(name)):
+                        if each and each not in seen:
+                            ranked.append(each)
+                            seen.add(each)
     return ranked
 
 
@@ -298,39 +311,50 @@ def mlsa(layout, x_start, joins, controls):
     joins: {net: x} where a net enters from the left. Returns the cell, its height and {net: (x, y)} for labels."""
     s = Drawing(layout, "mlsa")
     devices = subcircuit(ROOT / "cells" / "mlsa.spice", "mlsa")
-    x, stubs, nmos, pmos, count, tallest = x_start, [], [], [], 0, 300
-    x, found = well_tie(s, x, "VSS")
-    stubs += found
-    x += 400
-    kinds = []
+    x, stubs, pmos, wells, tallest = x_start, [], [], [], 500
+    previous, since_tie = None, 0
     for name in order(devices):
         device = devices[name]
-        is_p = "pmos" in device[4]
-        if is_p and not pmos:
-            x += 650 - 210
-            x, found = well_tie(s, x, "VDD")
-            n_tie = x - 300
+        kind = "VDD" if "pmos" in device[4] else "VSS"
+        if kind != previous:
+            if previous == "VSS":
+                x += 650 - 210
+                well_left = x - 300
+            elif previous == "VDD":
+                x += 400 - 210
+                x, found = well_tie(s, x, "VDD")
+                stubs += found
+                wells.append((well_left, x + 300))
+                x += 650
+            x, found = well_tie(s, x, kind)
             stubs += found
             x += 400
-        elif not is_p and count and count % 8 == 0:
+            since_tie = 0
+        elif since_tie >= 8:
             x += 400 - 210
-            x, found = well_tie(s, x, "VSS")
+            x, found = well_tie(s, x, kind)
             stubs += found
             x += 400
+            since_tie = 0
         x, found, boxes = transistor(s, x, name, device)
         stubs += found
-        (pmos if is_p else nmos).extend(boxes)
         tallest = max(tallest, min(device[5], FINGER))
-        tallest = max(tallest, 500)
-        count += 0 if is_p else 1
-    x += 400 - 210
-    x, found = well_tie(s, x, "VDD")
-    stubs += found
-    end = x + 400
+        if kind == "VDD":
+            pmos.extend(boxes)
+        since_tie += 1
+        previous = kind
+    if previous == "VDD":
+        x += 400 - 210
+        x, found = well_tie(s, x, "VDD")
+        stubs += found
+        wells.append((well_left, x + 300))
+        x += 210
+    end = x + 190
 
     # WELLS
     top = ROW_Y + tallest
-    s.box(NWELL, n_tie - 300, ROW_Y - 310, x + 300, top + 310)
+    for left, right in wells:
+        s.box(NWELL, left, ROW_Y - 310, right, top + 310)
     for left, right in pmos:
         s.box(PSD, left - 300, ROW_Y - 300, right + 300, ROW_Y + 300 + max(300, tallest))
 

@@ -36,6 +36,7 @@ build/layout/cam_word.gds: layout/cam_word.py cells/mlsa.spice cells/cam_cell.sp
 # BENCH STIMULI: generated from the patterns, committed
 stimulus:
 	cd benches && for bench in macro array replica; do python3 pattern.py $$bench.pattern $$bench $${bench}_stimulus.inc; done
+	cd benches && python3 pattern.py array.pattern drawn array_drawn_stimulus.inc
 
 # USE: one simulation of the whole macro at tt, a line per search
 search: rtl

@@ -8,7 +8,7 @@ from pathlib import Path
 WORDS = 16
 BITS = 16
 EDGE_PS = 50
-FLAVOURS = ("macro", "array", "replica")
+FLAVOURS = ("macro", "array", "replica", "drawn")
 
 
 class PatternError(ValueError):
@@ -175,6 +175,7 @@ def _bit(value, index):
 
 def stimulus(pattern, flavour):
     """ngspice lines that drive the macro (flavour 'macro'), the bare core ('array') or the trim replica ('replica').
+    'drawn' is the array on the extracted word, whose inner nets are flat (xc0_q for xc0.q).
 
     Sources named v_<pin> drive nodes in_<pin>, which the deck buffers onto the pin nets. The replica holds word 0 only.
     """
@@ -225,7 +226,8 @@ def stimulus(pattern, flavour):
         nodes = []
         for bit in range(BITS):
             one = _bit(data, bit)
-            nodes.append(f"v({core}.xw{word}.xc{bit}.q)={'{vdd}' if one else 0} v({core}.xw{word}.xc{bit}.qb)={0 if one else '{vdd}'}")
+            cell = f"{core}.xw{word}.xc{bit}" + ("_" if flavour == "drawn" else ".")
+            nodes.append(f"v({cell}q)={'{vdd}' if one else 0} v({cell}qb)={0 if one else '{vdd}'}")
         lines += [".ic " + " ".join(nodes[start:start + 4]) for start in range(0, BITS, 4)]
     lines.append(f".tran 20p {pattern.stop_ns:g}n")
     return "\n".join(lines + _probes(pattern, flavour)) + "\n"
@@ -241,13 +243,14 @@ def _probes(pattern, flavour):
     else:
         named = {"pre": "xcore.pre", "lat": "xcore.lat", "slen": "xcore.slen"}
         for word in range(1 if flavour == "replica" else WORDS):
-            named |= {f"ml{word}": f"xcore.xw{word}.ml", f"ref{word}": f"xcore.xw{word}.xsa.ref", f"match{word}": f"match{word}"}
+            ref = f"xcore.xw{word}.xsa" + ("_ref" if flavour == "drawn" else ".ref")
+            named |= {f"ml{word}": f"xcore.xw{word}.ml", f"ref{word}": ref, f"match{word}": f"match{word}"}
     saves = ["v(clk)", "i(v_vdd)"] + [f"v({node})" for node in named.values()]
     lines = [".save " + " ".join(saves[:8])] + ["+ " + " ".join(saves[start:start + 8]) for start in range(8, len(saves), 8)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "run", "let supply = i(v_vdd)"]
     lines += [f"let {name} = v({node})" for name, node in named.items()]
     names = ["clk", "supply", *named]
-    lines.append(f"wrdata {flavour}.dat " + " ".join(names))
+    lines.append(f"wrdata {'array' if flavour == 'drawn' else flavour}.dat " + " ".join(names))
     lines.append(".endc")
     return lines
 

@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PATTERN  ?= benches/macro.pattern
 
-.PHONY: all rtl layout test search stimulus
+.PHONY: all rtl layout png test search stimulus
 
 all: rtl
 
@@ -32,6 +32,9 @@ layout: build/layout/cam_word.gds
 
 build/layout/cam_word.gds: layout/cam_word.py cells/mlsa.spice cells/cam_cell.spice
 	$(PYTHON_EXE) layout/cam_word.py $@
+
+png: build/layout/cam_word.gds
+	python3 layout/plot.py $< docs/plots/cam_word_layout.png
 
 # BENCH STIMULI: generated from the patterns, committed
 stimulus:

@@ -260,7 +260,8 @@ def well_tie(s, x0, net):
 
 
 def order(devices):
-    """Section by section, those with most terminals on ML or REF first; NMOS and PMOS alternate between
+    """Section by section, from the one with most terminals on ML or REF, each next the one sharing most nets
+    with the last (ties to more terminals on ML or REF); NMOS and PMOS alternate between
     sections so that PMOS of neighbouring sections share a well. Long-channel devices go last. Each matched
     pair side by side."""
     for pair in MATCHED:
@@ -272,7 +273,13 @@ def order(devices):
     sections = list(dict.fromkeys(device[7] for device in devices.values()))
     on_lines = {section: sum(net in ("ML", "ref") for device in devices.values() if device[7] == section
                              for net in device[:3]) for section in sections}
-    sections.sort(key=lambda section: -on_lines[section])
+    nets = {section: {net for device in devices.values() if device[7] == section for net in device[:3]} - {"VDD", "VSS"}
+            for section in sections}
+    chain = [max(sections, key=lambda section: on_lines[section])]
+    while len(chain) < len(sections):
+        left = [section for section in sections if section not in chain]
+        chain.append(max(left, key=lambda section: (len(nets[section] & nets[chain[-1]]), on_lines[section])))
+    sections = chain
     ranked, seen = [], set()
     for k, section in enumerate(sections + ["long"]):
         kinds = ("nmos", "pmos") if k % 2 == 0 else ("pmos", "nmos")

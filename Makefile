@@ -36,10 +36,11 @@ build/layout/cam_word.gds: layout/cam_word.py cells/mlsa.spice cells/cam_cell.sp
 png: build/layout/cam_word.gds
 	python3 layout/plot.py $< docs/plots/cam_word_layout.png
 
-# BENCH STIMULI: generated from the patterns, committed
+# BENCH STIMULI AND THE MACRO'S SPLIT-SUPPLY COPY: generated, committed
 stimulus:
 	cd benches && for bench in macro array replica; do python3 pattern.py $$bench.pattern $$bench $${bench}_stimulus.inc; done
 	cd benches && python3 pattern.py array.pattern drawn array_drawn_stimulus.inc
+	python3 benches/split.py benches/macro_split.inc
 
 # USE: one simulation of the whole macro at tt, a line per search
 search: rtl

@@ -20,18 +20,24 @@ CELL_HEIGHT = 3800
 TAP_WIDTH = 1000
 CELL_LEFT = -255                # the cell's left edge from its BL contact
 MATCHED = (("XN1", "XN6"), ("XP22", "XP23"), ("XN24", "XN25"), ("XP24", "XP25"))
+PORTS = ("ML", "PRE", "SRST", "LAT", "SLEN", "MATCH", "VDD", "VSS")
 
 # HORIZONTAL LINES OF THE WORD: y of centres
-REF_Y, SHIELD_Y, ML_Y, WL_Y = 150, 575, 1000, 1800
+# ML runs over the cells' matchline vias, so that no Metal2 riser of ML runs beside a searchline.
+ML_Y, SHIELD_Y, REF_Y, WL_Y = 200, 625, 1050, 1800
 VSS_BAND = (880, 1080)          # Metal1
 VDD_RAIL = (3390, 3670)         # Metal1
 NWELL_BAND = (2620, 3540)
 
 # SENSE AMPLIFIER (nm)
 FINGER = 1000                   # widest finger
+RAIL = 200                      # Metal1 VSS rail at the bottom and VDD rail at the top
 ROW_Y = 400                     # bottom of the device row
 TRACK = 410                     # Metal2 track pitch
 STUB = 400                      # least pitch of the Metal1 stubs
+PAD_SPACE = 180                 # gate pad to gate pad in a stack
+SEED = 2                        # of the placement search
+MOVES = 50000
 
 
 class Drawing:
@@ -131,7 +137,7 @@ def cam_cell(layout):
     c.box(METAL1, 1185, 200, 1345, 700)
     c.box(METAL1, 1160, 55, 1370, 345)
     c.box(VIA1, 1170, 105, 1360, 295)
-    c.box(METAL2, 1165, 55, 1365, ML_Y + 145)
+    c.box(METAL2, 1165, 55, 1365, 775)             # least area
     c.box(VIA2, 1170, ML_Y - 95, 1360, ML_Y + 95)
 
     # VSS
@@ -211,42 +217,53 @@ def tap(layout):
 
 
 # SENSE AMPLIFIER DEVICES
-def transistor(s, x0, name, device):
-    """One finger per FINGER of width, each drawn from its activ's left edge at x0, with a Metal1 stub at
-    source, gate and drain. Returns the next free x, the stubs [(x, y from, net)] and the activ's box."""
-    drain, gate, source, body, model, w, l, _ = device
-    fingers = max(1, math.ceil(w / FINGER))
-    w = w // fingers
-    if w * fingers != device[5] or w % 5:
-        sys.exit(f"cam_word.py: {name} of w={device[5]} nm does not split into {fingers} fingers on the 5 nm grid")
+class Sketch:
+    """A Drawing that keeps nothing: for sizing units while the placement is searched."""
+    def box(self, *args):
+        pass
+
+    def contact(self, *args):
+        pass
+
+
+def strip(s, x0, w, ends, gates, shared=False):
+    """One activ strip from x0, contacted at its two ends (nets ends), with gates [(l, net)] in series and the nets
+    between them uncontacted; shared: the left contacts are the last strip's. Returns the next free x and the stubs
+    [(x, y low, y high, net)]."""
     top = max(w, 300)
-    reach = max(220, STUB - l // 2)            # gate edge to contact centre
-    stubs, boxes = [], []
-    for _ in range(fingers):
-        xs = x0 + 150
-        left = xs + reach
-        right = left + l
-        xd = right + reach
-        xg = (left + right) // 2
-        end = xd + 150
-        s.box(ACTIV, x0, 0 + ROW_Y, end, w + ROW_Y)
-        if w < 300:
-            s.box(ACTIV, x0, ROW_Y, left - 70, ROW_Y + 300)
-            s.box(ACTIV, right + 70, ROW_Y, end, ROW_Y + 300)
-        count = max(1, (top - 140 + 180) // 340)
-        first = ROW_Y + (top - (count * 340 - 180)) // 2
-        for x, net in ((xs, source), (xd, drain)):
-            for k in range(count):
-                s.contact(x, first + 80 + 340 * k)
-            stubs.append((x, first - 50, net))
-        s.box(GATPOLY, left, ROW_Y - 180, right, ROW_Y + top + 70)
+    count = max(1, (top - 140 + 180) // 340)
+    first = ROW_Y + (top - (count * 340 - 180)) // 2
+    last = first + 340 * (count - 1) + 160
+    xs = x0 + 150
+    centres, previous = [], None
+    for l, _ in gates:
+        if previous is None:
+            xg = xs + max(220, STUB - l // 2) + l // 2
+        else:
+            xg = max(previous[0] + max(150, previous[1] // 2) + PAD_SPACE + max(150, l // 2), previous[0] + STUB)
+        centres.append(xg)
+        previous = (xg, l)
+    left = centres[0] - gates[0][0] // 2
+    right = centres[-1] - gates[-1][0] // 2 + gates[-1][0]
+    xd = right + max(220, STUB - gates[-1][0] // 2)
+    end = xd + 150
+    s.box(ACTIV, x0, ROW_Y, end, ROW_Y + w)
+    if w < 300:
+        s.box(ACTIV, x0, ROW_Y, left - 70, ROW_Y + 300)
+        s.box(ACTIV, right + 70, ROW_Y, end, ROW_Y + 300)
+    stubs = []
+    for x, net in ((xs, ends[0]), (xd, ends[1])):
+        for k in range(0 if shared and x == xs else count):
+            s.contact(x, first + 80 + 340 * k)
+        stubs.append((x, first - 50, last + 50, net))
+    for xg, (l, net) in zip(centres, gates):
+        gl = xg - l // 2
+        s.box(GATPOLY, gl, ROW_Y - 180, gl + l, ROW_Y + top + 70)
         half = max(150, l // 2)
         s.box(GATPOLY, xg - half, ROW_Y + top + 70, xg + half, ROW_Y + top + 370)
         s.contact(xg, ROW_Y + top + 220)
-        stubs.append((xg, ROW_Y + top + 90, gate))
-        boxes.append((x0, end))
-        x0 = end + 210
-    return x0, stubs, boxes
+        stubs.append((xg, ROW_Y + top + 90, ROW_Y + top + 350, net))
+    return end + 210, stubs, (x0, end)
 
 
 def well_tie(s, x0, net):
@@ -256,107 +273,240 @@ def well_tie(s, x0, net):
     if net == "VSS":
         s.box(PSD, x0 - 100, ROW_Y - 100, x0 + 400, ROW_Y + 600)
     s.contact(x, ROW_Y + 250)
-    return x0 + 300, [(x, ROW_Y + 120, net)]
+    return x0 + 300, [(x, ROW_Y + 120, ROW_Y + 380, net)]
 
 
-def order(devices):
-    """Section by section, from the one with most terminals on ML or REF, each next the one sharing most nets
-    with the last (ties to more terminals on ML or REF); NMOS and PMOS alternate between
-    sections so that PMOS of neighbouring sections share a well. Long-channel devices go last. Each matched
-    pair side by side."""
+def units(devices):
+    """Placement units: each matched pair side by side in the same orientation, each series stack (devices of one
+    kind and one finger, joined by a net that is nothing but their shared diffusion) as one strip, and each other
+    device alone. A unit is (kind, [device names]) with a stack's devices in series order."""
     for pair in MATCHED:
         missing = [name for name in pair if name not in devices]
         if missing:
             sys.exit(f"cam_word.py: the matched pair {'/'.join(pair)} needs {', '.join(missing)}, "
                      f"which cells/mlsa.spice no longer has; name the new pair in MATCHED")
-    partner = {a: b for pair in MATCHED for a, b in (pair, pair[::-1])}
-    sections = list(dict.fromkeys(device[7] for device in devices.values()))
-    on_lines = {section: sum(net in ("ML", "ref") for device in devices.values() if device[7] == section
-                             for net in device[:3]) for section in sections}
-    nets = {section: {net for device in devices.values() if device[7] == section for net in device[:3]} - {"VDD", "VSS"}
-            for section in sections}
-    chain = [max(sections, key=lambda section: on_lines[section])]
-    while len(chain) < len(sections):
-        left = [section for section in sections if section not in chain]
-        chain.append(max(left, key=lambda section: (len(nets[section] & nets[chain[-1]]), on_lines[section])))
-    sections = chain
-    ranked, seen = [], set()
-    for k, section in enumerate(sections + ["long"]):
-        kinds = ("nmos", "pmos") if k % 2 == 0 else ("pmos", "nmos")
-        for kind in kinds:
-            for name, device in devices.items():
-                long = device[6] >= 1000
-                if kind in device[4] and (device[7] == section and not long or section == "long" and long):
-                    for each in (name, partner.get(name)):
-                        if each and each not in seen:
-                            ranked.append(each)
-                            seen.add(each)
-    return ranked
+    paired = {name for pair in MATCHED for name in pair}
+    uses = {}
+    for name, device in devices.items():
+        for k, net in enumerate(device[:3]):
+            uses.setdefault(net, []).append((name, k))
+    links = {}
+    for net, found in uses.items():
+        if net in PORTS or len(found) != 2 or any(k == 1 for _, k in found):
+            continue
+        (a, _), (b, _) = found
+        da, db_ = devices[a], devices[b]
+        if a in paired or b in paired or da[4] != db_[4] or da[5] != db_[5] or da[5] > FINGER:
+            continue
+        if max(da[6], db_[6]) >= LONG:
+            continue
+        links.setdefault(a, []).append((b, net))
+        links.setdefault(b, []).append((a, net))
+    found, seen = [], set()
+    for name in devices:
+        if name in seen or name in paired and name != next(p for p in MATCHED if name in p)[0]:
+            continue
+        kind = "pmos" if "pmos" in devices[name][4] else "nmos"
+        if name in paired:
+            pair = next(p for p in MATCHED if name in p)
+            found.append((kind, list(pair)))
+            seen |= set(pair)
+            continue
+        chain = [name]
+        while True:
+            ahead = [b for b, _ in links.get(chain[-1], []) if b not in chain]
+            if not ahead:
+                break
+            chain.append(ahead[0])
+        while True:
+            behind = [b for b, _ in links.get(chain[0], []) if b not in chain]
+            if not behind:
+                break
+            chain.insert(0, behind[0])
+        seen |= set(chain)
+        found.append((kind, chain))
+    return found
 
 
-def tracks(spans, fixed):
-    """Left-edge packing of nets on Metal2 tracks above the fixed ones: {net: track}."""
-    assigned, ends = dict(fixed), []
-    first = max(fixed.values()) + 1
+def lay(s, state, w, ends, gates):
+    """A strip at the row's free x, or sharing the last strip's end contact where that end is on the same net."""
+    shared = state["net"] == ends[0]
+    x0 = state["contact"] - 150 if shared else state["x"]
+    x, stubs, span = strip(s, x0, w, ends, gates, shared)
+    state.update(x=x, contact=x - 360, net=ends[1])
+    return stubs, span
+
+
+def draw_unit(s, state, devices, unit, flip):
+    """A unit at the row's free x; flip reverses a stack or exchanges source and drain. The fingers of a device
+    alternate so that neighbours share their diffusion. Returns stubs and activ spans."""
+    kind, names = unit
+    stubs, spans = [], []
+    if len(names) > 1 and not any(set(names) == set(pair) for pair in MATCHED):
+        chain = names[::-1] if flip else names
+        first, second = devices[chain[0]], devices[chain[1]]
+        outer = [net for net in first[0:3:2] if net not in second[0:3:2]][0]
+        nets, gates = [outer], []
+        for name in chain:
+            device = devices[name]
+            inner = device[2] if device[0] == nets[-1] else device[0]
+            gates.append((device[6], device[1]))
+            nets.append(inner)
+        found, span = lay(s, state, devices[chain[0]][5], (nets[0], nets[-1]), gates)
+        return found, [span]
+    for name in names:
+        drain, gate, source, _, _, w, l, _ = devices[name]
+        fingers = max(1, math.ceil(w / FINGER))
+        w = w // fingers
+        if w * fingers != devices[name][5] or w % 5:
+            sys.exit(f"cam_word.py: {name} of w={devices[name][5]} nm does not split into {fingers} fingers "
+                     f"on the 5 nm grid")
+        for k in range(fingers):
+            found, span = lay(s, state, w, (drain, source) if flip != (k % 2 == 1) else (source, drain), [(l, gate)])
+            stubs += found
+            spans.append(span)
+    return stubs, spans
+
+
+def row(s, devices, chosen, flips, x_start):
+    """The units in the order chosen, with a tie at each change of kind and after eight units, and an n-well over
+    each run of PMOS. Returns stubs, PMOS activ spans, wells and the row's end."""
+    stubs, pmos, wells = [], [], []
+    state = {"x": x_start, "contact": None, "net": None}
+    previous, since_tie, well_left = None, 0, 0
+
+    def tie(kind, before, after):
+        state["x"] += before - 210
+        x, found = well_tie(s, state["x"], kind)
+        stubs.extend(found)
+        state.update(x=x + after, net=None)
+        return x
+
+    for unit, flip in zip(chosen, flips):
+        kind = "VDD" if unit[0] == "pmos" else "VSS"
+        if kind != previous:
+            if previous == "VSS":
+                state["x"] += 650 - 210
+                well_left = state["x"] - 300
+                state["net"] = None
+            elif previous == "VDD":
+                x = tie("VDD", 400, 650)
+                wells.append((well_left, x + 300))
+            tie(kind, 210, 400)
+            since_tie = 0
+        elif since_tie >= 8:
+            tie(kind, 400, 400)
+            since_tie = 0
+        found, spans = draw_unit(s, state, devices, unit, flip)
+        stubs += found
+        if kind == "VDD":
+            pmos += spans
+        since_tie += 1
+        previous = kind
+    if previous == "VDD":
+        x = tie("VDD", 400, 210)
+        wells.append((well_left, x + 300))
+    return stubs, pmos, wells, state["x"] + 190
+
+
+def spans_of(stubs, joins, end):
+    spans = {}
+    for sx, _, _, net in stubs:
+        if net in ("VDD", "VSS"):
+            continue
+        low, high = spans.get(net, (sx, sx))
+        spans[net] = (min(low, sx), max(high, sx))
+    for net, jx in joins.items():
+        if net in spans:
+            spans[net] = (min(spans[net][0], jx), spans[net][1])
+    spans["MATCH"] = (spans["MATCH"][0], end)
+    return {net: (low, max(high, low + 420)) for net, (low, high) in spans.items()}
+
+
+def tracks(spans, joins):
+    """Tracks of Metal2: ML on the first, the VSS shield on the second as far as ML and REF run together, REF on
+    the third; every other net on the first track where it fits, by its left end. Returns ({net: track}, spans)."""
+    spans = dict(spans)
+    spans["VSS"] = (joins["VSS"], min(spans["ML"][1], spans["ref"][1]))
+    occupied = [[spans["ML"]], [spans["VSS"]], [spans["ref"]]]
+    assigned = {"ML": 0, "VSS": 1, "ref": 2}
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
         if net in assigned:
             continue
-        for k, end in enumerate(ends):
-            if low - 150 >= end + 210:
-                ends[k] = high + 150
-                assigned[net] = first + k
+        for k, taken in enumerate(occupied):
+            if all(low - 150 >= other_high + 150 + 210 or high + 150 + 210 <= other_low - 150
+                   for other_low, other_high in taken):
+                taken.append((low, high))
+                assigned[net] = k
                 break
         else:
-            ends.append(high + 150)
-            assigned[net] = first + len(ends) - 1
-    return assigned
+            occupied.append([(low, high)])
+            assigned[net] = len(occupied) - 1
+    return assigned, spans
+
+
+# A bleed's long device stands apart from its switch at the far end: the net between them is static.
+LONG = 1000
+WEIGHT = {"ML": 30, "ref": 30, "dm": 30, "dr": 30, "om": 10, "orr": 10, "latb": 4, "sld": 3, "b1": 0, "b2": 0}
+SENSITIVE = ("ML", "ref", "dm", "dr", "om", "orr")
+
+
+def placement(devices, joins, x_start):
+    """Order and orientation of the units: a seeded search that swaps, moves and flips units, and keeps what
+    lowers the cost: tracks first, then weighted wire length, then the row's length."""
+    import random
+    chosen = units(devices)
+    sketch = Sketch()
+
+    def cost(chosen, flips):
+        stubs, _, _, end = row(sketch, devices, chosen, flips, x_start)
+        spans = spans_of(stubs, joins, end)
+        assigned, spans = tracks(spans, joins)
+        wire = sum(WEIGHT.get(net, 1) * (high - low) for net, (low, high) in spans.items())
+        beside = 0
+        for net in SENSITIVE:
+            low, high = spans[net]
+            for other, (other_low, other_high) in spans.items():
+                if other != net and other != "VSS" and abs(assigned[other] - assigned[net]) == 1:
+                    beside += max(0, min(high, other_high) - max(low, other_low))
+        return 400000 * max(assigned.values()) + wire + 10 * beside + (end - x_start) // 2
+
+    chance = random.Random(SEED)
+    flips = [False] * len(chosen)
+    best = current = cost(chosen, flips)
+    kept = (list(chosen), list(flips))
+    for move in range(MOVES):
+        heat = 100000 * (1 - move / MOVES) ** 2 + 1
+        trial, trial_flips = list(chosen), list(flips)
+        pick = chance.randrange(3)
+        i, j = chance.randrange(len(trial)), chance.randrange(len(trial))
+        if pick == 0:
+            trial[i], trial[j] = trial[j], trial[i]
+            trial_flips[i], trial_flips[j] = trial_flips[j], trial_flips[i]
+        elif pick == 1:
+            trial.insert(j, trial.pop(i))
+            trial_flips.insert(j, trial_flips.pop(i))
+        else:
+            trial_flips[i] = not trial_flips[i]
+        value = cost(trial, trial_flips)
+        if value <= current or chance.random() < math.exp((current - value) / heat):
+            chosen, flips, current = trial, trial_flips, value
+            if value < best:
+                best, kept = value, (list(chosen), list(flips))
+    return kept
 
 
 # SENSE AMPLIFIER
 def mlsa(layout, x_start, joins, controls):
-    """Devices in one row from x_start, NMOS then PMOS; nets on Metal2 tracks above.
-    joins: {net: x} where a net enters from the left. Returns the cell, its height and {net: (x, y)} for labels."""
+    """Devices in one row from x_start over a Metal1 VSS rail, nets on Metal2 tracks above, a Metal1 VDD rail on
+    top. joins: {net: x} where a net enters from the left. Returns the cell, its height, the track of each net,
+    the pins, the x of the control lines and the row's end."""
     s = Drawing(layout, "mlsa")
     devices = subcircuit(ROOT / "cells" / "mlsa.spice", "mlsa")
-    x, stubs, pmos, wells, tallest = x_start, [], [], [], 500
-    previous, since_tie = None, 0
-    for name in order(devices):
-        device = devices[name]
-        kind = "VDD" if "pmos" in device[4] else "VSS"
-        if kind != previous:
-            if previous == "VSS":
-                x += 650 - 210
-                well_left = x - 300
-            elif previous == "VDD":
-                x += 400 - 210
-                x, found = well_tie(s, x, "VDD")
-                stubs += found
-                wells.append((well_left, x + 300))
-                x += 650
-            x, found = well_tie(s, x, kind)
-            stubs += found
-            x += 400
-            since_tie = 0
-        elif since_tie >= 8:
-            x += 400 - 210
-            x, found = well_tie(s, x, kind)
-            stubs += found
-            x += 400
-            since_tie = 0
-        x, found, boxes = transistor(s, x, name, device)
-        stubs += found
-        tallest = max(tallest, min(device[5], FINGER))
-        if kind == "VDD":
-            pmos.extend(boxes)
-        since_tie += 1
-        previous = kind
-    if previous == "VDD":
-        x += 400 - 210
-        x, found = well_tie(s, x, "VDD")
-        stubs += found
-        wells.append((well_left, x + 300))
-        x += 210
-    end = x + 190
+    chosen, flips = placement(devices, joins, x_start)
+    stubs, pmos, wells, end = row(s, devices, chosen, flips, x_start)
+    tallest = max(min(device[5], FINGER) for device in devices.values())
+    tallest = max(tallest, 500)
 
     # WELLS
     top = ROW_Y + tallest
@@ -366,36 +516,35 @@ def mlsa(layout, x_start, joins, controls):
         s.box(PSD, left - 300, ROW_Y - 300, right + 300, ROW_Y + 300 + max(300, tallest))
 
     # TRACKS
-    spans = {}
-    for sx, _, net in stubs:
-        low, high = spans.get(net, (sx, sx))
-        spans[net] = (min(low, sx), max(high, sx))
-    for net, jx in joins.items():
-        spans[net] = (min(spans[net][0], jx), spans[net][1])
-    spans["MATCH"] = (spans["MATCH"][0], end)
-    for net, (low, high) in spans.items():
-        if high - low < 420:
-            spans[net] = (low, low + 420)
-    assigned = tracks(spans, {"ML": 0, "VSS": 1, "ref": 2, "VDD": 3})
+    assigned, spans = tracks(spans_of(stubs, joins, end), joins)
     y0 = top + 600
     y = {net: y0 + TRACK * k for net, k in assigned.items()}
+    height = y0 + TRACK * max(assigned.values()) + 325 + RAIL
     for net, (low, high) in spans.items():
         s.box(METAL2, low - 150, y[net] - 100, high + 150, y[net] + 100)
-    for sx, sy, net in stubs:
-        s.box(METAL1, sx - 80, sy, sx + 80, y[net])
-        s.via1(sx, y[net], "v", None)
-    height = y0 + TRACK * max(assigned.values()) + 100 + 300
+
+    # RAILS AND STUBS
+    s.box(METAL1, joins["VSS"] - 105, 0, end, RAIL)
+    s.box(METAL1, joins["VDD"], height - RAIL, end, height)
+    for sx, low, high, net in stubs:
+        if net == "VSS":
+            s.box(METAL1, sx - 80, RAIL - 10, sx + 80, high)
+        elif net == "VDD":
+            s.box(METAL1, sx - 80, low, sx + 80, height - RAIL + 10)
+        else:
+            s.box(METAL1, sx - 80, low, sx + 80, y[net])
+            s.via1(sx, y[net], "v", None)
 
     # CONTROL LINES: Metal3 across the word, on the first stub of the net that keeps them apart
     used, pins = [], {}
     for net in controls:
-        xs = sorted(sx for sx, _, n in stubs if n == net)
+        xs = sorted(sx for sx, _, _, n in stubs if n == net)
         cx = next(sx for sx in xs if all(abs(sx - other) >= 410 for other in used))
         used.append(cx)
         s.via2(cx, y[net], None, "v")
         pins[net] = (cx, y[net])
     pins["MATCH"] = (end, y["MATCH"])
-    pins["VDD"] = (spans["VDD"][1], y["VDD"])
+    pins["VDD"] = (end - 200, height - RAIL // 2)
     return s, height, y, pins, used, end
 
 
@@ -415,11 +564,11 @@ def cam_word(layout):
             x += CELL_PITCH
     row_end = x
 
-    # JUNCTION: VDD, REF, VSS and ML step down to the sense amplifier's tracks
-    x_vdd, x_ref, x_vss, x_ml = row_end + 300, row_end + 800, row_end + 1300, row_end + 1800
+    # JUNCTION: REF, the shield and ML step up to the sense amplifier's tracks; VSS and VDD join its rails
+    x_ref, x_vss, x_ml = row_end + 300, row_end + 800, row_end + 1300
     controls = ["PRE", "SRST", "LAT", "SLEN"]
     amp, height, track_y, pins, control_x, end = mlsa(
-        layout, x_ml + 500, {"VDD": x_vdd, "ref": x_ref, "VSS": x_vss, "ML": x_ml}, controls)
+        layout, x_ml + 500, {"VDD": row_end, "ref": x_ref, "VSS": x_vss, "ML": x_ml}, controls)
     height = max(height, CELL_HEIGHT)
     w.place(amp, 0, 0)
 
@@ -427,16 +576,15 @@ def cam_word(layout):
     w.box(METAL3, 0, REF_Y - 100, x_ref + 100, REF_Y + 100)
     w.box(METAL3, 0, SHIELD_Y - 100, x_vss + 100, SHIELD_Y + 100)
     w.box(METAL3, 0, WL_Y - 100, row_end, WL_Y + 100)
-    w.box(METAL1, row_end, VDD_RAIL[0], x_vdd + 105, VDD_RAIL[1])
+    w.box(METAL1, row_end, VDD_RAIL[0], row_end + 260, height)
     w.box(METAL1, row_end, VSS_BAND[0], x_vss + 105, VSS_BAND[1])
-    for jx, low, high in ((x_ml, ML_Y, track_y["ML"]), (x_ref, REF_Y, track_y["ref"]),
-                          (x_vss, SHIELD_Y, track_y["VSS"]), (x_vdd, (VDD_RAIL[0] + VDD_RAIL[1]) // 2, track_y["VDD"])):
+    w.box(METAL1, x_vss - 105, 0, x_vss + 105, VSS_BAND[1])
+    for jx, low, high in ((x_ml, ML_Y, track_y["ML"]), (x_ref, REF_Y, track_y["ref"]), (x_vss, SHIELD_Y, track_y["VSS"])):
         w.box(METAL2, jx - 100, min(low, high) - 145, jx + 100, max(low, high) + 100)
     w.via2(x_ml, ML_Y, "v", "h")
     w.via2(x_ref, REF_Y, "v", "h")
     w.via2(x_vss, SHIELD_Y, "v", "h")
     w.via1(x_vss, (VSS_BAND[0] + VSS_BAND[1]) // 2, "v", "v")
-    w.via1(x_vdd, (VDD_RAIL[0] + VDD_RAIL[1]) // 2, "v", "v")
 
     # COLUMN AND CONTROL WIRES across the word's height, so that words stack
     for k, cx in enumerate(cell_x):
@@ -450,7 +598,7 @@ def cam_word(layout):
     # LABELS
     w.label(METAL3, "WL", cell_x[0], WL_Y)
     w.label(METAL2, "MATCH", *pins["MATCH"])
-    w.label(METAL2, "VDD", *pins["VDD"])
+    w.label(METAL1, "VDD", *pins["VDD"])
     w.label(METAL1, "VSS", 0 + 100, (VSS_BAND[0] + VSS_BAND[1]) // 2)
     return w, height, end
 

@@ -197,7 +197,7 @@ xw bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 bl
 .ic v(xw.ml)=0 v(xw.xsa_ref)=0
 
 .save v(xw.ml) v(xw.xsa_ref) v(match) v(lat) v(pre) v(srst) v(slen) v(wl) v(sl15) v(slb15) v(xw.xc0_q) v(xw.xc1_q) v(xw.xc2_q) v(xw.xc3_q) v(xw.xc4_q) v(xw.xc5_q) v(xw.xc6_q) v(xw.xc7_q) v(xw.xc8_q) v(xw.xc9_q) v(xw.xc10_q) v(xw.xc11_q) v(xw.xc12_q) v(xw.xc13_q) v(xw.xc14_q) v(xw.xc15_q) v(vdd) i(v_vdd)
-.save v(xw.xsa_r1) v(xw.xsa_r7) v(xw.xsa_r13) v(xw.xsa_sln) v(xw.xsa_dm) v(xw.xsa_dr) v(xw.xsa_om) v(xw.xsa_orr) v(xw.xsa_t) v(xw.xsa_latb) v(xw.xsa_latd) v(xw.xsa_u) v(xw.xsa_b) v(xw.xsa_preb) v(xw.xsa_sld) v(xw.xsa_srstb)
+.save v(xw.xsa_dm) v(xw.xsa_dr) v(xw.xsa_om) v(xw.xsa_orr) v(xw.xsa_t) v(xw.xsa_latb) v(xw.xsa_latd) v(xw.xsa_u) v(xw.xsa_b) v(xw.xsa_sld) v(xw.xsa_preb)
 
 .control
 tran 5p 19.9n
@@ -307,12 +307,18 @@ meas tran tm2 when v(match)=$&vhalf rise=1 from=12.5n > /dev/null
 * ENERGY of the word from its own supply, one 5 ns period from the search edge
 meas tran qmiss integ i(v_vdd) from=7.5n to=12.5n > /dev/null
 meas tran qfull integ i(v_vdd) from=12.5n to=17.5n > /dev/null
+* SPLIT of the word's energy: the channel current of the ML and REF precharge devices carries the
+* restore and the bleed; the rest of the word's supply is the sense amplifier's latch side.
+* IDLE CURRENT of the word at the end of the last precharge
+meas tran iidle avg i(v_vdd) from=12.2n to=12.5n > /dev/null
 * FIGURES
 let e_miss_fj = -1e15*qmiss*vddv
 let e_full_fj = -1e15*qfull*vddv
 let vpre_first_mv = 1000*vp0
 let vpre_mv = 1000*vp2
 let vpre_after_match_mv = 1000*vp3
+let pre_spread_mv = 1000*abs(vp3 - vp2)
+let i_idle_ua = -1e6*iidle
 let droop_mv = 1000*(vp2 - ml2)
 let margin_mv = 1000*(ml2 - ml3)
 let dist_full_mv = 1000*(ml2 - rf2)
@@ -329,6 +335,7 @@ let t_match_ns = 1e9*(tm2 - tl2)
 print vpre_first_mv
 print vpre_mv
 print vpre_after_match_mv
+print pre_spread_mv
 print droop_mv
 print margin_mv
 print dist_full_mv
@@ -344,10 +351,11 @@ print t_lat_ns
 print t_match_ns
 print e_miss_fj
 print e_full_fj
+print i_idle_ua
 print search_errors
 print write_errors
 set wr_singlescale
 set wr_vecnames
-wrdata word_drawn.dat v(lat) v(pre) v(slen) v(srst) v(xw.ml) v(xw.xsa_ref) v(match) v(xw.xsa_dm) v(xw.xsa_dr) v(xw.xsa_om) v(xw.xsa_orr) v(xw.xsa_t) v(xw.xsa_latb) v(xw.xsa_latd) v(xw.xsa_u) v(xw.xsa_b) v(sl15) v(slb15) v(xw.xsa_sld) v(xw.xsa_sln) v(xw.xsa_r1) v(xw.xsa_r7) v(xw.xsa_r13)
+wrdata word_drawn.dat v(lat) v(pre) v(slen) v(srst) v(xw.ml) v(xw.xsa_ref) v(match) v(xw.xsa_dm) v(xw.xsa_dr) v(xw.xsa_om) v(xw.xsa_orr) v(xw.xsa_t) v(xw.xsa_latb) v(xw.xsa_latd) v(xw.xsa_u) v(xw.xsa_b) v(xw.xsa_sld) v(xw.xsa_preb)
 .endc
 .end

@@ -26,6 +26,7 @@ PORTS = ("ML", "PRE", "SRST", "LAT", "SLEN", "MATCH", "VDD", "VSS")
 # ML runs over the cells' matchline vias, so that no Metal2 riser of ML runs beside a searchline.
 ML_Y, SHIELD_Y, REF_Y, WL_Y = 200, 625, 1050, 1800
 VSS_BAND = (880, 1080)          # Metal1
+SL_LOW, SLB_LOW, JOG_TOP = 620, 1910, 1050  # searchline columns beside the compare row
 VDD_RAIL = (3390, 3670)         # Metal1
 NWELL_BAND = (2620, 3540)
 
@@ -38,6 +39,7 @@ STUB = 400                      # least pitch of the Metal1 stubs
 PAD_SPACE = 180                 # gate pad to gate pad in a stack
 SEED = 2                        # of the placement search
 MOVES = 50000
+HEAT = 20000
 
 
 class Drawing:
@@ -129,8 +131,8 @@ def cam_cell(layout):
     c.contact(1945, 200)
     c.box(METAL1, 505, 55, 935, 345)            # SL
     c.box(METAL1, 1595, 55, 2025, 345)          # SLB
-    c.box(VIA1, sl_x - 95, 105, sl_x + 95, 295)
-    c.box(VIA1, slb_x - 95, 105, slb_x + 95, 295)
+    c.box(VIA1, SL_LOW - 95, 105, SL_LOW + 95, 295)
+    c.box(VIA1, SLB_LOW - 95, 105, SLB_LOW + 95, 295)
 
     # MATCHLINE STACK: contact, Metal1 down to Via1, Metal2 up to Via2
     c.box(METAL1, 1135, 540, 1395, 700)
@@ -191,8 +193,13 @@ def cam_cell(layout):
     c.box(METAL1, CELL_LEFT, VDD_RAIL[0], CELL_LEFT + CELL_PITCH, VDD_RAIL[1])
 
     # COLUMN WIRES (Metal2), cut to the word's height in cam_word
-    for x in (bl_x, sl_x, slb_x, blb_x):
+    # SL and SLB step out from ML's via, up to JOG_TOP, and keep 0.45 um from it.
+    for x in (bl_x, blb_x):
         c.box(METAL2, x - 100, 0, x + 100, CELL_HEIGHT)
+    for x, low in ((sl_x, SL_LOW), (slb_x, SLB_LOW)):
+        c.box(METAL2, low - 100, 0, low + 100, JOG_TOP)
+        c.box(METAL2, min(x, low) - 100, JOG_TOP - 200, max(x, low) + 100, JOG_TOP)
+        c.box(METAL2, x - 100, JOG_TOP - 200, x + 100, CELL_HEIGHT)
     return c, (bl_x, sl_x, slb_x, blb_x)
 
 
@@ -425,11 +432,13 @@ def spans_of(stubs, joins, end):
 
 def tracks(spans, joins):
     """Tracks of Metal2: ML on the first, the VSS shield on the second as far as ML and REF run together, REF on
-    the third; every other net on the first track where it fits, by its left end. Returns ({net: track}, spans)."""
+    the third and a VDD shield over it on the fourth, so that no signal runs beside either line; every other
+    net on the first track where it fits, by its left end. Returns ({net: track}, spans)."""
     spans = dict(spans)
     spans["VSS"] = (joins["VSS"], min(spans["ML"][1], spans["ref"][1]))
-    occupied = [[spans["ML"]], [spans["VSS"]], [spans["ref"]]]
-    assigned = {"ML": 0, "VSS": 1, "ref": 2}
+    spans["VDD"] = (joins["VDD"] + 220, spans["ref"][1])
+    occupied = [[spans["ML"]], [spans["VSS"]], [spans["ref"]], [spans["VDD"]]]
+    assigned = {"ML": 0, "VSS": 1, "ref": 2, "VDD": 3}
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
         if net in assigned:
             continue
@@ -447,8 +456,9 @@ def tracks(spans, joins):
 
 # A bleed's long device stands apart from its switch at the far end: the net between them is static.
 LONG = 1000
-WEIGHT = {"ML": 30, "ref": 30, "dm": 30, "dr": 30, "om": 10, "orr": 10, "latb": 4, "sld": 3, "b1": 0, "b2": 0}
+WEIGHT = {"ML": 30, "ref": 30, "dm": 30, "dr": 30, "om": 10, "orr": 10, "latb": 10, "LAT": 5, "b": 5, "sld": 3, "b1": 0, "b2": 0}
 SENSITIVE = ("ML", "ref", "dm", "dr", "om", "orr")
+BESIDE = {"dm": 6, "dr": 6}               # stage 1 outputs: a neighbour kicks them when LAT fires
 
 
 def placement(devices, joins, x_start):
@@ -467,16 +477,24 @@ def placement(devices, joins, x_start):
         for net in SENSITIVE:
             low, high = spans[net]
             for other, (other_low, other_high) in spans.items():
-                if other != net and other != "VSS" and abs(assigned[other] - assigned[net]) == 1:
-                    beside += max(0, min(high, other_high) - max(low, other_low))
+                if other != net and other not in ("VSS", "VDD") and abs(assigned[other] - assigned[net]) == 1:
+                    beside += BESIDE.get(net, 1) * max(0, min(high, other_high) - max(low, other_low))
         return 400000 * max(assigned.values()) + wire + 10 * beside + (end - x_start) // 2
 
+    def start(unit):
+        names = unit[1]
+        long = any(devices[name][6] >= LONG for name in names)
+        lines = any(net in ("ML", "ref") for name in names for net in devices[name][:3])
+        sections = list(dict.fromkeys(device[7] for device in devices.values()))
+        return (2 if long else 0 if lines else 1, sections.index(devices[names[0]][7]), unit[0])
+
+    chosen = sorted(chosen, key=start)
     chance = random.Random(SEED)
     flips = [False] * len(chosen)
     best = current = cost(chosen, flips)
     kept = (list(chosen), list(flips))
     for move in range(MOVES):
-        heat = 100000 * (1 - move / MOVES) ** 2 + 1
+        heat = HEAT * (1 - move / MOVES) ** 2 + 1
         trial, trial_flips = list(chosen), list(flips)
         pick = chance.randrange(3)
         i, j = chance.randrange(len(trial)), chance.randrange(len(trial))
@@ -526,6 +544,7 @@ def mlsa(layout, x_start, joins, controls):
     # RAILS AND STUBS
     s.box(METAL1, joins["VSS"] - 105, 0, end, RAIL)
     s.box(METAL1, joins["VDD"], height - RAIL, end, height)
+    s.via1(joins["VDD"] + 220, y["VDD"], "v", None)
     for sx, low, high, net in stubs:
         if net == "VSS":
             s.box(METAL1, sx - 80, RAIL - 10, sx + 80, high)
@@ -576,7 +595,7 @@ def cam_word(layout):
     w.box(METAL3, 0, REF_Y - 100, x_ref + 100, REF_Y + 100)
     w.box(METAL3, 0, SHIELD_Y - 100, x_vss + 100, SHIELD_Y + 100)
     w.box(METAL3, 0, WL_Y - 100, row_end, WL_Y + 100)
-    w.box(METAL1, row_end, VDD_RAIL[0], row_end + 260, height)
+    w.box(METAL1, row_end, min(VDD_RAIL[0], track_y["VDD"] - 145), row_end + 260, height)
     w.box(METAL1, row_end, VSS_BAND[0], x_vss + 105, VSS_BAND[1])
     w.box(METAL1, x_vss - 105, 0, x_vss + 105, VSS_BAND[1])
     for jx, low, high in ((x_ml, ML_Y, track_y["ML"]), (x_ref, REF_Y, track_y["ref"]), (x_vss, SHIELD_Y, track_y["VSS"])):
@@ -589,7 +608,8 @@ def cam_word(layout):
     # COLUMN AND CONTROL WIRES across the word's height, so that words stack
     for k, cx in enumerate(cell_x):
         for name, column in zip(("BL", "SL", "SLB", "BLB"), columns):
-            w.box(METAL2, cx + column - 100, 0, cx + column + 100, height)
+            bottom = JOG_TOP - 200 if name in ("SL", "SLB") else 0
+            w.box(METAL2, cx + column - 100, bottom, cx + column + 100, height)
             w.label(METAL2, f"{name}{k}", cx + column, CELL_HEIGHT // 2)
     for net, cx in zip(controls, control_x):
         w.box(METAL3, cx - 100, 0, cx + 100, height)

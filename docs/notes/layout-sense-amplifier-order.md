@@ -2,15 +2,16 @@
 
 **Met:** the first drawn word placed the sense amplifier's NMOS, then its PMOS, in netlist order. The word was
 179 x 10.1 um; ML ran about 90 um into the amplifier, ML carried 56 fF of wiring and REF 66 fF, and the
-extracted ML to REF coupling was 1.43 fF, over the 1 fF of V5.
+extracted ML to REF coupling was 1.43 fF, over the 1 fF of V5. Ordering by netlist sections then brought ML to
+32 um and the word to 166.5 x 7.3 um, but REF ran to the far end (53 fF) and the inner nets had 11 to 22 fF.
 
-**Cause:** the input pair XP22/XP23, the last devices on ML and REF, stood at the far end of the PMOS, so both
-lines crossed the whole amplifier on tracks two apart; the NMOS-then-PMOS split also gave most nets a long
-track, 23 in all.
+**Cause:** a fixed order cannot keep both the lines' devices near the junction and each inner net short; the
+two 10 um bleed devices alone are 22 um of row, and every device of a stack had its own tracks.
 
-**Fix:** devices are placed section by section (the capitalised comments of cells/mlsa.spice): first the section
-with most terminals on ML or REF, then each time the section that shares most nets with the last one; NMOS and
-PMOS alternate so that PMOS of neighbouring sections share a well, and the two 10 um bleed devices go last;
-fingers are up to 1 um wide. The word is 166.5 x 7.3 um (1220 um2, 414 fF of wiring), ML has 37 fF of wiring, and
-the extracted ML to REF coupling is 0.21 fF. REF, which now runs to the reference pull-down at the far end, has
-53 fF: see layout-sense-amplifier-loads.md.
+**Fix:** `layout/cam_word.py` searches the order and orientation of placement units (matched pairs, the pairs
+XN21/XN22 and XP26/XP27, series stacks, single devices) from a seeded start (devices on ML or REF first, long
+devices last), by swaps, moves and flips, against a cost of tracks, weighted span (ML, REF, dm, dr most), the
+length any net runs beside ML, REF, dm, dr, om or orr, and the row's length. A bleed's long device is placed
+apart from its switch: the net between them (b1, b2) is charged only by the 2 uA bleed. Nets then go on
+Metal2 tracks by first fit; ML, the VSS shield, REF and a VDD shield have the first four tracks. The word is
+143.5 x 6.2 um, ML and REF run 27 and 30 um into the amplifier, the extracted ML to REF coupling is 0.08 fF.

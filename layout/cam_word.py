@@ -20,6 +20,7 @@ CELL_HEIGHT = 3800
 TAP_WIDTH = 1000
 CELL_LEFT = -255                # the cell's left edge from its BL contact
 MATCHED = (("XN1", "XN6"), ("XP22", "XP23"), ("XN24", "XN25"), ("XP24", "XP25"))
+SIDES = (("XN21", "XN22"), ("XP26", "XP27"))  # drawn as pairs too where the netlist has them
 PORTS = ("ML", "PRE", "SRST", "LAT", "SLEN", "MATCH", "VDD", "VSS")
 
 # HORIZONTAL LINES OF THE WORD: y of centres
@@ -37,7 +38,7 @@ ROW_Y = 400                     # bottom of the device row
 TRACK = 410                     # Metal2 track pitch
 STUB = 400                      # least pitch of the Metal1 stubs
 PAD_SPACE = 180                 # gate pad to gate pad in a stack
-SEED = 2                        # of the placement search
+SEED = 1                        # of the placement search
 MOVES = 50000
 HEAT = 20000
 
@@ -292,7 +293,8 @@ def units(devices):
         if missing:
             sys.exit(f"cam_word.py: the matched pair {'/'.join(pair)} needs {', '.join(missing)}, "
                      f"which cells/mlsa.spice no longer has; name the new pair in MATCHED")
-    paired = {name for pair in MATCHED for name in pair}
+    pairs = MATCHED + tuple(pair for pair in SIDES if all(name in devices for name in pair))
+    paired = {name for pair in pairs for name in pair}
     uses = {}
     for name, device in devices.items():
         for k, net in enumerate(device[:3]):
@@ -311,11 +313,11 @@ def units(devices):
         links.setdefault(b, []).append((a, net))
     found, seen = [], set()
     for name in devices:
-        if name in seen or name in paired and name != next(p for p in MATCHED if name in p)[0]:
+        if name in seen or name in paired and name != next(p for p in pairs if name in p)[0]:
             continue
         kind = "pmos" if "pmos" in devices[name][4] else "nmos"
         if name in paired:
-            pair = next(p for p in MATCHED if name in p)
+            pair = next(p for p in pairs if name in p)
             found.append((kind, list(pair)))
             seen |= set(pair)
             continue
@@ -349,7 +351,7 @@ def draw_unit(s, state, devices, unit, flip):
     alternate so that neighbours share their diffusion. Returns stubs and activ spans."""
     kind, names = unit
     stubs, spans = [], []
-    if len(names) > 1 and not any(set(names) == set(pair) for pair in MATCHED):
+    if len(names) > 1 and not any(set(names) == set(pair) for pair in MATCHED + SIDES):
         chain = names[::-1] if flip else names
         first, second = devices[chain[0]], devices[chain[1]]
         outer = [net for net in first[0:3:2] if net not in second[0:3:2]][0]

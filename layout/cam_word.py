@@ -441,18 +441,27 @@ def tracks(spans, joins):
     spans["VDD"] = (joins["VDD"] + 220, spans["ref"][1])
     occupied = [[spans["ML"]], [spans["VSS"]], [spans["ref"]], [spans["VDD"]]]
     assigned = {"ML": 0, "VSS": 1, "ref": 2, "VDD": 3}
+    def apart(low, high, other_low, other_high):
+        return low - 150 >= other_high + 150 + 210 or high + 150 + 210 <= other_low - 150
+
+    def fits(net, k, low, high):
+        if k >= len(occupied):
+            return True
+        if not all(apart(low, high, *other) for other in occupied[k]):
+            return False
+        for other, row in assigned.items():
+            if abs(row - k) == 1 and (net in GUARDED or other in GUARDED) and not apart(low, high, *spans[other]):
+                return False
+        return True
+
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
         if net in assigned:
             continue
-        for k, taken in enumerate(occupied):
-            if all(low - 150 >= other_high + 150 + 210 or high + 150 + 210 <= other_low - 150
-                   for other_low, other_high in taken):
-                taken.append((low, high))
-                assigned[net] = k
-                break
-        else:
-            occupied.append([(low, high)])
-            assigned[net] = len(occupied) - 1
+        k = next(k for k in range(len(occupied) + 2) if fits(net, k, low, high))
+        while k >= len(occupied):
+            occupied.append([])
+        occupied[k].append((low, high))
+        assigned[net] = k
     return assigned, spans
 
 
@@ -461,6 +470,7 @@ LONG = 1000
 WEIGHT = {"ML": 30, "ref": 30, "dm": 30, "dr": 30, "om": 10, "orr": 10, "latb": 10, "LAT": 5, "b": 5, "sld": 3, "b1": 0, "b2": 0}
 SENSITIVE = ("ML", "ref", "dm", "dr", "om", "orr")
 BESIDE = {"dm": 6, "dr": 6}               # stage 1 outputs: a neighbour kicks them when LAT fires
+GUARDED = ("dm", "dr")                     # no track beside them
 
 
 def placement(devices, joins, x_start):

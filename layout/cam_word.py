@@ -37,6 +37,7 @@ RAIL = 200                      # Metal1 VSS rail at the bottom and VDD rail at 
 ROW_Y = 400                     # bottom of the device row
 TRACK = 410                     # Metal2 track pitch
 STUB = 400                      # least pitch of the Metal1 stubs
+TIE_SPAN = 9000                 # a tie before the next unit once the last is this far back (LU.a, LU.b: 20 um)
 PAD_SPACE = 180                 # gate pad to gate pad in a stack
 SEED = 1                        # of the placement search
 MOVES = 50000
@@ -384,9 +385,12 @@ def row(s, devices, chosen, flips, x_start):
     state = {"x": x_start, "contact": None, "net": None}
     previous, since_tie, well_left = None, 0, 0
 
+    last_tie = [x_start]
+
     def tie(kind, before, after):
         state["x"] += before - 210
         x, found = well_tie(s, state["x"], kind)
+        last_tie[0] = x
         stubs.extend(found)
         state.update(x=x + after, net=None)
         return x
@@ -398,12 +402,14 @@ def row(s, devices, chosen, flips, x_start):
                 state["x"] += 650 - 210
                 well_left = state["x"] - 300
                 state["net"] = None
+            elif previous is None and kind == "VDD":
+                well_left = state["x"] - 300
             elif previous == "VDD":
                 x = tie("VDD", 400, 650)
                 wells.append((well_left, x + 300))
             tie(kind, 210, 400)
             since_tie = 0
-        elif since_tie >= 8:
+        elif since_tie >= 8 or state["x"] - last_tie[0] > TIE_SPAN:
             tie(kind, 400, 400)
             since_tie = 0
         found, spans = draw_unit(s, state, devices, unit, flip)
@@ -415,6 +421,8 @@ def row(s, devices, chosen, flips, x_start):
     if previous == "VDD":
         x = tie("VDD", 400, 210)
         wells.append((well_left, x + 300))
+    else:
+        tie("VSS", 400, 210)
     return stubs, pmos, wells, state["x"] + 190
 
 

@@ -7,6 +7,8 @@
 `xc0.q` and `xsa.ref`. ngspice refuses an `.ic` on a node that does not exist (a warning, then a syntax error that
 stops the run), so one stimulus cannot serve both the schematic and the drawn word.
 
-**Fix:** `benches/pattern.py` has a flavour `drawn` that writes the presets and probes with the flat names;
-`benches/array_drawn.sp` is the array deck with that stimulus (`make stimulus` writes it), and the bench `array`
-of `signoff/cam_word.toml` runs it. The array deck of `signoff/nascam.toml` is unchanged.
+**Fix:** `benches/pattern.py` writes the presets and probes with the flat names when given `flat` (main's
+option, which replaced this branch's flavour `drawn`); `make stimulus` writes `benches/array_drawn_stimulus.inc`
+so, `benches/array_drawn.sp` is the array deck with that stimulus, and the bench `array` of
+`signoff/cam_word.toml` runs it. `benches/drawn_word.py` writes the word bench for the extracted word,
+`benches/word_drawn.sp`, from `benches/word.sp` the same way. The decks of `signoff/nascam.toml` are unchanged.

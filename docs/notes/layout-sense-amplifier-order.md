@@ -13,5 +13,6 @@ XN21/XN22 and XP26/XP27, series stacks, single devices) from a seeded start (dev
 devices last), by swaps, moves and flips, against a cost of tracks, weighted span (ML, REF, dm, dr most), the
 length any net runs beside ML, REF, dm, dr, om or orr, and the row's length. A bleed's long device is placed
 apart from its switch: the net between them (b1, b2) is charged only by the 2 uA bleed. Nets then go on
-Metal2 tracks by first fit; ML, the VSS shield, REF and a VDD shield have the first four tracks. The word is
-143.5 x 6.2 um, ML and REF run 27 and 30 um into the amplifier, the extracted ML to REF coupling is 0.08 fF.
+Metal2 tracks by first fit; ML, the VSS shield, REF and a VDD shield have the first four tracks, and no track
+runs beside dm or dr. The word is 138.9 x 6.2 um (864 um2, 268 fF of wiring); ML and REF carry 29.9 and
+33.4 fF of wiring, and the extracted ML to REF coupling is 0.09 fF.

@@ -30,5 +30,5 @@ draws 4.48 pJ at tt over the measured search (10.0 to 11.8 ns).
 **Not done:** the amplifier in one row is 84 um long, and its inner nets keep 3 to 9 fF. The next step is
 a compact drawing: stage 1, stage 2 and the output latch as one group of two rows (NMOS and PMOS facing
 one channel, gates shared between the devices of an inverter), which should bring the inner nets to 1 to
-3 fF; and the bleeds' 10 um devices out of the row. The word, 6.2 um high for ten tracks, is then also near the cell's 3.8 um. Two searched drawings of
-this were tried and not kept: layout-sense-amplifier-compact.md.
+3 fF; and the bleeds' 10 um devices out of the row. The word, 6.2 um high for ten tracks, is then also near
+the cell's 3.8 um. Two searched drawings of this were tried and not kept: layout-sense-amplifier-compact.md.

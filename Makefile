@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PATTERN  ?= benches/macro.pattern
 
-.PHONY: all rtl test search stimulus crossings
+.PHONY: all rtl layout png test search stimulus crossings
 
 all: rtl
 
@@ -25,9 +25,21 @@ build/nascam_logic.v: $(RTL) rtl/nascam_logic.tcl
 build/nascam_logic.spice: build/nascam_logic.v rtl/nascam_logic.sv scripts/verilog_to_spice.py
 	python3 scripts/verilog_to_spice.py build/nascam_logic.v rtl/nascam_logic.sv $(KIT_SPICE) $@
 
+# LAYOUT: the drawn word, from cells/cam_cell.spice and cells/mlsa.spice
+PYTHON_EXE ?= python3
+
+layout: build/layout/cam_word.gds
+
+build/layout/cam_word.gds: layout/cam_word.py cells/mlsa.spice cells/cam_cell.spice
+	$(PYTHON_EXE) layout/cam_word.py $@
+
+png: build/layout/cam_word.gds
+	python3 layout/plot.py $< docs/plots/cam_word_layout.png
+
 # BENCH STIMULI AND THE MACRO'S SPLIT-SUPPLY COPY: generated, committed
 stimulus:
 	cd benches && for bench in macro array replica; do python3 pattern.py $$bench.pattern $$bench $${bench}_stimulus.inc; done
+	cd benches && python3 pattern.py array.pattern array array_drawn_stimulus.inc flat && python3 drawn_word.py word.sp word_drawn.sp
 	python3 benches/split.py benches/macro_split.inc
 
 # USE: one simulation of the whole macro at tt, a line per search

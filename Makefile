@@ -28,10 +28,15 @@ build/nascam_logic.spice: build/nascam_logic.v rtl/nascam_logic.sv scripts/veril
 # LAYOUT: the drawn word, from cells/cam_cell.spice and cells/mlsa.spice
 PYTHON_EXE ?= python3
 
-layout: build/layout/cam_word.gds
+layout: build/layout/cam_word.gds build/layout/cam_word.spice
 
 build/layout/cam_word.gds: layout/cam_word.py cells/mlsa.spice cells/cam_cell.spice
 	$(PYTHON_EXE) layout/cam_word.py $@
+
+# The word's schematic for LVS: its cells without the wire estimates, which the drawn wiring replaces.
+build/layout/cam_word.spice: cells/cam_word.spice cells/cam_cell.spice cells/mlsa.spice
+	mkdir -p build/layout
+	grep -hv '^cw_' $^ > $@
 
 png: build/layout/cam_word.gds
 	python3 layout/plot.py $< docs/plots/cam_word_layout.png
@@ -51,7 +56,7 @@ crossings: rtl
 	python3 scripts/crossings.py
 
 # TESTS: the measurement code, then the sign-off of every configuration
-test: rtl
+test: rtl layout
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status

@@ -272,6 +272,10 @@ def macro_figures(waves, pattern, vdd, supply="supply"):
             energy = {name: -vdd * integral(time, signal(waves, name), edge, edge + period)
                       for name in [supply] + [other for other in waves if other.startswith(supply + "_")]}
 
+    # IDLE: the supply current with PRE high just before the first edge, after reset
+    first = pattern.edge_ns(0) * 1e-9
+    idle = -integral(time, signal(waves, supply), first - 0.6e-9, first - 0.1e-9) / 0.5e-9
+
     # STORED WORDS
     final = pattern.contents()[-1]
     for word in pattern.written_words():
@@ -282,6 +286,7 @@ def macro_figures(waves, pattern, vdd, supply="supply"):
                 lines.append(f"word {word} bit {bit}: stored {int(stored)}, written {(final[word] >> bit) & 1}")
 
     figures = {"errors": errors, "t_search_ns": 1e9 * worst(times, max), "t_hold_ns": 1e9 * worst(holds, min)}
+    figures["idle_ua"] = 1e6 * idle
     if energy is not None:
         figures["energy_pj"] = 1e12 * energy.pop(supply)
         figures |= {f"energy_{name.removeprefix(supply + '_')}_pj": 1e12 * value for name, value in energy.items()}

@@ -18,4 +18,7 @@ xc14 BL14 BLB14 WL SL14 SLB14 ml VDD VSS cam_cell
 xc15 BL15 BLB15 WL SL15 SLB15 ml VDD VSS cam_cell
 * SENSE AMPLIFIER
 xsa ml PRE SRST LAT SLEN MATCH VDD VSS mlsa
+* MATCHLINE WIRE
+* 16 cells at 3 um pitch plus about 5 um into the sense amplifier: 53 um of Metal1/2 at about 0.2 fF/um
+cw_ml ml VSS 11f
 .ends

@@ -16,6 +16,7 @@ XN9 ref preb ref VSS sg13_lv_nmos w=0.3u l=0.13u  $ matches XN5
 * REFERENCE LINE
 * REF runs beside ML as a dummy line of the same length, so that REF and ML see about the same
 * capacitance, PRE feedthrough and kickback: 53 um of Metal1/2 at about 0.2 fF/um
+cw_ref ref VSS 11f
 * REFERENCE PULL-DOWN
 * Two inverters stand in for the searchline driver's delay from SLEN to SL.
 XP10 sln SLEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter

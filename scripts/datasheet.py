@@ -10,15 +10,21 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 LINE = re.compile(r"^([a-z_]\w*) = (-?\d+(?:\.\d*)?(?:e[-+]?\d+)?)$")
 
-MACRO = [("t_search_ns", "search edge to valid ADDR and HIT", "ns"), ("edge_slen_ns", "edge to SLEN", "ns"),
+MACRO = [("t_search_ns", "search edge to valid ADDR and HIT", "ns"), ("t_hold_ns", "search edge to the first output change (hold)", "ns"),
+         ("edge_slen_ns", "edge to SLEN", "ns"),
          ("edge_lat_ns", "edge to LAT", "ns"), ("edge_done_ns", "edge to DONE (SLEN falls)", "ns"),
          ("spacing_pre_slen_ns", "PRE low to SLEN high, least", "ns"), ("spacing_srst_slen_ns", "SRST low to SLEN high, least", "ns"),
          ("spacing_latlow_prehigh_ns", "LAT low to PRE high, least", "ns"), ("spacing_key_slen_ns", "last KEYQ change to SLEN high, least", "ns"),
-         ("energy_pj", "energy of a search with one word matching", "pJ"), ("errors", "wrong outputs and stored bits", "")]
+         ("energy_pj", "energy of a search with one word matching", "pJ"), ("idle_ua", "supply current in the idle, PRE high", "uA"),
+         ("errors", "wrong outputs and stored bits", "")]
+ENERGY = [("energy_logic_pj", "nascam_logic", "pJ"), ("energy_timer_pj", "search_timer", "pJ"), ("energy_delay_pj", "delay_line", "pJ"),
+          ("energy_sl_pj", "16 sl_driver", "pJ"), ("energy_word_pj", "16 cam_word (cells and sense amplifiers)", "pJ"),
+          ("energy_pj", "whole macro", "pJ")]
 ARRAY = [("margin_mv", "full match minus single miss at LAT", "mV"), ("droop_mv", "full-match droop, end of precharge to LAT", "mV"),
          ("dist_full_mv", "full match above REF at LAT, least", "mV"), ("dist_miss_mv", "single miss below REF at LAT, least", "mV"),
          ("vpre_min_mv", "precharge level, lowest", "mV"), ("vpre_max_mv", "precharge level, highest", "mV"),
-         ("energy_core_pj", "core energy of a search with six words matching", "pJ"), ("errors", "wrong decisions", "")]
+         ("vpre_spread_mv", "precharge level, spread between histories", "mV"), ("lat_rise_ns", "LAT rise, 10 to 90%", "ns"),
+         ("errors", "wrong decisions", "")]
 
 
 class FiguresError(ValueError):
@@ -69,18 +75,40 @@ def trim_table(spec):
     return "\n".join(lines)
 
 
+def held_table(spec):
+    lines = ["| process | supply and temperature | held code | errors | margin, least of held and default code (mV) | REF from either line, least (mV) |",
+             "|---|---|---|---|---|---|"]
+    runs = sorted((spec / "held").iterdir()) if (spec / "held").is_dir() else []
+    if not runs:
+        raise FiguresError(f"{spec / 'held'} holds no run")
+    for folder in runs:
+        process, _, conditions = folder.name.partition("_")
+        figures = read_figures(folder / "command.log")
+        lines.append(f"| {process} | {conditions.replace('_', ' ')} | {figures['code']:g} | {figures['errors']:g} | "
+                     f"{figures['margin_mv']:.4g} | {figures['dist_mv']:.4g} |")
+    return "\n".join(lines)
+
+
 def main(argv):
     spec = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "nascam" / "spec"
     sheet = ROOT / "docs" / "datasheet.md"
     try:
         text = sheet.read_text()
         text = sections.fill(text, "macro", corner_table(spec, "macro", MACRO, "post.log"), "scripts/datasheet.py")
+        text = sections.fill(text, "energy", corner_table(spec, "macro", ENERGY, "post.log"), "scripts/datasheet.py")
         text = sections.fill(text, "array", corner_table(spec, "array", ARRAY, "post.log"), "scripts/datasheet.py")
+        text = sections.fill(text, "held", held_table(spec), "scripts/datasheet.py")
         text = sections.fill(text, "trim", trim_table(spec), "scripts/datasheet.py")
     except (FiguresError, OSError, KeyError, ValueError) as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1
     sheet.write_text(text)
+    readme = ROOT / "README.md"
+    try:
+        readme.write_text(sections.fill(readme.read_text(), "energy", corner_table(spec, "macro", ENERGY, "post.log"), "scripts/datasheet.py"))
+    except (FiguresError, OSError, KeyError, ValueError) as error:
+        print(f"datasheet.py: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -12,6 +12,7 @@ from sections import fill
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ["nascam", "cam_word"]
+LIMIT_MINUTES = 120        # CI's limit on one run
 
 
 def minutes(command):
@@ -52,6 +53,9 @@ def ledger(configs):
         total += sum(times)
         lines.append(f"| {name} | {len(times)} | {sum(times):.1f} | {max(times):.1f} |")
     lines.append(f"| all | | {total:.0f} | |")
+    wall = total / 2
+    lines += ["", f"The two runs took {total:.0f} core-minutes. On a machine with two cores they would take at least "
+              f"{wall:.0f} minutes, {'over' if wall > LIMIT_MINUTES else 'within'} CI's {LIMIT_MINUTES}-minute limit."]
     return "\n".join(lines), total
 
 

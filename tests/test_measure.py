@@ -161,6 +161,7 @@ def test_macro_known_answer(macro_pattern):
     assert figures["errors"] == 0, lines
     assert figures["t_search_ns"] == pytest.approx(2.7, abs=0.03)
     assert figures["energy_pj"] == pytest.approx(6.0, rel=0.01)
+    assert figures["idle_ua"] == pytest.approx(1000, rel=0.01)
     assert figures["spacing_pre_slen_ns"] == pytest.approx(0.3, abs=0.02)
     assert figures["spacing_srst_slen_ns"] == pytest.approx(0.1, abs=0.02)
     assert figures["spacing_latlow_prehigh_ns"] == pytest.approx(0.3, abs=0.02)

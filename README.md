@@ -6,13 +6,15 @@ matching word (ADDR) and a hit flag (HIT). It serves as a tag lookup beside a pr
 accelerator, and is specified to answer within 4 ns at 3 pJ or less a search.
 
 The energy is set by a reduced-swing matchline. An NMOS precharge device lifts each matchline only to about
-VDD - VTHN (about 0.45 V at the slow corner, 1.08 V and -40 C) instead of the rail. Each line is then compared
-with a reference node that is precharged the same way and discharged at half the rate of a single-bit miss, by a
-cross-coupled latch fired from a current-starved delay line whose delay is set by a 3-bit trim code. The cells
-are NOR-type 10T SRAM CAM cells, the searchlines are driven by complementary inverter chains, and a hand-written
-timer orders each cycle from the clock's rising edge. The capture latches, write decoder, bitline drivers and
-the 16-to-4 priority encoder are SystemVerilog, synthesised onto sg13g2_stdcell. Every circuit runs at
-transistor level in ngspice, with the logic as its synthesised standard-cell netlist.
+VDD - VTHN (about 0.45 V at the slow corner, 1.08 V and -40 C) instead of the rail, and a weak bleed that
+conducts while PRE is high settles that level whatever the line's history. Each line is compared with a
+reference line of its own, precharged the same way and pulled down by a replica of seven compare stacks in
+series, by a double-tail latch fired by LAT. LAT comes from a current-starved delay line with a 3-bit trim code
+and a regenerating output stage. The cells are NOR-type 10T SRAM CAM cells, the searchlines are driven by
+complementary inverter chains, and a hand-written timer orders each cycle from the clock's rising edge. The
+capture latches, write decoder, bitline drivers and the 16-to-4 priority encoder are SystemVerilog, synthesised
+onto sg13g2_stdcell. Every circuit runs at transistor level in ngspice, with the logic as its synthesised
+standard-cell netlist.
 
 ## Block diagram
 
@@ -36,45 +38,48 @@ transistor level in ngspice, with the logic as its synthesised standard-cell net
 
 ## Results
 
-Each row of the nascam specification's sign-off, worst over the corners that the row names, from the last run of
-`signoff run signoff/nascam.toml` on this commit. "schematic" means the hand-written circuits with estimated wire
-loads; no figure comes from an extracted layout yet, since the core is not drawn. The table is written by
-`python3 scripts/results.py` from that run's `spec/values.csv`.
+Each row of the nascam specification's sign-off and of the project's own configurations, worst over the
+corners that the row names, from the last runs of `signoff run signoff/nascam.toml` and
+`signoff run signoff/cam_word.toml` on this commit. "schematic" means the hand-written circuits with estimated
+wire loads; "extracted" means the drawn word, extracted by the sign-off. The table is written by
+`python3 scripts/results.py` from those runs' `spec/values.csv`.
 
 <!-- results: begin (written by scripts/results.py) -->
-| row | limit | worst | at | from | run | state |
-|---|---|---|---|---|---|---|
-| function_typical | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
-| function | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
-| search_time | <= 4 ns | 2.893 ns | ss | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
-| energy | <= 3 pJ | 5.213 pJ | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | missed, pending |
-| ml_margin | >= 150 mV | 459.6 mV | ss | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
-| ml_droop | <= 40 mV | 4.581 mV | ff | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
-| search_errors | <= 0  | 0  | ss sample 1 | schematic | `signoff run signoff/nascam.toml`, bench `trim` | met |
-| model_margin | <= 30 mV | | | | no bench `model` yet | not measured, pending |
-| search_time_stretch | <= 2.5 ns | 2.893 ns | ss | schematic | `signoff run signoff/nascam.toml`, bench `macro` | missed (stretch) |
-| model_ser_stretch | <= -9  | | | | no bench `model` yet | stretch, not measured |
-| logic_bench | <= 0  | | | | no bench `logic` yet | not measured, pending |
-| logic_reset | <= 0  | | | | no bench `logic` yet | not measured, pending |
-| flow_setup_slow | >= 0 ns | | | | no bench `flow` yet | not measured, pending |
-| flow_hold_slow | >= 0 ns | | | | no bench `flow` yet | not measured, pending |
-| flow_setup_fast | >= 0 ns | | | | no bench `flow` yet | not measured, pending |
-| flow_hold_fast | >= 0 ns | | | | no bench `flow` yet | not measured, pending |
-| flow_routing | <= 0  | | | | no bench `flow` yet | not measured, pending |
 <!-- results: end -->
 
-The open items, with their reasons, are listed in `signoff/pending`, which CI prints. The datasheet
-(`docs/datasheet.md`) gives the figures of every corner and the trim codes from the same run.
+The rows of the whole macro are still read on the schematic. The word is drawn (`layout/cam_word.py`, zero
+DRC errors and an LVS match), but on its extracted netlist the sense amplifier decides too late, so the drawn
+word is not yet the macro's cell: `word_errors` counts its wrong decisions, and `word_margin`, which only
+compares the two lines, passes although the word does not work. Both are written down in `signoff/pending`,
+with the energy row, whose best figure is the one above. The open items and their reasons are listed in
+`signoff/pending`, which CI prints. The datasheet (`docs/datasheet.md`) gives the figures of every corner,
+the held trim codes and the energy split from the same run.
+
+## Energy
+
+Energy of the search with one word matching, over one period from its edge, with each block on its own supply
+source (macro bench, schematic, same run). The five parts add up to the whole.
+
+<!-- energy: begin (written by scripts/datasheet.py) -->
+<!-- energy: end -->
+
+Three cuts (sense amplifier, delay line, timer) took the first build's 5.21 pJ at tt down to the figure above;
+`docs/notes/energy-second-cut.md` gives them and the analysis of why sizing alone does not reach 3 pJ.
 
 ![Matchlines at tt](docs/plots/matchlines_tt.png)
 
-Array bench at tt (schematic, from the same run): a word that full-matches and then misses by one bit, a word
-that does the reverse, and the first word's REF, which LAT compares with its matchline.
+Array bench at tt (schematic, from the same run): a word that matches in full after a miss, a word that misses
+in its last bit after a match, and the first word's REF, which LAT compares with its matchline.
 
 ![One search at tt](docs/plots/search_tt.png)
 
 Macro bench at tt (schematic, from the same run): the search for 25C3, where only word 0 matches. The plots
 are drawn by `python3 scripts/plots.py` from that run's waveforms.
+
+![The drawn word](docs/plots/cam_word_layout.png)
+
+The drawn word, 16 cells on one matchline and the sense amplifier to their right, written by
+`python3 layout/plot.py` from the GDS that `layout/cam_word.py` draws.
 
 ## Pins
 
@@ -96,51 +101,56 @@ Simulate the whole macro at the typical corner and print each search's key, ADDR
     make search PATTERN=tests/cases/short.pattern # any pattern file
 
 `tests/cases/all_words.pattern` writes all 16 words over their complements and searches each; its last
-record is in `docs/records/all_words_tt.txt`. A pattern file holds one operation a line (`preset WORD HEX`, `write WORD HEX`, `search HEX`, `idle`) after
-optional `period NS` and `trim CODE` lines; a malformed file is rejected with the line that is wrong.
+record is in `docs/records/all_words_tt.txt`. A pattern file holds one operation a line (`preset WORD HEX`,
+`write WORD HEX`, `search HEX`, `idle`) after optional `period NS` and `trim CODE` lines; a malformed file is
+rejected with the line that is wrong.
 
-Run the tests, which run pytest and then `signoff run` on every configuration in `signoff/`:
+Draw the word (`build/layout/cam_word.gds`) and its schematic for LVS, run every block bench at the other ends
+of supply and temperature (record in `docs/records/crossings.md`), and run the tests, which run pytest and then
+`signoff run` on every configuration in `signoff/`:
 
+    make layout
+    make crossings
     make test
 
 ## Tools
 
 The project needs:
 - `signoff`, the sign-off command of this machine. Its last line is the verdict, and only SIGNOFF PASS is
-  signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+  signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Its drc check runs
+  the kit's KLayout deck, whose latch-up and maximal rules hold LU.b and the wide-metal spacing rules; the
+  nascam specification also asks for a script of the project's own that measures those two rules, and none is
+  built, since the project writes no check of what signoff checks. `signoff/pending` says so too.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (PSP models through OSDI).
-- Yosys with read_slang built in.
-- Python 3 with numpy, pytest and matplotlib, which `.ci/run` installs. scipy, which the nascam specification names, is
-  imported by nothing yet, so it is not installed until the model needs it.
+- Yosys with read_slang built in, and KLayout's Python module in `$PYTHON_EXE` for the layout script.
+- Python 3 with numpy, pytest and matplotlib, which `.ci/run` installs. scipy, which the nascam specification
+  names, is imported by nothing yet, so it is not installed until the model needs it.
 
 ## Stability and start-up
 
 The macro has no feedback amplifier and no self-biased block: the delay line is starved by legs gated from the
-trim bits and the supply, and every other block is static or clocked logic. No stability or start-up row
-applies. A design change that adds such a block needs that row.
+trim bits and the supply, its regenerating stage is reset by START before every search, and every other block
+is static or clocked logic. No stability or start-up row applies. A design change that adds such a block needs
+that row.
 
 ## Simulation ledger
 
-Core-minutes of each bench in the last `signoff run signoff/nascam.toml`, measured from its run folders by
-`python3 scripts/ledger.py` (one ngspice run is one core). The search-errors row alone runs the trim command 60
-times (30 samples at ss and at ff), each with three replica searches and one array run, so the whole sign-off
-takes well over the 30 minutes that CI aims at: the last `.ci/run` took 71 minutes on 8 cores, with a 37-minute
-`make search` run beside it. The aim is not met.
+Core-minutes of each check and bench in the last `signoff run` of both configurations, measured from their run
+folders by `python3 scripts/ledger.py` (one tool run is one core). The trim procedure picks the code of each
+mismatch sample from one replica search, about half a core-minute, and then runs the array; its 60 runs are
+still the largest part.
 
 <!-- ledger: begin (written by scripts/ledger.py) -->
-| bench | runs | core-minutes | longest run, minutes |
-|---|---|---|---|
-| array | 5 | 17 | 3.7 |
-| macro | 5 | 61 | 12.7 |
-| trim | 60 | 451 | 8.9 |
-| all | | 529 | |
 <!-- ledger: end -->
 
 ## Documents
 
+- `docs/datasheet.md`: the datasheet, with every corner's figures from the last run.
 - `docs/review.md`: the review table, with the bench, figure or test that covers each finding.
-- `doc/design_review.rst`: the design review of the plan.
+- `doc/design_review.rst`: the design reviews of the plan and of the first build, where the nascam
+  specification puts them.
 - `docs/notes/`: a short note for each design failure met on the way, with cause and fix. Their figures come
-  from the block benches (`word`, `delay`, `slew`, `timer`, run by `signoff sim` on the schematic at the corners
-  that each note names) and from exploratory decks while the block was designed; CI does not rerun them.
+  from the block benches (`word`, `idle`, `delay`, `slew`, `timer`, run by `signoff sim` on the schematic at the
+  corners that each note names), from the drawn word's benches, and from exploratory decks while the block was
+  designed; CI does not rerun them.
 - `docs/records/`: records of runs too long for CI.

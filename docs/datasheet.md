@@ -7,8 +7,8 @@ VDD - VTHN and compared at LAT with a reference line of its own, by a latch fire
 
 Every figure on this sheet comes from the schematic (hand-written circuits with estimated wire loads and the
 logic as its synthesised kit-cell netlist), simulated in ngspice by `signoff run signoff/nascam.toml` on this
-commit. The core is not drawn yet, so no figure is from an extracted layout. The tables are written by
-`python3 scripts/datasheet.py` from that run.
+commit. The word is drawn, but its extracted netlist does not decide in time yet, so no figure here is from an
+extracted layout. The tables are written by `python3 scripts/datasheet.py` from that run.
 
 ## Operating conditions
 
@@ -62,12 +62,21 @@ default trim code 4 (before trim).
 | wrong outputs and stored bits |  | 0 | 0 | 0 | 0 | 0 |
 <!-- macro: end -->
 
-The energy row of the nascam specification (3 pJ at tt) is not met.
+Outputs change first when the sense amplifiers are cleared: ADDR and HIT may move from the hold time above
+until the search time, and are valid from the search time until the next search edge. A client must sample
+them between the search time and the next edge.
+
+The energy of the search with one word matching splits over the blocks as below, each on its own supply
+source over the same period. The energy row of the nascam specification (3 pJ at tt) is not met.
+
+<!-- energy: begin (written by scripts/datasheet.py) -->
+<!-- energy: end -->
 
 ## Matchline sensing
 
 From the array bench: the 16 words with their real drivers, delay line and timer at code 4 (before trim),
-after a set-up search, with words that matched and words that missed the search before.
+after a set-up search, in one measured search that holds full matches after a miss and single misses after a
+match. The spread is that of the precharge levels of every word at the end of precharge, whatever its history.
 
 <!-- array: begin (written by scripts/datasheet.py) -->
 | figure | unit | tt | ss | ff | sf | fs |
@@ -84,13 +93,14 @@ after a set-up search, with words that matched and words that missed the search 
 
 ## Trim
 
-The sense-delay code is chosen once for each process corner, at 27 C and 1.2 V, on a one-word replica that
-carries the array's searchline, sense and control loads. A code decides when the replica gives a right match
-and a right single miss in the last bit, at least 150 mV between them at LAT, and REF at least 100 mV from
-both. Three bisection steps find the smallest code that decides; one code of guard is added, and the code is
-lowered again if its DONE falls later than 2.6 ns after the edge. The code is then held over supply and
-temperature. The table gives the array at the corner itself with that code (after trim), over the mismatch
-samples of the search-errors row.
+The sense-delay code is chosen once for each process corner, at 27 C and 1.2 V on the mismatch-free models,
+from one search of a replica that carries the array's searchline, sense and control loads. The replica holds a
+word that matches in full and one that misses in its last bit, and reads both lines and their REF at every
+code's LAT, which eight copies of the delay line give. A code decides when both lines lie on the right side of
+their REF, at least 150 mV apart at LAT, and REF at least 100 mV from both. The smallest deciding code plus one
+code of guard is taken, lowered again while its DONE falls later than 2.6 ns after the edge. The code is then
+held over supply and temperature. The table gives the array at the corner itself with that code (after trim),
+over the mismatch samples of the search-errors row.
 
 <!-- trim: begin (written by scripts/datasheet.py) -->
 | corner | samples | code | smallest deciding code | errors | margin, least (mV) | full match above REF, least (mV) | replica margin at 27 C, 1.2 V (mV) |
@@ -99,9 +109,16 @@ samples of the search-errors row.
 | ss | 30 | 1 | 0 | 0 | 374.3 | 149.1 | 533.4 |
 <!-- trim: end -->
 
+### Held over supply and temperature
+
+The code of the slow and the fast process, picked at 27 C and 1.2 V, held at both ends of the supply and
+temperature ranges. The margin is the least of the array at the held code and at the default code 4.
+
+<!-- held: begin (written by scripts/datasheet.py) -->
+<!-- held: end -->
+
 ## Not characterised yet
 
-- the drawn and extracted core, and every row on it
-- the model's margin, leakage and noise figures, and the predicted search error rate
-- the held trim code at the far ends of supply and temperature of each process corner
+- the extracted word within the macro, and every row on it
+- the model's margin, leakage and noise figures, and the predicted search error rate against the trim code
 - the logic's self-checking bench, reset test and timing closure

@@ -59,4 +59,6 @@ crossings: rtl
 test: rtl layout
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== ML to REF coupling of the extracted word"; \
+	python3 scripts/coupling.py build/signoff/cam_word/netlists/cam_word.spice || status=1; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status

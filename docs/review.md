@@ -1,25 +1,37 @@
 # Review table
 
-One row for each finding of the design review of the plan (R1 to R13) and of its second review (S1 to S3).
-Each row names what covers the finding and its state at this commit. A figure named here is printed by the
-named bench in every run of `signoff run signoff/nascam.toml`; the values of the last run are in the README's
-results table and in that run's `spec/values.csv`. Every figure is from the schematic, with estimated wire loads.
+One row for each finding of the design review of the plan (R1 to R13), of its second review (S1 to S3) and of
+the review of the first build (V1 to V10), as `doc/design_review.rst` keeps them. Each row names what covers the
+finding and its state at this commit. A figure named here is printed by the named bench in every run of
+`signoff run signoff/nascam.toml` (or of `signoff/cam_word.toml` where named); the values of the last run are in
+the README's results table, the datasheet and that run's `spec/values.csv`. The macro's figures are from the
+schematic, with estimated wire loads; the drawn word's from its extracted netlist.
 
 | finding | covered by | state |
 |---|---|---|
 | R1 SRST pulse from synthesised logic | `macro`: `spacing_srst_slen_ns`, `spacing_srst_lat_ns` (SRST falls before SLEN and LAT rise), and `errors` over five back-to-back searches; `timer` bench: SRST width | fixed: the timer is hand-written SPICE; run at every corner |
 | R2 same-edge race of key and address | `macro`: FFFF then 0000, writes to words 3 and 4 back to back, `spacing_key_slen_ns`, every written bit checked at the end (in `errors`) | fixed: transparent capture latches closed by OPEN, WLEN in the last wordline gate |
 | R3 threshold does not track V_pre | `array`: `dist_full_mv`, `dist_miss_mv` at every corner | fixed: REF is precharged like ML and discharged by a replica stack |
-| R4 precharge level depends on history | `array`: the measured searches hold words that missed and words that matched the search before (`vpre_min_mv`, `vpre_max_mv`); `macro`: first search after reset and 30 ns of precharge | fixed: PRE-gated bleed; run at every corner |
+| R4 precharge level depends on history | `array`: the measured search holds words that missed and words that matched the search before (`vpre_min_mv`, `vpre_max_mv`, `vpre_spread_mv`); `macro`: first search after reset and 30 ns of precharge; `idle` bench after 240 ns at ff | fixed: PRE-gated bleed conducting through the precharge; run at every corner |
 | R5 LAT falls late | `macro`: `spacing_latlow_prehigh_ns`; `timer` bench at code 7 | fixed at code 4 in the macro; code 7 is run by the timer bench only, not by a sign-off row |
-| R6 trim code dead, reversed, unbounded | `delay` bench: codes 0 to 7 monotonic at every corner; `trim`: `code`, `replica_edge_done_ns` and the window of 2.6 ns | fixed: base leg plus 1-2-4 legs, code 0 fastest; the trim rejects codes outside the window |
+| R6 trim code dead, reversed, unbounded | `delay` bench: codes 0 to 7 monotonic at every corner; `trim` and `held`: `code`, `replica_edge_done_ns` and the window of 2.6 ns | fixed: base leg plus 1-2-4 legs, code 0 fastest; the trim rejects codes outside the window |
 | R7 outputs undefined after reset | `macro`: ADDR = 0 and HIT = 0 checked after reset, before any search (in `errors`) | fixed in the macro; the Icarus reset test with MATCH as X is not built yet (pending) |
 | R8 edge order across library corners | `macro` spacings at every corner | fixed: as R1 |
 | R9 macro bench run time | the simulation ledger in the README; `make search PATTERN=tests/cases/all_words.pattern` writes and searches all 16 words outside CI, record in `docs/records/all_words_tt.txt` | fixed: 12 cycles, six words written, ten preset; the full record is at tt only |
-| R10 ledger left out the mismatch runs | the simulation ledger in the README | the trim bisection runs on a one-word replica; the ledger is measured |
-| R11 register clock energy | `macro`: `energy_pj`; `array`: `energy_core_pj` (the core alone, six words matching) | the split into supply branches is only core against macro; the energy row is not met (pending) |
+| R10 ledger left out the mismatch runs | the simulation ledger in the README | the code pick is one replica search a sample; the ledger is measured over both configurations |
+| R11 register clock energy | `macro`: `energy_pj` and `energy_logic_pj` | the logic is on its own supply in the macro bench; the energy row is not met (pending) |
 | R12 edge to searchline | `macro`: `edge_slen_ns`, `edge_lat_ns` | SLEN rises from CLK through the timer alone; the 0.3 ns budget of the plan is missed at ss, while the search time meets its row |
 | R13 offset budget | `trim`: `errors` over 30 samples at ss and ff | the sigma budget from block mismatch runs belongs to the model, not built yet (pending) |
 | S1 writes never flip opposite data | `macro`: written words preset to their complement, search for the old data (5A3C), stored bits checked (in `errors`) | fixed |
-| S2 margin judged at code 4 only | `trim`: the replica rejects codes under 150 mV of margin or 100 mV from REF; `margin_mv` of the array at the trimmed code over the samples | in part: `array.margin_mv` is still read at code 4 alone, and the held code is run at the corner's own supply and temperature only (pending) |
+| S2 margin judged at code 4 only | `held`: the code held at 1.08 and 1.32 V, -40 and 125 C at ss and ff, `margin_mv` the least of the held and the default code, rows `held_margin` and `held_errors` of `signoff/nascam.toml`; `trim`: the array at the trimmed code over the samples | fixed where both held rows are met in the last run (README results) |
 | S3 offset budget used up by the precharge pair | `trim`: `errors` over 30 samples | open: no block mismatch run or 6-sigma figure yet (pending) |
+| V1 energy 5.21 pJ with no split | `macro`: `energy_pj` beside `energy_logic_pj`, `energy_timer_pj`, `energy_delay_pj`, `energy_sl_pj`, `energy_word_pj` at every corner; `docs/notes/energy-second-cut.md` | open: three cuts recorded; the energy row is not met (pending) |
+| V2 slow LAT edge | `array`: `lat_rise_ns` at every corner; `delay` bench: `lat_rise_ns` into the real load | fixed: regenerating stage in the delay line |
+| V3 sign-off cost | the README's ledger | fixed: one replica search a sample; the array ends once PRE rises after its last search |
+| V4 own script for LU.b and wide-metal spacing | `signoff/pending` (`own_rule_scripts`) and the README's Tools | not built, by design: the sign-off's drc runs the kit's deck, which holds both rules |
+| V5 ML to REF coupling | `scripts/coupling.py` on the word extracted by `signoff run signoff/cam_word.toml`; `word_margin` | drawn with a VSS shield between ML and REF; the drawn word is not yet in the macro (pending) |
+| V6 budget lines under their floors | `macro` split as V1; the floors in `docs/notes/energy-second-cut.md` | as V1 |
+| V7 verification budget | the README's ledger | measured over both configurations in the last run |
+| V8 matching devices shrunk for energy | the ML and REF precharge pair and the latch input pair keep their sizes; `search_errors` over 30 samples at ss and ff; the `word` bench with 30 samples at ss, recorded in `docs/notes/mlsa-energy-cut.md` | fixed for this cut |
+| V9 weak or windowed bleed | `array`: `vpre_spread_mv` at every corner; `idle` bench at ff | fixed: the bleed conducts through the precharge; a windowed bleed was tried and taken out |
+| V10 HIT falls between two hits | `macro`: `t_hold_ns` beside `t_search_ns`; datasheet timing | documented: outputs may move from the hold time to the search time |

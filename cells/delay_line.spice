@@ -57,11 +57,11 @@ XMF2 G START VSS VSS sg13_lv_nmos w=0.5u l=0.13u        $ off in reset, so S ris
 * LAT DRIVER
 * X = not (START and R); LAT = not X, pulled down by SB. The pull-up and pull-down have separate gates
 * so neither conducts through the other's edge, and START low turns LAT off in two gate delays.
-XMD1N X R DM VSS sg13_lv_nmos w=2u l=0.13u
-XMD2N DM START VSS VSS sg13_lv_nmos w=2u l=0.13u        $ X falls in 0.08 ns at tt
+XMD1N X R DM VSS sg13_lv_nmos w=3u l=0.13u
+XMD2N DM START VSS VSS sg13_lv_nmos w=3u l=0.13u        $ X falls in 0.08 ns at tt
 XMD1P X R VDD VDD sg13_lv_pmos w=0.3u l=0.13u           $ hold only, R never falls while START is high
 XMD2P X START VDD VDD sg13_lv_pmos w=1.5u l=0.13u       $ reset
 XMON LAT SB VSS VSS sg13_lv_nmos w=2.5u l=0.13u         $ LAT reset in 0.14 ns at tt
-XMOP LAT X VDD VDD sg13_lv_pmos w=10u l=0.13u           $ 136 fF of LAT load: 10 to 90% in 0.1 ns at tt
+XMOP LAT X VDD VDD sg13_lv_pmos w=14u l=0.13u           $ 136 fF of LAT load and the latches firing on it
 
 .ends delay_line

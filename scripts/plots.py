@@ -18,12 +18,12 @@ def matchlines(run, out):
     waves = measure.read_waveforms(run / "array.dat")
     time = waves["time"] * 1e9
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for name, label in (("ml0", "ML, word 0"), ("ml1", "ML, word 1"), ("ref0", "REF, word 0"), ("lat", "LAT"), ("pre", "PRE")):
+    for name, label in (("ml0", "ML, word 0"), ("ml2", "ML, word 2"), ("ref0", "REF, word 0"), ("lat", "LAT"), ("pre", "PRE")):
         axes.plot(time, measure.signal(waves, name), label=label, linewidth=1)
-    axes.set_xlim(9, 21)
+    axes.set_xlim(4.5, time[-1])
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("V")
-    axes.set_title(f"array bench, {run.name}, schematic: full match then single miss (word 0), the reverse (word 1)", fontsize=8)
+    axes.set_title(f"array bench, {run.name}, schematic: miss then full match (word 0), match then single miss (word 2)", fontsize=8)
     axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
     figure.savefig(out)

@@ -68,8 +68,9 @@ Three cuts (sense amplifier, delay line, timer) took the first build's 5.21 pJ a
 
 ![Matchlines at tt](docs/plots/matchlines_tt.png)
 
-Array bench at tt (schematic, from the same run): a word that matches in full after a miss, a word that misses
-in its last bit after a match, and the first word's REF, which LAT compares with its matchline.
+Array bench at tt (schematic, from the same run): word 0 misses the set-up search and matches the measured one
+in full, word 2 matches the set-up search and misses the measured one in its last bit, and word 0's REF, which
+LAT compares with its matchline.
 
 ![One search at tt](docs/plots/search_tt.png)
 

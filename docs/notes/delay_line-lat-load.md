@@ -12,3 +12,7 @@ same bench. Of the 121 fJ above the LAT charge, the LAT driver's gate takes the 
 sense amplifier, which is that block's choice; the line is left at 316 fJ.
 
 Runs: `delay` at tt (this commit), and the first delay_line in the same bench at tt.
+
+Later, with every block in the array: the array bench printed a LAT rise of 0.130 ns at tt and ss (schematic).
+LAT rose to about 1.05 V, dipped while the 16 sense amplifiers fired on it, and crossed 90% only after the
+dip. The LAT pull-up is now 14 um with its NAND pull-down stack at 3 um: 0.078 ns at tt in the array bench.

@@ -14,7 +14,8 @@ REPLICA_TAIL_NS = 3.0      # the replica stops this long after its last edge: th
 CODES = 8
 TMAX_PS = 100              # largest time step: the idle stretches need no finer one
 SUPPLIES = ("logic", "timer", "delay", "sl", "word")   # the macro bench's blocks, each on its own source
-STOP_PRE_V = 0.5           # the array and the replica end once PRE rises after their last search
+STOP_PRE_V = 0.5           # the array and the replica end once PRE rises after their last search,
+STOP_AFTER_NS = 1.5        # looked for from this long after its edge, when PRE has fallen at every corner
 
 
 class PatternError(ValueError):
@@ -264,7 +265,7 @@ def _probes(pattern, flavour, flat):
     lines = [".save " + " ".join(saves[:8])] + ["+ " + " ".join(saves[start:start + 8]) for start in range(8, len(saves), 8)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     if flavour != "macro":
-        last = pattern.edge_ns(len(pattern.operations) - 1) + 0.5
+        last = pattern.edge_ns(len(pattern.operations) - 1) + STOP_AFTER_NS
         lines.append(f"stop when time > {last:g}n when v(xcore.pre) > {STOP_PRE_V}")
     lines += ["run", "let supply = " + " + ".join(f"i({source})" for source in ["v_vdd", *supplies])]
     lines += [f"let supply_{block} = i(v_vdd_{block})" for block in SUPPLIES if supplies]

@@ -1,9 +1,11 @@
 """Write the measured tables of docs/datasheet.md from the figures that the last sign-off run printed."""
 
+import json
 import re
 import sys
 from pathlib import Path
 
+import coupling
 import sections
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -75,6 +77,21 @@ def trim_table(spec):
     return "\n".join(lines)
 
 
+def layout_table(folder):
+    """The drawn word's checks and figures from its sign-off report, and the ML to REF coupling of its netlist."""
+    path = folder / "report.json"
+    if not path.is_file():
+        raise FiguresError(f"{path}: no report of the drawn word")
+    report = json.loads(path.read_text())
+    checks, figures = report["checks"], report["figures"]
+    couple = coupling.coupling_ff(folder / "netlists" / "cam_word.spice", "ml", "xsa_ref")
+    lines = ["| figure | value |", "|---|---|",
+             f"| DRC (kit deck) | {checks['drc']['status']} |", f"| LVS | {checks['lvs']['status']} |",
+             f"| area | {figures['cam_word.area_um2']:.1f} um2 |", f"| wiring capacitance | {figures['cam_word.wiring_fF']:.1f} fF |",
+             f"| ML to REF coupling | {couple:.3f} fF |"]
+    return "\n".join(lines)
+
+
 def held_table(spec):
     lines = ["| process | supply and temperature | held code | errors | margin, least of held and default code (mV) | REF from either line, least (mV) |",
              "|---|---|---|---|---|---|"]
@@ -82,9 +99,10 @@ def held_table(spec):
     if not runs:
         raise FiguresError(f"{spec / 'held'} holds no run")
     for folder in runs:
-        process, _, conditions = folder.name.partition("_")
+        process, *pairs = folder.name.split("_")
+        at = dict(zip(pairs[::2], pairs[1::2]))
         figures = read_figures(folder / "command.log")
-        lines.append(f"| {process} | {conditions.replace('_', ' ')} | {figures['code']:g} | {figures['errors']:g} | "
+        lines.append(f"| {process} | {at.get('vdd', '?')} V, {at.get('temp', '?')} C | {figures['code']:g} | {figures['errors']:g} | "
                      f"{figures['margin_mv']:.4g} | {figures['dist_mv']:.4g} |")
     return "\n".join(lines)
 
@@ -98,8 +116,9 @@ def main(argv):
         text = sections.fill(text, "energy", corner_table(spec, "macro", ENERGY, "post.log"), "scripts/datasheet.py")
         text = sections.fill(text, "array", corner_table(spec, "array", ARRAY, "post.log"), "scripts/datasheet.py")
         text = sections.fill(text, "held", held_table(spec), "scripts/datasheet.py")
+        text = sections.fill(text, "layout", layout_table(spec.parent.parent / "cam_word"), "scripts/datasheet.py")
         text = sections.fill(text, "trim", trim_table(spec), "scripts/datasheet.py")
-    except (FiguresError, OSError, KeyError, ValueError) as error:
+    except (FiguresError, coupling.NetlistError, OSError, KeyError, ValueError) as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1
     sheet.write_text(text)

@@ -117,6 +117,19 @@ temperature ranges. The margin is the least of the array at the held code and at
 <!-- held: begin (written by scripts/datasheet.py) -->
 <!-- held: end -->
 
+## Layout
+
+The word is drawn by `layout/cam_word.py`: the 10T cell tiled 16 times on one matchline in Metal3, the sense
+amplifier in one row to their right, and REF beside ML with a VSS shield track between them. The figures
+below come from `signoff run signoff/cam_word.toml` on this commit, the coupling from its extracted netlist.
+On that netlist the sense amplifier decides too late (the wiring of its inner nets slows the latch), so the
+drawn word is not yet the macro's cell and every other figure on this sheet is the schematic's.
+
+<!-- layout: begin (written by scripts/datasheet.py) -->
+<!-- layout: end -->
+
+![The drawn word](plots/cam_word_layout.png)
+
 ## Not characterised yet
 
 - the extracted word within the macro, and every row on it

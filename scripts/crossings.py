@@ -13,17 +13,19 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ["word", "idle", "delay", "slew", "timer"]
 CROSSINGS = [("ss", 1.32, 125), ("ss", 1.08, 125), ("ff", 1.08, 125), ("ff", 1.08, -40), ("ff", 1.32, -40),
              ("sf", 1.32, -40), ("fs", 1.32, 125)]
-FIGURES = re.compile(r"^(\w+) (\S+?)(?: .*?)?: ((?:\w+=\S+,? ?)+)$")
+PAIR = re.compile(r"^\w+=\S+$")
 
 
 def run(process, vdd, temp, out):
     command = ["signoff", "sim", "signoff/nascam.toml", *BENCHES, "--corner", process, "--at", f"vdd={vdd}",
-               "--at", f"temp={temp}", "-j", "2", "--out", str(out)]
+               "--at", f"temp={temp}", "-j", "4", "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     found = {}
     for line in done.stdout.split("\n"):
-        if match := FIGURES.match(line.strip()):
-            found[match[1]] = match[3].strip()
+        head, _, rest = line.strip().partition(": ")
+        pairs = rest.split(", ")
+        if head.split(" ")[0] in BENCHES and pairs and all(PAIR.match(pair) for pair in pairs):
+            found[head.split(" ")[0]] = rest
     return " ".join(command), done.returncode, found, done.stdout + done.stderr
 
 

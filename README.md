@@ -50,9 +50,9 @@ wire loads; "extracted" means the drawn word, extracted by the sign-off. The tab
 The rows of the whole macro are still read on the schematic. The word is drawn (`layout/cam_word.py`, zero
 DRC errors and an LVS match), but on its extracted netlist the sense amplifier decides too late, so the drawn
 word is not yet the macro's cell: `word_errors` counts its wrong decisions, and `word_margin`, which only
-compares the two lines, passes although the word does not work. Both are written down in `signoff/pending`,
-with the energy row, whose best figure is the one above. The open items and their reasons are listed in
-`signoff/pending`, which CI prints. The datasheet (`docs/datasheet.md`) gives the figures of every corner,
+compares the two lines, passes although the word does not work. `word_errors` stands in `signoff/pending` with
+the energy row, whose best figure is the one above; the pending list, which CI prints, gives every open item
+with its reason. The datasheet (`docs/datasheet.md`) gives the figures of every corner,
 the held trim codes and the energy split from the same run.
 
 ## Energy

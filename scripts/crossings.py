@@ -46,7 +46,7 @@ def main(argv):
             command = " ".join(["signoff", "sim", "signoff/nascam.toml", *BENCHES, "--corner", process, "--at", f"vdd={vdd}",
                                 "--at", f"temp={temp}", "-j", "4", "--out", str(folder.relative_to(ROOT))])
             found = {bench: printed(folder, bench) for bench in BENCHES}
-            code = "not rerun"
+            code = "figures read from the run folders"
         else:
             command, code, found = run(process, vdd, temp, folder)
             code = f"exit {code}"

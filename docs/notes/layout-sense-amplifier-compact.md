@@ -27,3 +27,20 @@ centre line of XP22/XP23. The lines' group keeps its one row and its tracks besi
 
 **Open as before:** MATCH 0.64 ns after LAT at tt on the extracted word, array errors = 11 at tt, ss and ff;
 ML rising 55 to 90 mV with the searchlines (layout-matchline-searchline-coupling.md).
+
+**Third try, by hand (not kept):** the latch's group drawn as a fixed block, PMOS under the VDD rail and NMOS over
+the VSS rail, each inverter's two devices on one poly line, dm/dr and om/orr mirrored on equal tracks. DRC clean
+and LVS matching, but the channel needs 11 tracks, so every vertical wire is about 6 um long: dm 3.8, dr 3.4,
+om 5.5, orr 5.9, t 4.4, latb 6.6 fF, and the word grows to 120.6 x 8.27 um. MATCH came 0.51 ns after LAT at tt
+on the extracted word (word bench), still after the timer's window; the array still gave 11 errors at tt. Not
+kept, since the taller word lengthens every searchline.
+
+**What sets the delay now is REF:** in that run ML sat at 0.73 V and REF at 0.61 V at LAT; REF had fallen only
+65 mV, because the replica stack was sized for about 11 fF of REF wiring and the drawn REF carries about 35 fF.
+Both input PMOS then sit near their threshold and stage 1 barely steers (dm 0.15 V, dr 0.37 V 300 ps after
+LAT). The next drawing needs REF's wiring near its estimate, or the replica and REF's dummy line sized together
+for the drawn capacitance, before the latch's wiring matters.
+
+**At ss** the array on the extracted word gave no figures: in the measured search PRE fell only to 0.33 V and
+rose again, so SLEN and LAT never rose. The drawn word puts about 13 fF of wiring on PRE (and more on SRST,
+SLEN and LAT), which the timer's drivers, sized to the schematic's estimates, do not carry at ss. Open.

@@ -37,7 +37,7 @@ def table(values_csv, pending, config="nascam", header=True):
         listed = f"{config}:spec:{name}" in pending
         if name not in found:
             state = "stretch, not measured" if row.get("stretch") else "not measured, pending" if listed else "not measured"
-            where = f"bench `{bench}` not in this run" if bench in defined else f"no bench `{bench}` yet"
+            where = f"bench `{bench}` gave this row no figure in this run" if bench in defined else f"no bench `{bench}` yet"
             lines.append(f"| {name} | {bound} {unit} | | | | {where} | {state} |")
             continue
         pick = min if "min" in row else max

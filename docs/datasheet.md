@@ -35,8 +35,8 @@ extracted layout. The tables are written by `python3 scripts/datasheet.py` from 
 | HIT | out | at least one word matched |
 
 Inputs must be set up before the rising edge and held until the capture latches have closed, which happens
-when the timer's OPEN falls, 0.08 ns after the edge at tt and 0.13 ns at ss (timer bench, schematic). The benches change inputs 2.5 ns after
-the edge. An input that changes while the timer's trigger window is still open after an edge that starts no
+when the timer's OPEN falls (the timer bench prints it as `edge_to_open_low_ns`; `docs/records/crossings.md`
+gives it at the crossings of supply and temperature). The benches change inputs 2.5 ns after the edge. An input that changes while the timer's trigger window is still open after an edge that starts no
 operation can start a late cycle. No bench prints that window's length yet, so the hold time is given as the
 2.5 ns that the benches hold inputs. Outputs are loaded in the benches with a flip-flop's D pin and 5 fF.
 

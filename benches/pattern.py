@@ -243,7 +243,9 @@ def stimulus(pattern, flavour, flat=False):
             nodes.append(f"v({inner(cell, 'q', flat)})={'{vdd}' if one else 0} v({inner(cell, 'qb', flat)})={0 if one else '{vdd}'}")
         lines += [".ic " + " ".join(nodes[start:start + 4]) for start in range(0, BITS, 4)]
     stop = pattern.edge_ns(len(pattern.operations) - 1) + REPLICA_TAIL_NS if flavour == "replica" else pattern.stop_ns
-    lines.append(f".tran 20p {stop:g}n 0 {TMAX_PS}p")
+    # The array starts from its presets and zero elsewhere: with mismatch at ss the operating point failed to
+    # converge in some samples, and the reset phase before the first edge settles every other node.
+    lines.append(f".tran 20p {stop:g}n 0 {TMAX_PS}p" + (" uic" if flavour == "array" else ""))
     return "\n".join(lines + _probes(pattern, flavour, flat)) + "\n"
 
 

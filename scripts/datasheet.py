@@ -89,6 +89,16 @@ def layout_table(folder):
              f"| DRC (kit deck) | {checks['drc']['status']} |", f"| LVS | {checks['lvs']['status']} |",
              f"| area | {figures['cam_word.area_um2']:.1f} um2 |", f"| wiring capacitance | {figures['cam_word.wiring_fF']:.1f} fF |",
              f"| ML to REF coupling | {couple:.3f} fF |"]
+    lines += ["", "| array on the extracted word | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    runs = {}
+    for corner in CORNERS:
+        try:
+            runs[corner] = read_figures(folder / "spec" / "array" / corner / "post.log")
+        except FiguresError:
+            runs[corner] = {}
+    for name, words in (("errors", "wrong decisions"), ("margin_mv", "margin, mV"), ("droop_mv", "droop, mV")):
+        lines.append(f"| {words} | " + " | ".join(f"{runs[corner][name]:.4g}" if name in runs[corner] else "no figure"
+                                                  for corner in CORNERS) + " |")
     return "\n".join(lines)
 
 

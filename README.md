@@ -45,14 +45,39 @@ wire loads; "extracted" means the drawn word, extracted by the sign-off. The tab
 `python3 scripts/results.py` from those runs' `spec/values.csv`.
 
 <!-- results: begin (written by scripts/results.py) -->
+| row | limit | worst | at | from | run | state |
+|---|---|---|---|---|---|---|
+| function_typical | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
+| function | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
+| search_time | <= 4 ns | 2.589 ns | ss | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
+| energy | <= 3 pJ | 4.451 pJ | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | missed, pending |
+| ml_margin | >= 150 mV | 375.2 mV | sf | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
+| ml_droop | <= 40 mV | 1.583 mV | ff | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
+| search_errors | <= 0  | 1  | ss sample 11 | schematic | `signoff run signoff/nascam.toml`, bench `trim` | missed, pending |
+| model_margin | <= 30 mV | | | | no bench `model` yet | not measured, pending |
+| search_time_stretch | <= 2.5 ns | 2.589 ns | ss | schematic | `signoff run signoff/nascam.toml`, bench `macro` | missed (stretch) |
+| model_ser_stretch | <= -9  | | | | no bench `model` yet | stretch, not measured |
+| logic_bench | <= 0  | | | | no bench `logic` yet | not measured, pending |
+| logic_reset | <= 0  | | | | no bench `logic` yet | not measured, pending |
+| flow_setup_slow | >= 0 ns | | | | no bench `flow` yet | not measured, pending |
+| flow_hold_slow | >= 0 ns | | | | no bench `flow` yet | not measured, pending |
+| flow_setup_fast | >= 0 ns | | | | no bench `flow` yet | not measured, pending |
+| flow_hold_fast | >= 0 ns | | | | no bench `flow` yet | not measured, pending |
+| flow_routing | <= 0  | | | | no bench `flow` yet | not measured, pending |
+| held_margin | >= 150 mV | 303.9 mV | ff temp=125 vdd=1.08 | schematic | `signoff run signoff/nascam.toml`, bench `held` | met |
+| held_errors | <= 0  | 0  | ss temp=-40 vdd=1.08 | schematic | `signoff run signoff/nascam.toml`, bench `held` | met |
+| word_margin | >= 150 mV | | | | bench `array` gave this row no figure in this run | not measured, pending |
+| word_errors | <= 0  | | | | bench `array` gave this row no figure in this run | not measured, pending |
 <!-- results: end -->
 
 The rows of the whole macro are still read on the schematic. The word is drawn (`layout/cam_word.py`, zero
 DRC errors and an LVS match), but on its extracted netlist the sense amplifier decides too late, so the drawn
 word is not yet the macro's cell: `word_errors` counts its wrong decisions, and `word_margin`, which only
 compares the two lines, passes although the word does not work. `word_errors` stands in `signoff/pending` with
-the energy row, whose best figure is the one above; the pending list, which CI prints, gives every open item
-with its reason. The datasheet (`docs/datasheet.md`) gives the figures of every corner,
+the energy row, whose best figure is the one above. The search-errors row, which the first build met, is missed
+by this one: a few mismatch samples make one wrong decision each, where a latch fails to raise MATCH with its
+matchline well above REF; it stands in `signoff/pending` as a regression, with what is known of its cause. The
+pending list, which CI prints, gives every open item with its reason. The datasheet (`docs/datasheet.md`) gives the figures of every corner,
 the held trim codes and the energy split from the same run.
 
 ## Energy
@@ -61,6 +86,14 @@ Energy of the search with one word matching, over one period from its edge, with
 source (macro bench, schematic, same run). The five parts add up to the whole.
 
 <!-- energy: begin (written by scripts/datasheet.py) -->
+| figure | unit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| nascam_logic | pJ | 0.8456 | 0.5971 | 1.177 | 0.6628 | 0.6481 |
+| search_timer | pJ | 0.891 | 0.6834 | 1.15 | 0.7242 | 0.7081 |
+| delay_line | pJ | 0.329 | 0.2396 | 0.4444 | 0.2622 | 0.2585 |
+| 16 sl_driver | pJ | 0.7053 | 0.5564 | 0.9436 | 0.5759 | 0.5685 |
+| 16 cam_word (cells and sense amplifiers) | pJ | 1.68 | 1.21 | 2.255 | 1.296 | 1.328 |
+| whole macro | pJ | 4.451 | 3.287 | 5.971 | 3.521 | 3.511 |
 <!-- energy: end -->
 
 Three cuts (sense amplifier, delay line, timer) took the first build's 5.21 pJ at tt down to the figure above;
@@ -142,6 +175,20 @@ mismatch sample from one replica search, about half a core-minute, and then runs
 still the largest part.
 
 <!-- ledger: begin (written by scripts/ledger.py) -->
+| configuration and check | runs | core-minutes | longest run, minutes |
+|---|---|---|---|
+| nascam faults | 3 | 1.3 | 1.3 |
+| nascam array | 10 | 8.3 | 1.7 |
+| nascam held | 8 | 26.2 | 3.5 |
+| nascam macro | 10 | 60.9 | 13.0 |
+| nascam trim | 60 | 129.1 | 2.8 |
+| cam_word cells | 8 | 0.0 | 0.0 |
+| cam_word drc | 3 | 3.3 | 1.7 |
+| cam_word faults | 3 | 0.5 | 0.5 |
+| cam_word array | 10 | 17.6 | 3.7 |
+| all | | 247 | |
+
+The two runs took 247 core-minutes. On a machine with two cores they would take at least 124 minutes, over CI's 120-minute limit.
 <!-- ledger: end -->
 
 ## Documents

@@ -50,15 +50,17 @@ default trim code 4 (before trim).
 <!-- macro: begin (written by scripts/datasheet.py) -->
 | figure | unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| search edge to valid ADDR and HIT | ns | 1.832 | 2.893 | 1.364 | 2.289 | 2.339 |
-| edge to SLEN | ns | 0.344 | 0.5319 | 0.2573 | 0.427 | 0.4419 |
-| edge to LAT | ns | 1.083 | 1.69 | 0.8347 | 1.38 | 1.35 |
-| edge to DONE (SLEN falls) | ns | 1.476 | 2.313 | 1.132 | 1.883 | 1.855 |
-| PRE low to SLEN high, least | ns | 0.2486 | 0.3826 | 0.1845 | 0.3007 | 0.3231 |
-| SRST low to SLEN high, least | ns | 0.1005 | 0.1526 | 0.0777 | 0.1238 | 0.1308 |
-| LAT low to PRE high, least | ns | 0.191 | 0.2422 | 0.137 | 0.2204 | 0.2536 |
-| last KEYQ change to SLEN high, least | ns | 2.54 | 1.818 | 2.542 | 2.422 | 2.383 |
-| energy of a search with one word matching | pJ | 5.213 | 3.862 | 7.017 | 4.122 | 4.126 |
+| search edge to valid ADDR and HIT | ns | 1.573 | 2.589 | 1.118 | 2.071 | 2.032 |
+| search edge to the first output change (hold) | ns | 0.4707 | 1.045 | 0.3421 | 0.6632 | 0.5936 |
+| edge to SLEN | ns | 0.3472 | 0.5356 | 0.261 | 0.4313 | 0.445 |
+| edge to LAT | ns | 0.8447 | 1.389 | 0.5822 | 1.069 | 1.087 |
+| edge to DONE (SLEN falls) | ns | 1.249 | 2.018 | 0.8938 | 1.599 | 1.587 |
+| PRE low to SLEN high, least | ns | 0.2569 | 0.3975 | 0.1888 | 0.3074 | 0.3359 |
+| SRST low to SLEN high, least | ns | 0.1017 | 0.1547 | 0.07821 | 0.1234 | 0.1332 |
+| LAT low to PRE high, least | ns | 0.294 | 0.4287 | 0.2091 | 0.3343 | 0.395 |
+| last KEYQ change to SLEN high, least | ns | 2.522 | 1.58 | 2.53 | 2.349 | 2.262 |
+| energy of a search with one word matching | pJ | 4.451 | 3.287 | 5.971 | 3.521 | 3.511 |
+| supply current in the idle, PRE high | uA | 65.53 | 51.27 | 78.34 | 37.96 | 71 |
 | wrong outputs and stored bits |  | 0 | 0 | 0 | 0 | 0 |
 <!-- macro: end -->
 
@@ -70,6 +72,14 @@ The energy of the search with one word matching splits over the blocks as below,
 source over the same period. The energy row of the nascam specification (3 pJ at tt) is not met.
 
 <!-- energy: begin (written by scripts/datasheet.py) -->
+| figure | unit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| nascam_logic | pJ | 0.8456 | 0.5971 | 1.177 | 0.6628 | 0.6481 |
+| search_timer | pJ | 0.891 | 0.6834 | 1.15 | 0.7242 | 0.7081 |
+| delay_line | pJ | 0.329 | 0.2396 | 0.4444 | 0.2622 | 0.2585 |
+| 16 sl_driver | pJ | 0.7053 | 0.5564 | 0.9436 | 0.5759 | 0.5685 |
+| 16 cam_word (cells and sense amplifiers) | pJ | 1.68 | 1.21 | 2.255 | 1.296 | 1.328 |
+| whole macro | pJ | 4.451 | 3.287 | 5.971 | 3.521 | 3.511 |
 <!-- energy: end -->
 
 ## Matchline sensing
@@ -81,13 +91,14 @@ match. The spread is that of the precharge levels of every word at the end of pr
 <!-- array: begin (written by scripts/datasheet.py) -->
 | figure | unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| full match minus single miss at LAT | mV | 612.9 | 459.6 | 740 | 531.2 | 519.6 |
-| full-match droop, end of precharge to LAT | mV | 1.018 | -0.561 | 4.581 | 1.009 | 0.6512 |
-| full match above REF at LAT, least | mV | 285.9 | 227.6 | 306.1 | 213.8 | 270.9 |
-| single miss below REF at LAT, least | mV | 310.6 | 220.1 | 413.7 | 303.5 | 237.2 |
-| precharge level, lowest | mV | 663.3 | 476.8 | 879.1 | 609.4 | 539.4 |
-| precharge level, highest | mV | 663.4 | 477.8 | 879.2 | 612.5 | 539.6 |
-| core energy of a search with six words matching | pJ | 4.311 | 3.211 | 5.703 | 3.384 | 3.446 |
+| full match minus single miss at LAT | mV | 464 | 397.1 | 427.2 | 375.2 | 441.7 |
+| full-match droop, end of precharge to LAT | mV | -0.827 | -2.328 | 1.583 | -0.3491 | -0.6209 |
+| full match above REF at LAT, least | mV | 222.3 | 185.8 | 209.8 | 164.9 | 218 |
+| single miss below REF at LAT, least | mV | 232.9 | 204.1 | 208.4 | 202.1 | 216.3 |
+| precharge level, lowest | mV | 663.3 | 480 | 879.3 | 611.3 | 539.8 |
+| precharge level, highest | mV | 663.5 | 480.8 | 879.3 | 614.2 | 540 |
+| precharge level, spread between histories | mV | 0.1367 | 0.805 | 0.05652 | 2.838 | 0.205 |
+| LAT rise, 10 to 90% | ns | 0.07759 | 0.104 | 0.08239 | 0.0937 | 0.09311 |
 | wrong decisions |  | 0 | 0 | 0 | 0 | 0 |
 <!-- array: end -->
 
@@ -105,8 +116,8 @@ over the mismatch samples of the search-errors row.
 <!-- trim: begin (written by scripts/datasheet.py) -->
 | corner | samples | code | smallest deciding code | errors | margin, least (mV) | full match above REF, least (mV) | replica margin at 27 C, 1.2 V (mV) |
 |---|---|---|---|---|---|---|---|
-| ff | 30 | 1 | 0 | 0 | 603.3 | 224.7 | 593.8 |
-| ss | 30 | 1 | 0 | 0 | 374.3 | 149.1 | 533.4 |
+| ff | 30 | 1 | 0 | 7 | 270.1 | 142.5 | 380.3 |
+| ss | 30 | 1 | 0 | 5 | 226.6 | 106.9 | 380.7 |
 <!-- trim: end -->
 
 ### Held over supply and temperature
@@ -115,6 +126,16 @@ The code of the slow and the fast process, picked at 27 C and 1.2 V, held at bot
 temperature ranges. The margin is the least of the array at the held code and at the default code 4.
 
 <!-- held: begin (written by scripts/datasheet.py) -->
+| process | supply and temperature | held code | errors | margin, least of held and default code (mV) | REF from either line, least (mV) |
+|---|---|---|---|---|---|
+| ff | 1.08 V, -40 C | 1 | 0 | 334.8 | 162.7 |
+| ff | 1.32 V, -40 C | 1 | 0 | 376.9 | 169.7 |
+| ff | 1.08 V, 125 C | 1 | 0 | 303.9 | 148.6 |
+| ff | 1.32 V, 125 C | 1 | 0 | 332.8 | 146.2 |
+| ss | 1.08 V, -40 C | 1 | 0 | 308.1 | 146.3 |
+| ss | 1.32 V, -40 C | 1 | 0 | 377 | 170.7 |
+| ss | 1.08 V, 125 C | 1 | 0 | 321.8 | 145.4 |
+| ss | 1.32 V, 125 C | 1 | 0 | 364.9 | 165.5 |
 <!-- held: end -->
 
 ## Layout
@@ -126,6 +147,19 @@ On that netlist the sense amplifier decides too late (the wiring of its inner ne
 drawn word is not yet the macro's cell and every other figure on this sheet is the schematic's.
 
 <!-- layout: begin (written by scripts/datasheet.py) -->
+| figure | value |
+|---|---|
+| DRC (kit deck) | pass |
+| LVS | pass |
+| area | 864.3 um2 |
+| wiring capacitance | 268.4 fF |
+| ML to REF coupling | 0.087 fF |
+
+| array on the extracted word | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| wrong decisions | 11 | no figure | 11 | 5 | 11 |
+| margin, mV | 222.3 | no figure | 195 | 162.7 | 221.9 |
+| droop, mV | -78.17 | no figure | -87.4 | -70.42 | -68.23 |
 <!-- layout: end -->
 
 ![The drawn word](plots/cam_word_layout.png)

@@ -32,3 +32,11 @@ Kept and reverted when the cut was merged (schematic):
   mismatch samples at ss, MATCH had not crossed half the supply 0.35 ns after LAT in 3 to 8 samples (t_match
   up to 0.368 ns), although every held decision was right. Both inverters are back at 0.6/1 um and 0.6/0.3 um;
   the stage-2 tail stays at 1 um.
+
+Open, found by the sign-off: with the trimmed code 1, some mismatch samples of the array at ss and ff make one
+wrong decision each (trim bench, search-errors row; the count and the samples are in `signoff/pending`). In ss
+sample 12 word 12 matches in full, its matchline sits 150 mV above its REF at LAT (0.486 against 0.336 V),
+and MATCH never rises. So the latch fails, not the threshold. The first build gave no error over the same 60
+samples; the word bench with 30 samples at ss, whose LAT comes later at a fixed 1.6 ns, gave none either. The
+changes of this cut to the output latch (weak hold, SRST clearing MATCH directly), to the stage-1 reset devices
+and to the stage-2 tail are the suspects; the cause is not found yet.

@@ -21,7 +21,7 @@ schematic, with estimated wire loads; the drawn word's from its extracted netlis
 | R10 ledger left out the mismatch runs | the simulation ledger in the README | the code pick is one replica search a sample; the ledger is measured over both configurations |
 | R11 register clock energy | `macro`: `energy_pj` and `energy_logic_pj` | the logic is on its own supply in the macro bench; the energy row is not met (pending) |
 | R12 edge to searchline | `macro`: `edge_slen_ns`, `edge_lat_ns` | SLEN rises from CLK through the timer alone; the 0.3 ns budget of the plan is missed at ss, while the search time meets its row |
-| R13 offset budget | `trim`: `errors` over 30 samples at ss and ff | the sigma budget from block mismatch runs belongs to the model, not built yet (pending) |
+| R13 offset budget | `trim`: `errors` over 30 samples at ss and ff | open: 12 of 60 samples err (pending); the sigma budget from block mismatch runs belongs to the model, not built yet (pending) |
 | S1 writes never flip opposite data | `macro`: written words preset to their complement, search for the old data (5A3C), stored bits checked (in `errors`) | fixed |
 | S2 margin judged at code 4 only | `held`: the code held at 1.08 and 1.32 V, -40 and 125 C at ss and ff, `margin_mv` the least of the held and the default code, rows `held_margin` and `held_errors` of `signoff/nascam.toml`; `trim`: the array at the trimmed code over the samples | fixed where both held rows are met in the last run (README results) |
 | S3 offset budget used up by the precharge pair | `trim`: `errors` over 30 samples | open: no block mismatch run or 6-sigma figure yet (pending) |
@@ -32,6 +32,6 @@ schematic, with estimated wire loads; the drawn word's from its extracted netlis
 | V5 ML to REF coupling | `scripts/coupling.py` on the word extracted by `signoff run signoff/cam_word.toml`; `word_margin` | drawn with a VSS shield between ML and REF; the drawn word is not yet in the macro (pending) |
 | V6 budget lines under their floors | `macro` split as V1; the floors in `docs/notes/energy-second-cut.md` | as V1 |
 | V7 verification budget | the README's ledger | measured over both configurations in the last run |
-| V8 matching devices shrunk for energy | the ML and REF precharge pair and the latch input pair keep their sizes; `search_errors` over 30 samples at ss and ff; the `word` bench with 30 samples at ss, recorded in `docs/notes/mlsa-energy-cut.md` | fixed for this cut |
+| V8 matching devices shrunk for energy | the ML and REF precharge pair and the latch input pair keep their sizes; `search_errors` over 30 samples at ss and ff; the `word` bench with 30 samples at ss, recorded in `docs/notes/mlsa-energy-cut.md` | open: the pair kept its sizes, but 12 of the 60 samples of `search_errors` make one wrong decision, where a latch fails to raise MATCH with its matchline well above REF; listed as a regression in `signoff/pending` |
 | V9 weak or windowed bleed | `array`: `vpre_spread_mv` at every corner; `idle` bench at ff | fixed: the bleed conducts through the precharge; a windowed bleed was tried and taken out |
 | V10 HIT falls between two hits | `macro`: `t_hold_ns` beside `t_search_ns`; datasheet timing | documented: outputs may move from the hold time to the search time |

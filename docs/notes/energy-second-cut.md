@@ -31,3 +31,6 @@ nodes about 0.5 pJ, and the 16 key latches with the encoder and outputs about 0.
 extracted core needs fewer nodes to switch, not smaller devices: one shared REF line in place of sixteen,
 searchlines driven only where the key bit changed or at a reduced swing, and a sense amplifier with a lighter
 LAT input and fewer internal nodes. Those are changes of the architecture and stay open with the energy row.
+
+The LAT pull-up widened afterwards for LAT's edge (delay_line-lat-load.md) brings the whole to 4.45 pJ at tt in
+the last `signoff run signoff/nascam.toml` (README, energy table).

@@ -38,5 +38,8 @@ wrong decision each (trim bench, search-errors row; the count and the samples ar
 sample 12 word 12 matches in full, its matchline sits 150 mV above its REF at LAT (0.486 against 0.336 V),
 and MATCH never rises. So the latch fails, not the threshold. The first build gave no error over the same 60
 samples; the word bench with 30 samples at ss, whose LAT comes later at a fixed 1.6 ns, gave none either. The
-changes of this cut to the output latch (weak hold, SRST clearing MATCH directly), to the stage-1 reset devices
-and to the stage-2 tail are the suspects; the cause is not found yet.
+same deck rerun with word 12's inner nets probed shows the cause: after LAT, dr (the REF side, the lower input)
+rises first as it should, but the stage-2 tail opens while dr is only about halfway up (0.56 V 0.2 ns after LAT),
+om and orr both fall, and om, the wrong side, wins; stage 2's own offset decides. This cut changed the stage-1
+reset devices (0.15 um), the stage-2 tail (1 um) and its delay inverter, so the tail's delay against stage 1 is
+now too short at the trimmed code. The fix, a later stage-2 tail, is not made or run yet.

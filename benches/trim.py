@@ -14,7 +14,7 @@ import measure
 import pattern
 
 BENCHES = Path(__file__).resolve().parent
-CODES = range(8)           # TRIM[2:0]; the replica's timer runs at the last
+CODES = range(pattern.CODES)   # TRIM[2:0]; the replica's timer runs at the last
 GUARD = 1                  # codes added to the smallest passing one
 WINDOW_NS = 2.6            # search edge to DONE
 MARGIN_MV = 150            # least full-match minus single-miss ML at LAT

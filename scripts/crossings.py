@@ -25,11 +25,14 @@ def printed(folder, bench):
     return ", ".join(f"{match[1]}={float(match[2]):.4g}" for match in found) or None
 
 
+def command(process, vdd, temp, out):
+    return ["signoff", "sim", "signoff/nascam.toml", *BENCHES, "--corner", process, "--at", f"vdd={vdd}",
+            "--at", f"temp={temp}", "-j", "4", "--out", str(out.relative_to(ROOT))]
+
+
 def run(process, vdd, temp, out):
-    command = ["signoff", "sim", "signoff/nascam.toml", *BENCHES, "--corner", process, "--at", f"vdd={vdd}",
-               "--at", f"temp={temp}", "-j", "4", "--out", str(out.relative_to(ROOT))]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return " ".join(command), done.returncode, {bench: printed(out, bench) for bench in BENCHES}
+    done = subprocess.run(command(process, vdd, temp, out), cwd=ROOT, capture_output=True, text=True)
+    return done.returncode, {bench: printed(out, bench) for bench in BENCHES}
 
 
 def main(argv):
@@ -43,14 +46,12 @@ def main(argv):
     for process, vdd, temp in CROSSINGS:
         folder = out / f"{process}_{vdd}_{temp}"
         if record_only:
-            command = " ".join(["signoff", "sim", "signoff/nascam.toml", *BENCHES, "--corner", process, "--at", f"vdd={vdd}",
-                                "--at", f"temp={temp}", "-j", "4", "--out", str(folder.relative_to(ROOT))])
             found = {bench: printed(folder, bench) for bench in BENCHES}
             code = "figures read from the run folders"
         else:
-            command, code, found = run(process, vdd, temp, folder)
+            code, found = run(process, vdd, temp, folder)
             code = f"exit {code}"
-        lines += [f"## {process}, {vdd} V, {temp} C", "", f"`{command}` ({code})", ""]
+        lines += [f"## {process}, {vdd} V, {temp} C", "", f"`{' '.join(command(process, vdd, temp, folder))}` ({code})", ""]
         for bench in BENCHES:
             lines.append(f"- {bench}: {found[bench] or 'no figures: see the run log'}")
             failed += found[bench] is None

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-INNER = ("dm", "dr", "om", "orr", "t", "latb", "latd", "u", "b", "sld", "preb")
+INNER = ("dm", "dr", "om", "orr", "t", "latb", "u", "u2", "b", "sld", "preb")
 
 
 def drawn(deck):

@@ -57,10 +57,12 @@ XN22 dr latb VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ reset while LAT low
 * om and orr are held at VDD by XP26/XP27 until dm/dr rise; the side released first falls.
 * ML above REF: orr falls (match). The tail must open before dm/dr reset: released while the
 * tail still conducted, the rising side pulled the other one low and set a held MATCH.
-XP19 latd latb VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ stage 2 delay: at minimum size MATCH came late at ss
-XN19 latd latb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* Self-timed tail: it opens once dm or dr passes an NMOS threshold, so stage 1 has released one
+* side first at every corner and LAT slope. Opened one inverter after LAT, it fired while dm and dr
+* still sat at 0 V (stage 1 waits for its tail node to charge) and stage 2's offset decided.
 XN23 u LAT u2 VSS sg13_lv_nmos w=1u l=0.13u        $ tail, off at once when LAT falls
-XN29 u2 latd VSS VSS sg13_lv_nmos w=1u l=0.13u     $ tail, on one inverter after stage 1
+XN29 u2 dm VSS VSS sg13_lv_nmos w=0.6u l=0.13u     $ tail, on once dm or dr; 1 um was no faster
+XN28 u2 dr VSS VSS sg13_lv_nmos w=0.6u l=0.13u     $ matches XN29: equal load on dm and dr
 XN24 om orr u VSS sg13_lv_nmos w=0.5u l=0.13u      $ latch pair
 XN25 orr om u VSS sg13_lv_nmos w=0.5u l=0.13u      $ latch pair
 XP24 om orr VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ latch pair

@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PATTERN  ?= benches/macro.pattern
 
-.PHONY: all rtl layout png test search stimulus crossings
+.PHONY: all rtl logic flow layout png test search stimulus crossings
 
 all: rtl
 
@@ -24,6 +24,13 @@ build/nascam_logic.v: $(RTL) rtl/nascam_logic.tcl
 
 build/nascam_logic.spice: build/nascam_logic.v rtl/nascam_logic.sv scripts/verilog_to_spice.py
 	python3 scripts/verilog_to_spice.py build/nascam_logic.v rtl/nascam_logic.sv $(KIT_SPICE) $@
+
+# LOGIC CHECKS: the self-checking bench and reset test in Icarus (build/logic), the stock flow (build/flow)
+logic: rtl
+	python3 benches/logic.py
+
+flow: rtl
+	python3 benches/flow.py
 
 # LAYOUT: the drawn word, from cells/cam_cell.spice and cells/mlsa.spice
 PYTHON_EXE ?= python3

@@ -147,6 +147,41 @@ of supply and temperature (record in `docs/records/crossings.md`), and run the t
     make crossings
     make test
 
+Run the logic's own checks outside the sign-off (folders `build/logic` and `build/flow`):
+
+    make logic
+    make flow
+
+## Logic verification
+
+The logic has two command benches in `signoff/nascam.toml`, `logic` and `flow`, which take no process corner.
+Both read `build/nascam_logic.v`, the netlist that the macro simulates, and refuse it when it is older than the
+RTL or the synthesis script.
+
+- `logic` compiles two testbenches (`benches/logic/`) in Icarus Verilog with the kit's cell models, once on the
+  RTL and once on the synthesised netlist. The self-checking bench compares every output with a reference model:
+  the highest-index match found by a search from the top, the capture latches, the write decoder, the bitlines
+  and the result-valid flop. It drives all 65,536 MATCH patterns before and after the first search, writes to
+  every address, asks for a write and a search together, resets during an operation and runs 2,000 random
+  cycles, and moves the inputs while the latches are closed, with 361,408 checks a view. The reset test leaves
+  every input unknown at power-up and MATCH unknown until the first search. It counts SEARCHQ, WEQ, WL, ADDR
+  and HIT bits that are unknown from reset on, and BL, BLB and KEYQ bits still unknown after the first write
+  and search, which are the first to open their latches. `failures` and `unknown_outputs` sum both views.
+- `flow` places and routes the netlist with the stock OpenROAD flow (platform ihp-sg13g2, `CORNERS = slow fast`)
+  in a run folder of its own, from `benches/flow/config.mk`. OPEN gets no clock tree, because the timer drives
+  the latch gates directly. The routed block is then timed at each kit Liberty corner alone, with the flow's
+  extracted parasitics, a 5% derate and the timer edges measured at that corner's supply and temperature
+  (`rtl/nascam_logic.sdc`, whose comments give each constraint's reason). The flow itself repairs against the
+  envelope of both corners' edges.
+
+The last runs of `signoff sim signoff/nascam.toml logic` and `signoff sim signoff/nascam.toml flow` gave no
+failure and no unknown output on either view, setup slack of 0.0154 ns at slow and 0.5634 ns at fast, hold
+slack of 0.3824 ns at slow and 0.1564 ns at fast, and no violation left by the detailed router. The worst setup
+path is a write after a search at trim code 7. OPEN reopens the write latches 3.76 ns after the search edge at
+the slow corner, and the new address must reach the wordline gates before WLEN rises, 0.41 ns after the next
+edge. Against the envelope of both corners, where the flow repairs, that path misses by 0.29 ns. The planted
+fault `encoder_y0_term` gives 545 failures on each view.
+
 ## Tools
 
 The project needs:
@@ -157,6 +192,8 @@ The project needs:
   built, since the project writes no check of what signoff checks. `signoff/pending` says so too.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (PSP models through OSDI).
 - Yosys with read_slang built in, and KLayout's Python module in `$PYTHON_EXE` for the layout script.
+- Icarus Verilog (`iverilog -g2012`), OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's
+  benches.
 - Python 3 with numpy, pytest and matplotlib, which `.ci/run` installs. scipy, which the nascam specification
   names, is imported by nothing yet, so it is not installed until the model needs it.
 

@@ -168,4 +168,3 @@ drawn word is not yet the macro's cell and every other figure on this sheet is t
 
 - the extracted word within the macro, and every row on it
 - the model's margin, leakage and noise figures, and the predicted search error rate against the trim code
-- the logic's self-checking bench, reset test and timing closure

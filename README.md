@@ -181,7 +181,7 @@ path is a write after a search at trim code 7. OPEN reopens the write latches 3.
 the slow corner, and the new address must reach the wordline gates before WLEN rises, 0.41 ns after the next
 edge. Against the envelope of both corners, where the flow repairs, that path misses by 0.19 ns (the flow's
 own final report). The kit has no Liberty at the macro's slow corner (ss, 1.08 V, -40 C), where the timer
-reopens OPEN 0.09 ns later still, so that path is not timed there. The planted fault `encoder_y0_term` gives
+reopens OPEN about 0.1 ns later still, so that path is not timed there. The planted fault `encoder_y0_term` gives
 545 failures on each view.
 
 ## Tools

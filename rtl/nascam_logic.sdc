@@ -3,7 +3,7 @@
 
 # TIMER EDGES
 # From the timer bench at the conditions of each kit Liberty corner (slow: ss, 1.08 V, 125 C; fast: ff,
-# 1.32 V, -40 C), as the record of the block benches at the crossings gives them, rounded outward. A session
+# 1.32 V, -40 C), as the record of the block benches at the crossings gives them, to 10 ps. A session
 # that sets nascam_corner times that corner with its own edges; one that loads both corners, as the flow does
 # while it repairs, takes the envelope of the two.
 #   open_fall   OPEN falls and closes the capture latches, after an edge that starts an operation

@@ -13,15 +13,16 @@ class WaveformError(ValueError):
 
 
 # WAVEFORMS
-def read_waveforms(path):
-    """{name: array} of a wrdata file; time first. Names are lower case, as ngspice writes them."""
+def read_waveforms(path, scale="time"):
+    """{name: array} of a wrdata file; its scale first (time, or a sweep's v-sweep or frequency, which may
+    restart in a nested sweep). Names are lower case, as ngspice writes them."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no waveform file (did the simulation run?)")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise WaveformError(f"{path}: the first line must name the columns, starting with time")
+    if not names or names[0] != scale:
+        raise WaveformError(f"{path}: the first line must name the columns, starting with {scale}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
@@ -38,7 +39,7 @@ def read_waveforms(path):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise WaveformError(f"{path}: a value is not finite")
-    if np.any(np.diff(table[:, 0]) < 0):
+    if scale == "time" and np.any(np.diff(table[:, 0]) < 0):
         raise WaveformError(f"{path}: time runs backwards")
     return {name.lower(): table[:, column] for column, name in enumerate(names)}
 

@@ -1,0 +1,627 @@
+"""Block simulations of the margin model at one corner, the model's figures, and its margin against the replica's.
+
+Run by signoff as the command bench 'model'. Every deck is written here from the cells in $SIGNOFF_NETLIST and the
+corner's $SIGNOFF_HEADER and run by ngspice in $SIGNOFF_DIR, one thread a run.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import margin  # noqa: E402
+import measure  # noqa: E402
+import pattern  # noqa: E402
+import trim  # noqa: E402
+
+SEED = 7301                # mismatch draws of the block runs, the same at every corner
+SAMPLES = 16               # mismatch copies of each block
+BISECTIONS = 8             # latch offset steps: the range over 2^8
+OFFSET_RANGE = 0.128       # V, either side of balance
+LINE_POINTS = 32           # DC table of a line's current against its voltage
+GATE_POINTS = 12           # and against the pull-down's gate
+RAMP_NS = 0.5              # each way of the capacitance ramp
+EDGE_NS = 1.0              # the search edge of the timing deck
+RELEASE_NS = 0.3           # RST_N rises
+STOP_AFTER_NS = trim.WINDOW_NS   # a code whose LAT is later than the window is never picked
+START_SHARE = 0.02         # a gate has started to rise at 2% of the supply
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+CODES = trim.CODES
+
+
+class BenchError(RuntimeError):
+    """A block simulation that could not be set up, run or read."""
+
+
+# NETLIST
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def spice_number(text):
+    """A SPICE number with an engineering suffix: 16f, 0.3u, 1e-15."""
+    found = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)(meg|[fpnum]?)[a-zA-Z]*", text.strip().lower())
+    if not found:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    return float(found.group(1)) * (1e6 if found.group(2) == "meg" else UNITS[found.group(2)])
+
+
+def subcircuit(text, name):
+    """Ports and MOS devices (name, drain, gate, source, bulk, model) of one subcircuit in a netlist."""
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not found:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    ports = found.group(1).split()
+    devices = []
+    for line in found.group(2).split("\n"):
+        fields = line.split("$")[0].split()
+        if len(fields) >= 6 and fields[0][0].lower() == "x" and "mos" in fields[5].lower():
+            devices.append(tuple(field.lower() for field in fields[:6]))
+    if not devices:
+        raise BenchError(f"subcircuit {name} holds no MOS device")
+    return [port.lower() for port in ports], devices
+
+
+def latch_inputs(ports, devices):
+    """Drains of the PMOS pair gated by ML (the first port) and by ref: the latch's integrating nodes."""
+    drains = {}
+    for gate in (ports[0], "ref"):
+        found = [d for _, d, g, s, _, model in devices if g == gate and "pmos" in model]
+        if len(found) != 1:
+            raise BenchError(f"expected one PMOS gated by {gate} in the sense amplifier, found {len(found)}")
+        drains[gate] = found[0]
+    return drains[ports[0]], drains["ref"]
+
+
+def replica_gate(ports, devices, supply="vdd", ground="vss"):
+    """The switched gate of REF's pull-down: on the chain of NMOS channels from ref to ground whose gates are all
+    tied to the supply but one, and that one no port (the bleed's gate is PRE, a port)."""
+    channels = [(d, g, s) for _, d, g, s, _, model in devices if "nmos" in model and d != s]
+    found = []
+
+    def walk(node, gates, seen):
+        if node == ground:
+            switched = [gate for gate in gates if gate != supply]
+            if len(switched) == 1 and switched[0] not in ports:
+                found.append((len(gates), switched[0]))
+            return
+        for d, g, s in channels:
+            for near, far in ((d, s), (s, d)):
+                if near == node and far not in seen and far != supply:
+                    walk(far, gates + [g], seen | {far})
+
+    walk("ref", [], {"ref"})
+    if not found:
+        raise BenchError("no pull-down chain from ref to ground with one switched gate in the sense amplifier")
+    return max(found)[1]
+
+
+def wire_loads(text):
+    """{name: farads} of the capacitor lines (cw_*, cl_*) of a netlist or bench deck."""
+    loads = {}
+    for fields in (line.split() for line in text.split("\n")):
+        if len(fields) >= 4 and re.fullmatch(r"c[wl]_\w+", fields[0].lower()):
+            loads[fields[0].lower()] = spice_number(fields[3])
+    return loads
+
+
+def load(loads, name):
+    try:
+        return loads[name]
+    except KeyError:
+        raise BenchError(f"no wire estimate {name}") from None
+
+
+# HEADERS
+def mismatch_header(text, seed=SEED):
+    """The corner's header with the kit's mismatch sections of the low-voltage MOS, and a fixed seed."""
+    text, count = re.subn(r"(?m)^(\.lib \S+cornerMOSlv\.lib mos_[a-z]+)\s*$", r"\1_mismatch", text)
+    if not count and not re.search(r"(?m)^\.lib \S+cornerMOSlv\.lib mos_[a-z]+_mismatch\s*$", text):
+        raise BenchError("the header loads no low-voltage MOS corner section")
+    text, count = re.subn(r"(?m)^(\.option.*\bseed=)\d+", rf"\g<1>{seed}", text)
+    if not count:
+        text += f"\n.option seed={seed}\n"
+    return text
+
+
+def noise_header(text):
+    """The header without KLU, which breaks .noise."""
+    return re.sub(r"(?mi)^(\.options?\b.*?)\s+klu\b", r"\1", text)
+
+
+# STIMULUS
+def pwl(times, values, shift=0.0):
+    """PWL points of a waveform, moved earlier by shift."""
+    return " ".join(f"{(t - shift) * 1e9:.5f}n {v:.5f}" for t, v in zip(times, values))
+
+
+def window(waveform, start, stop, step=2e-12):
+    """A waveform's points from start to stop, resampled."""
+    times = np.arange(start, stop, step)
+    return times, np.interp(times, *waveform)
+
+
+def word_line(name, sl, slb, pre, srst, lat, slen, match):
+    """A cam_word with its write port at rest: bitlines held, wordline low."""
+    return (f"{name} {' '.join(['0'] * 16)} {' '.join(['vdd'] * 16)} {' '.join(sl)} {' '.join(slb)} 0 "
+            f"{pre} {srst} {lat} {slen} {match} vdd 0 cam_word")
+
+
+def stored(name, data):
+    """Sources that hold a word's storage nodes at its data: the compare stacks see each bit at the rail."""
+    lines = []
+    for bit in range(pattern.BITS):
+        one = (data >> bit) & 1
+        lines.append(f"v_q_{name}_{bit} {name}.xc{bit}.q 0 {'{vdd}' if one else 0}")
+        lines.append(f"v_qb_{name}_{bit} {name}.xc{bit}.qb 0 {0 if one else '{vdd}'}")
+    return lines
+
+
+def searchlines(key, rising, level):
+    """SL and SLB nodes of a search for key: each line is either the node rising or the node held low."""
+    sl = [rising(f"sl{b}") if (key >> b) & 1 else level for b in range(pattern.BITS)]
+    slb = [level if (key >> b) & 1 else rising(f"slb{b}") for b in range(pattern.BITS)]
+    return sl, slb
+
+
+def deck(title, header, netlist, body):
+    return (f"* nascam model: {title}\n{header}\n.include {netlist}\n.include {ROOT}/cells/cam_word.spice\n"
+            f".include {STDCELLS.replace('$PDK_ROOT', os.environ['PDK_ROOT'])}\n.param vdd_half={{vdd/2}}\n"
+            f"v_vdd vdd 0 {{vdd}}\n{body}\n.end\n")
+
+
+CONTROL = ".control\nset wr_singlescale\nset wr_vecnames\n{}\n.endc"
+
+
+def loads_deck(search):
+    """One word with every control pin and the first searchline pair on its own source, edge after edge."""
+    times = {"pre": (0.2, 0), "srst": (0.4, 1), "slen": (0.8, 1), "sl0": (1.0, 1), "slb0": (1.1, 1), "lat": (1.5, 1)}
+    body = []
+    for pin, (at, level) in times.items():
+        start, end = ("{vdd}", 0) if level == 0 else (0, "{vdd}")
+        body.append(f"v_{pin} {pin} 0 pwl(0 {start} {at}n {start} {at + 0.05}n {end})")
+    sl = ["sl0"] + ["0"] * 15
+    slb = ["slb0"] + ["0"] * 15
+    body += [word_line("xw", sl, slb, "pre", "srst", "lat", "slen", "match"), "xl_match match_b match vdd 0 sg13g2_inv_1"]
+    body += stored("xw", search.miss_data | 1)
+    body.append(CONTROL.format("tran 2p 2n 0 10p\nwrdata loads.dat " + " ".join(f"i(v_{pin})" for pin in times)))
+    return "\n".join(body), times
+
+
+def pin_capacitances(waves, times, vdd):
+    """Charge that each pin's source delivers over its edge, over the edge's swing: C = -int i dt / dV."""
+    time = measure.signal(waves, "time")
+    capacitances = {}
+    for pin, (at, level) in times.items():
+        charge = -measure.integral(time, measure.signal(waves, f"i(v_{pin})"), (at - 0.02) * 1e-9, (at + 0.3) * 1e-9)
+        capacitances[pin] = charge / (vdd if level else -vdd)
+        if capacitances[pin] <= 0:
+            raise BenchError(f"the {pin} pin took no charge on its edge ({capacitances[pin]:.3g} F)")
+    return capacitances
+
+
+def timing_deck(search, gate, pins, loads, code_values, vdd):
+    """The timer, the delay line and the searchline drivers with the core's loads, at every code in turn.
+
+    One sense amplifier is real, for its REF replica's gate, and so is the missing bit's column, whose 16 cells
+    sit on that amplifier's ML. Every other sense amplifier and cell loads its line by the charge that one took
+    in the loads deck. Each run stops once LAT is up.
+    """
+    bit, key = search.bit, search.key
+    cell = (pins["sl0"] + pins["slb0"]) / 2
+    others = pattern.WORDS - 1
+    body = ["v_drv vdrv 0 {vdd}",
+            f"v_clk in_clk 0 pwl(0 0 {EDGE_NS}n 0 {EDGE_NS + pattern.EDGE_PS / 1000}n {{vdd}})",
+            "xb_clk clk in_clk vdrv 0 sg13g2_buf_4",
+            f"v_rst_n in_rst_n 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + pattern.EDGE_PS / 1000}n {{vdd}})",
+            "xb_rst_n rst_n in_rst_n vdrv 0 sg13g2_buf_2",
+            "v_searchq in_searchq 0 {vdd}", "xb_searchq searchq in_searchq vdrv 0 sg13g2_buf_2",
+            "v_trim0 trim0 0 0", "v_trim1 trim1 0 0", "v_trim2 trim2 0 0",
+            "xtimer clk rst_n searchq 0 lat pre srst slen start wlen open vdd 0 search_timer",
+            "xdelay start trim0 trim1 trim2 lat vdd 0 delay_line",
+            f"c_open open 0 {load(loads, 'cl_open'):.4g}", f"c_wlen wlen 0 {load(loads, 'cl_wlen'):.4g}"]
+    for pin in ("pre", "srst", "lat", "slen"):
+        body.append(f"c_{pin} {pin} 0 {load(loads, f'cw_{pin}') + others * pins[pin]:.4g}")
+    column = load(loads, "cw_sl0")
+    for b in range(pattern.BITS):
+        body.append(f"xsl{b} {'vdd' if (key >> b) & 1 else 0} slen sl{b} slb{b} vdd 0 sl_driver")
+        rest = column if b == bit else column + pattern.WORDS * cell
+        body += [f"c_sl{b} sl{b} 0 {rest:.4g}", f"c_slb{b} slb{b} 0 {rest:.4g}"]
+    body += ["xsa ml pre srst lat slen match vdd 0 mlsa", "xl_match match_b match vdd 0 sg13g2_inv_1",
+             f"c_ml ml 0 {load(loads, 'cw_ml'):.4g}"]
+    for word, data in sorted(search.words.items()):
+        one = (data >> bit) & 1
+        body += [f"xcol{word} 0 vdd 0 sl{bit} slb{bit} ml vdd 0 cam_cell",
+                 f"v_q_col{word} xcol{word}.q 0 {'{vdd}' if one else 0}", f"v_qb_col{word} xcol{word}.qb 0 {0 if one else '{vdd}'}"]
+    probes = f"v(clk) v(pre) v(slen) v(start) v(lat) v({search.line}) v(xsa.{gate})"
+    control = []
+    for code in CODES:
+        control += [f"alter v_trim{b} dc = {code_values(code)[b]}" for b in range(3)]
+        control += [f"stop when v(lat) > {0.9 * vdd:.4f}", f"tran 5p {EDGE_NS + STOP_AFTER_NS}n 0 10p",
+                    f"wrdata timing{code}.dat {probes}", "delete all"]
+    return "\n".join(body + [f".save {probes}", CONTROL.format("\n".join(control))])
+
+
+def line_deck(search, gate, replay, vdd):
+    """Three words: a full match left floating through PRE's fall and the searchlines' rise, a full match with ML
+    and REF forced (leakage, replica current and both capacitances), and a single miss with ML forced.
+
+    replay holds PRE's and the searchline's waveforms from the timing deck, moved to this deck's time.
+    """
+    key = search.key
+    body = [f"v_pre_f pre_f 0 pwl({replay['pre']})", f"v_rise rise 0 pwl({replay['line']})"]
+    sl, slb = searchlines(key, lambda name: "rise", "0")
+    body += [word_line("xf", sl, slb, "pre_f", "0", "0", "0", "match_f"), "c_match_f match_f 0 1f"]
+    body += stored("xf", search.full_data)
+    sl, slb = searchlines(key, lambda name: "vdd", "0")
+    body += [word_line("xd", sl, slb, "0", "0", "0", "0", "match_d"), "c_match_d match_d 0 1f"]
+    body += stored("xd", search.full_data)
+    sl, slb = searchlines(key, lambda name: "g_miss" if name == search.line else "vdd", "0")
+    body += [word_line("xm", sl, slb, "0", "0", "0", "0", "match_m"), "c_match_m match_m 0 1f"]
+    body += stored("xm", search.miss_data)
+    top = vdd
+    triangle = f"pwl(0 0 {RAMP_NS}n 0 {2 * RAMP_NS}n {top} {3 * RAMP_NS}n 0)"
+    body += [f"v_mld xd.ml 0 dc 0 {triangle}", f"v_refd xd.xsa.ref 0 dc 0 {triangle}", f"v_gate xd.xsa.{gate} 0 dc 0",
+             "v_mlm xm.ml 0 dc 0", "v_miss g_miss 0 dc 0"]
+    step, gate_step = top / LINE_POINTS, vdd / GATE_POINTS
+    stop = max(replay["stop"], 3 * RAMP_NS * 1e-9)
+    control = ["op", "print v(xf.ml) v(xf.xsa.ref)",
+               f"dc v_mld 0 {top} {step}", "wrdata full.dat i(v_mld)",
+               f"dc v_mlm 0 {top} {step} v_miss 0 {vdd} {gate_step}", "wrdata miss.dat i(v_mlm) v(g_miss)",
+               f"dc v_refd 0 {top} {step} v_gate 0 {vdd} {gate_step}", f"wrdata replica.dat i(v_refd) v(xd.xsa.{gate})",
+               "alter v_gate dc = 0", "alter v_miss dc = 0",
+               f"tran 2p {stop * 1e9:.4f}n 0 10p",
+               "wrdata line.dat v(xf.ml) v(xf.xsa.ref) v(pre_f) v(rise) v(xd.ml) i(v_mld) v(xd.xsa.ref) i(v_refd)"]
+    saves = ".save v(xf.ml) v(xf.xsa.ref) v(pre_f) v(rise) v(xd.ml) i(v_mld) v(xd.xsa.ref) i(v_refd) v(g_miss) " \
+            f"i(v_mlm) v(xd.xsa.{gate})"
+    return "\n".join(body + [saves, CONTROL.format("\n".join(control))])
+
+
+def mismatch_deck(gate, v_ref, v_ml):
+    """Mismatch copies: sense amplifiers precharging (ML less REF), sense amplifiers with REF held at v_ref and
+    the replica on (its current), and compare stacks with ML held at v_ml and both gates high (their current)."""
+    body = []
+    for copy in range(SAMPLES):
+        body += [f"xa{copy} mla{copy} vdd 0 0 0 ma{copy} vdd 0 mlsa",
+                 f"xb{copy} mlb{copy} 0 0 0 vdd mb{copy} vdd 0 mlsa",
+                 f"v_mlb{copy} mlb{copy} 0 {v_ref:.5f}", f"v_refb{copy} xb{copy}.ref 0 {v_ref:.5f}",
+                 f"xs{copy} 0 0 0 0 vdd mls{copy} vdd 0 cam_cell", f"v_mls{copy} mls{copy} 0 {v_ml:.5f}",
+                 f"v_qs{copy} xs{copy}.q 0 {{vdd}}", f"v_qbs{copy} xs{copy}.qb 0 0"]
+    names = [f"v(mla{c}) v(xa{c}.ref) i(v_refb{c}) i(v_mls{c})" for c in range(SAMPLES)]
+    return "\n".join(body + [CONTROL.format("op\n" + "\n".join(f"print {n}" for n in names))])
+
+
+def latch_deck(v_cm, vdd, drains):
+    """Mismatch copies of the sense amplifier with ML and REF held, fired by LAT through a kit buffer; each copy's
+    ML is moved by bisection until the decision flips, which leaves ML less REF at its input offset."""
+    edge = pattern.EDGE_PS / 1000
+    body = ["v_drv vdrv 0 {vdd}",
+            f"v_in_srst in_srst 0 pwl(0 {{vdd}} 0.15n {{vdd}} {0.15 + edge}n 0)", "xb_srst srst in_srst vdrv 0 sg13g2_buf_4",
+            f"v_in_lat in_lat 0 pwl(0 0 0.35n 0 {0.35 + edge}n {{vdd}})", "xb_lat lat in_lat vdrv 0 sg13g2_buf_8"]
+    saves = ["v(lat)"]
+    for copy in range(SAMPLES):
+        body += [f"x{copy} ml{copy} 0 srst lat 0 m{copy} vdd 0 mlsa", f"xl{copy} mb{copy} m{copy} vdd 0 sg13g2_inv_1",
+                 f"v_ml{copy} ml{copy} 0 {v_cm:.5f}", f"v_ref{copy} x{copy}.ref 0 {v_cm:.5f}"]
+        saves += [f"v(m{copy})", f"v(x{copy}.{drains[0]})", f"v(x{copy}.{drains[1]})"]
+    control = [f"let d{c} = 0" for c in range(SAMPLES)] + [f"let s = {OFFSET_RANGE / 2}", f"repeat {BISECTIONS}", "tran 2p 1.3n 0 10p"]
+    for copy in range(SAMPLES):
+        control += [f"let m = v(m{copy})[length(v(m{copy})) - 1]",
+                    f"if m > {vdd / 2}", f"let d{copy} = d{copy} - s", "else", f"let d{copy} = d{copy} + s", "end",
+                    f"let x = {v_cm} + d{copy}", f"alter v_ml{copy} dc = $&x"]
+    control += ["let s = s / 2", "end", "wrdata latch.dat " + " ".join(saves)]
+    control += [f"echo latch_offset {c} $&d{c}" for c in range(SAMPLES)]
+    return "\n".join(body + [".save " + " ".join(saves), CONTROL.format("\n".join(control))])
+
+
+def noise_deck(v_cm, v_hold, drains):
+    """The sense amplifier integrating: LAT high, ML and REF at v_cm, its integrating nodes held at v_hold by
+    sources whose currents, differenced by a noiseless transresistance, are the output of .noise."""
+    body = ["v_lat lat 0 {vdd}", f"v_in ml 0 dc {v_cm:.5f} ac 1", f"v_ref xs.ref 0 {v_cm:.5f}",
+            "xs ml 0 0 lat 0 match vdd 0 mlsa", "c_match match 0 1f",
+            f"v_sm xs.{drains[0]} hm 0", f"v_sr xs.{drains[1]} hr 0", f"v_hm hm 0 {v_hold:.5f}", f"v_hr hr 0 {v_hold:.5f}",
+            "h_out out 0 poly(2) v_sm v_sr 0 1e4 -1e4"]
+    control = ["op", "noise v(out) v_in dec 20 1e5 1e12", "setplot noise1", "wrdata noise.dat inoise_spectrum"]
+    return "\n".join(body + [CONTROL.format("\n".join(control))])
+
+
+# MEASUREMENTS
+def printed(text, names):
+    """{name: value} of the lines 'name = number' that ngspice's print writes; every name must be there."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise BenchError(f"the log holds {len(found)} values of {name}, not one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise BenchError(f"{name} = {found[0]!r} is not a number") from None
+    return values
+
+
+def latch_offsets(text, count=SAMPLES):
+    """Every copy's offset from the bisection's echo lines 'latch_offset COPY VALUE'."""
+    found = {}
+    for copy, value in re.findall(r"(?m)^latch_offset (\d+) (\S+)\s*$", text):
+        try:
+            found[int(copy)] = float(value)
+        except ValueError:
+            raise BenchError(f"latch offset of copy {copy} is {value!r}, not a number") from None
+    if sorted(found) != list(range(count)):
+        raise BenchError(f"the latch offsets of copies {sorted(set(range(count)) - set(found))} are missing")
+    return [found[copy] for copy in range(count)]
+
+
+def current_table(waves, line_name, current_name, gate_name=None):
+    """A CurrentTable from a DC sweep of a line (its source's current) against a gate, nested in that order.
+
+    The pull-down current out of the line is minus the forcing source's current.
+    """
+    line = measure.signal(waves, line_name)
+    current = -measure.signal(waves, current_name)
+    if gate_name is None:
+        axis = line
+        return margin.CurrentTable(axis, np.array([0.0, 1.0]), np.vstack([current, current]))
+    starts = np.nonzero(np.diff(line) < 0)[0] + 1
+    rows = np.split(np.arange(len(line)), starts)
+    if len({len(row) for row in rows}) != 1 or len(rows) < 2:
+        raise BenchError("a nested DC sweep has rows of unequal length")
+    gate = np.array([measure.signal(waves, gate_name)[row[0]] for row in rows])
+    return margin.CurrentTable(line[rows[0]], gate, np.array([current[row] for row in rows]))
+
+
+def ramp_capacitance(time, volts, current, vdd, points=24):
+    """C(V) of a line forced by one triangle: the current that the source delivers (-i) on the way up and on the
+    way down, at the same voltages, with the slope of the way up."""
+    delivered = -np.asarray(current)
+    top = int(np.argmax(volts))
+    if top in (0, len(volts) - 1):
+        raise BenchError("the capacitance ramp never turned")
+    up, down = slice(0, top + 1), slice(top, None)
+    if np.any(np.diff(volts[up]) < 0) or np.any(np.diff(volts[down]) > 0):
+        raise BenchError("the capacitance ramp does not rise and then fall monotonically")
+    grid = np.linspace(0.05 * vdd, 0.95 * vdd, points)
+    if volts[0] > grid[0] or volts[-1] > grid[0] or volts[top] < grid[-1]:
+        raise BenchError("the capacitance ramp does not span the line's range")
+    rising = np.interp(grid, volts[up], delivered[up])
+    falling = np.interp(grid, volts[down][::-1], delivered[down][::-1])
+    slope = (volts[top] - volts[0]) / (time[top] - time[0])
+    return grid, margin.line_capacitance(rising, falling, slope)
+
+
+def start_time(time, values, vdd, after):
+    """When a gate has begun to rise: its first crossing of START_SHARE of the supply after a time."""
+    return measure.first_crossing(time, values, START_SHARE * vdd, "rise", after, time[-1], "a pull-down gate")
+
+
+# THE SEARCH OF THE REPLICA
+class Search:
+    """The replica's search: key, the full-match word, the single-miss word and its missing bit."""
+
+    def __init__(self, run):
+        searches = [op for op in run.operations if op.kind == "search"]
+        if len(searches) != 1:
+            raise BenchError("the replica pattern must hold one search")
+        self.key = searches[0].data
+        self.full_data, self.miss_data = run.presets.get(0), run.presets.get(1)
+        if self.full_data != self.key:
+            raise BenchError("word 0 of the replica must match the key in full")
+        missing = self.miss_data ^ self.key
+        if bin(missing).count("1") != 1:
+            raise BenchError("word 1 of the replica must miss the key in exactly one bit")
+        self.bit = missing.bit_length() - 1
+        self.line = f"sl{self.bit}" if (self.key >> self.bit) & 1 else f"slb{self.bit}"
+        self.words = dict(run.presets)
+        if sorted(self.words) != list(range(pattern.WORDS)):
+            raise BenchError("the replica pattern must preset every word")
+
+
+def code_bits(vdd):
+    return lambda code: [vdd * ((code >> b) & 1) for b in range(3)]
+
+
+# RUN
+def run(folder, name, text):
+    trim.simulate(folder, name, text)
+    return folder / f"{name}.log"
+
+
+def compared_codes(seen, smallest, code):
+    """Codes the trim can pick: from the smallest deciding code up, with DONE inside the window."""
+    if smallest is None:
+        return [code]
+    return [c for c in sorted(seen) if c >= smallest and seen[c]["edge_done_ns"] <= trim.WINDOW_NS]
+
+
+def margin_error(model, transistors, codes):
+    """The worst absolute difference of the model's margin from the transistors' over the codes, in mV."""
+    if not codes:
+        raise BenchError("no code to compare")
+    return max(abs(1e3 * model[c]["margin"] - transistors[c]["margin_mv"]) for c in codes)
+
+
+def main():
+    try:
+        folder, header_path, netlist = Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), os.environ["SIGNOFF_NETLIST"]
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        print("bench.py: run by signoff, with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP set",
+              file=sys.stderr)
+        return 2
+    try:
+        figures = model_bench(folder, header_path.read_text(), netlist, vdd, temp)
+    except (BenchError, trim.TrimError, measure.WaveformError, pattern.PatternError, margin.ModelError, OSError) as error:
+        print(f"bench.py: {error}", file=sys.stderr)
+        return 1
+    measure.write_figures(figures, sys.stdout)
+    return 0
+
+
+def model_bench(folder, header, netlist, vdd, temp):
+    cells = Path(netlist).read_text()
+    ports, devices = subcircuit(cells, "mlsa")
+    gate, drains = replica_gate(ports, devices), latch_inputs(ports, devices)
+    loads = (wire_loads((ROOT / "cells" / "nascam_core.spice").read_text()) | wire_loads((ROOT / "cells" / "cam_word.spice").read_text())
+             | wire_loads((ROOT / "benches" / "array.sp").read_text()))
+    replica_run = pattern.load(ROOT / "benches" / "replica.pattern")
+    search = Search(replica_run)
+
+    # TRANSISTORS: the replica at the corner, and at 27 C and 1.2 V for the trim's pick
+    seen = {}
+    for name, text, supply in (("corner", header, vdd), ("nominal", trim.nominal_header(header), trim.TRIM_VDD)):
+        if name == "nominal" and text == header:
+            seen[name] = seen["corner"]       # the corner is the trim's own condition
+            continue
+        place = folder / f"replica_{name}"
+        run(place, "replica", trim.deck(f"replica at the {name} condition", text, netlist, ROOT / "benches" / "replica.sp",
+                                        replica_run.trim, ROOT))
+        seen[name] = measure.replica_figures(measure.read_waveforms(place / "replica.dat"), replica_run, supply, CODES)
+    code, smallest = trim.choose(seen["nominal"])
+
+    # LOADS
+    body, times = loads_deck(search)
+    run(folder / "loads", "loads", deck("pin charges of a word", header, netlist, body))
+    pins = pin_capacitances(measure.read_waveforms(folder / "loads" / "loads.dat"), times, vdd)
+
+    # TIMING
+    run(folder / "timing", "timing", deck("timing of a search at every code", header, netlist,
+                                          timing_deck(search, gate, pins, loads, code_bits(vdd), vdd)))
+    lat, waves = {}, None
+    for c in CODES:
+        waves = measure.read_waveforms(folder / "timing" / f"timing{c}.dat")
+        time = measure.signal(waves, "time")
+        edge = measure.first_crossing(time, measure.signal(waves, "v(clk)"), vdd / 2, "rise", 0, time[-1], "CLK")
+        lat[c] = measure.first_crossing(time, measure.signal(waves, "v(lat)"), vdd / 2, "rise", edge, time[-1], f"LAT at code {c}")
+    time = measure.signal(waves, "time")
+    line_wave = measure.signal(waves, f"v({search.line})")
+    gate_wave = measure.signal(waves, f"v(xsa.{gate})")
+    pre_wave = measure.signal(waves, "v(pre)")
+    pre_fall = measure.first_crossing(time, pre_wave, vdd / 2, "fall", edge, time[-1], "PRE")
+    start = min(start_time(time, line_wave, vdd, pre_fall), start_time(time, gate_wave, vdd, pre_fall))
+    line_top = measure.first_crossing(time, line_wave, (1 - START_SHARE) * vdd, "rise", start, time[-1], "the searchline")
+
+    # LINES: replayed from 0.1 ns before PRE falls
+    shift = pre_fall - 0.3e-9
+    replay = {"pre": pwl(*window((time, pre_wave), shift, line_top + 0.1e-9), shift),
+              "line": pwl(*window((time, line_wave), shift, line_top + 0.1e-9), shift),
+              "stop": line_top + 0.3e-9 - shift}
+    log = run(folder / "line", "line", deck("matchline and REF currents, capacitances and steps", header, netlist,
+                                            line_deck(search, gate, replay, vdd)))
+    levels = printed(log.read_text(), ["v(xf.ml)", "v(xf.xsa.ref)"])
+    place = folder / "line"
+    full = current_table(measure.read_waveforms(place / "full.dat", "v-sweep"), "v-sweep", "i(v_mld)")
+    miss = current_table(measure.read_waveforms(place / "miss.dat", "v-sweep"), "v-sweep", "i(v_mlm)", "v(g_miss)")
+    replica = current_table(measure.read_waveforms(place / "replica.dat", "v-sweep"), "v-sweep", "i(v_refd)", f"v(xd.xsa.{gate})")
+    steps = measure.read_waveforms(place / "line.dat")
+    t = measure.signal(steps, "time")
+    ramp = t <= 3 * RAMP_NS * 1e-9
+    ramp &= t >= RAMP_NS * 1e-9
+    grid, c_ml = ramp_capacitance(t[ramp], measure.signal(steps, "v(xd.ml)")[ramp], measure.signal(steps, "i(v_mld)")[ramp], vdd)
+    grid_ref, c_ref = ramp_capacitance(t[ramp], measure.signal(steps, "v(xd.xsa.ref)")[ramp],
+                                       measure.signal(steps, "i(v_refd)")[ramp], vdd)
+
+    def capacitance_ml(v):
+        return float(np.interp(v, grid, c_ml))
+
+    def capacitance_ref(v):
+        return float(np.interp(v, grid_ref, c_ref))
+
+    at_start, at_top = start - shift, line_top - shift
+    ml_start = measure.value_at(t, measure.signal(steps, "v(xf.ml)"), at_start)
+    ml_top = measure.value_at(t, measure.signal(steps, "v(xf.ml)"), at_top)
+    ref_start = measure.value_at(t, measure.signal(steps, "v(xf.xsa.ref)"), at_start)
+    # the searchlines' step, less the leakage over the same time
+    coupling = ml_top - ml_start + full(ml_start, vdd) * (at_top - at_start) / capacitance_ml(ml_start)
+
+    params = margin.Parameters(
+        temp_c=temp, v_pre_ml=levels["v(xf.ml)"], v_pre_ref=levels["v(xf.xsa.ref)"],
+        feedthrough_ml=ml_start - levels["v(xf.ml)"], feedthrough_ref=ref_start - levels["v(xf.xsa.ref)"],
+        coupling_ml=coupling, capacitance_ml=capacitance_ml, capacitance_ref=capacitance_ref,
+        full=full, miss=miss, replica=replica,
+        searchline=margin.Waveform(time, line_wave), replica_gate=margin.Waveform(time, gate_wave),
+        start=start, lat=lat)
+    nominal = margin.levels(params)
+
+    # MISMATCH AND NOISE at the trimmed code's REF
+    v_cm = nominal[code]["ref"]
+    v_eval = margin.evaluation_level(params.v_pre_ml, params.feedthrough_ml)
+    log = run(folder / "mismatch", "mismatch", deck("mismatch of the precharge pair, replica and compare stack",
+                                                    mismatch_header(header), netlist, mismatch_deck(gate, v_cm, v_eval / 2)))
+    names = [f"{kind}{c}{end}" for c in range(SAMPLES) for kind, end in
+             (("v(mla", ")"), ("v(xa", ".ref)"), ("i(v_refb", ")"), ("i(v_mls", ")"))]
+    values = printed(log.read_text(), names)
+    params.sigma_precharge = margin.sample_sigma([values[f"v(mla{c})"] - values[f"v(xa{c}.ref)"] for c in range(SAMPLES)])
+    params.spread_replica = margin.relative_sigma([-values[f"i(v_refb{c})"] for c in range(SAMPLES)])
+    params.spread_stack = margin.relative_sigma([-values[f"i(v_mls{c})"] for c in range(SAMPLES)])
+
+    log = run(folder / "latch", "latch", deck("latch offset by bisection", mismatch_header(header), netlist,
+                                              latch_deck(v_cm, vdd, drains)))
+    offsets = latch_offsets(log.read_text())
+    last_step = OFFSET_RANGE / 2 ** BISECTIONS
+    beyond = sum(abs(value) >= OFFSET_RANGE - 2 * last_step for value in offsets)
+    params.sigma_latch, params.offset_latch = margin.sample_sigma(offsets), float(np.mean(offsets))
+    waves = measure.read_waveforms(folder / "latch" / "latch.dat")
+    window_s = integration_window(waves, vdd, drains)
+
+    run(folder / "noise", "noise", deck("latch input noise while integrating", noise_header(header), netlist,
+                                        noise_deck(v_cm, vdd / 4, drains)))
+    spectrum = measure.read_waveforms(folder / "noise" / "noise.dat", "frequency")
+    params.noise_latch = margin.integrated_noise(spectrum["frequency"], measure.signal(spectrum, "inoise_spectrum"), window_s)
+
+    # THE MODEL
+    model = margin.predict(params)
+    codes = compared_codes(seen["nominal"], smallest, code)
+    rates = {c: model[c]["ser_log10"] for c in CODES}
+    guard = margin.guard(smallest if smallest is not None else code, rates)
+
+    print(f"* model at {os.environ.get('SIGNOFF_CORNER', '?')}: every figure below is from the model, whose parameters "
+          "come from the block runs of this bench; 'transistors' is the replica search at the corner (schematic)")
+    print(f"* V_pre ML {1e3 * params.v_pre_ml:.1f} mV, REF {1e3 * params.v_pre_ref:.1f} mV; PRE's fall "
+          f"{1e3 * params.feedthrough_ml:.1f} and {1e3 * params.feedthrough_ref:.1f} mV; searchline step {1e3 * coupling:.2f} mV")
+    print(f"* C_ML {1e15 * capacitance_ml(v_eval):.1f} fF, C_REF {1e15 * capacitance_ref(v_cm):.1f} fF; stack "
+          f"{1e6 * miss(v_eval / 2, vdd):.2f} uA, replica {1e6 * replica(v_cm, vdd):.2f} uA at {1e3 * v_cm:.0f} mV, "
+          f"leakage {1e9 * full(v_eval, vdd):.3g} nA")
+    print(f"* latch offset {1e3 * params.offset_latch:.2f} mV mean, {1e3 * params.sigma_latch:.2f} mV sigma over {SAMPLES} "
+          f"copies ({beyond} at the bisection's end), integration window {1e12 * window_s:.0f} ps; noise "
+          f"{1e3 * params.noise_latch:.3f} mV, an estimate from .noise at the integrating bias (no periodic noise analysis)")
+    for c in CODES:
+        m, r = model[c], seen["corner"][c]
+        print(f"* code {c}: LAT {1e9 * (lat[c] - edge):.3f} ns after the edge; margin {1e3 * m['margin']:.1f} mV, "
+              f"transistors {r['margin_mv']:.1f} mV; REF {1e3 * m['dist_full']:.1f} and {1e3 * m['dist_miss']:.1f} mV "
+              f"clear (transistors {r['dist_full_mv']:.1f}, {r['dist_miss_mv']:.1f}); S3 sigma {1e3 * m['sigma_s3']:.2f} mV, "
+              f"{m['distance_sigmas']:.1f} sigma; log10 SER {m['ser_log10']:.2f}{'  compared' if c in codes else ''}")
+    print(f"* trim: code {code}, smallest deciding code {smallest} at 27 C and 1.2 V; the model's guard: "
+          + (f"{guard} code(s) keep the rate under 1e-9" if guard is not None else "no code keeps the rate under 1e-9"))
+    figures = {"margin_error_mv": margin_error(model, seen["corner"], codes),
+               "ser_log10": model[code]["ser_log10"], "code": code,
+               "s3_sigma_mv": 1e3 * model[code]["sigma_s3"], "s3_distance_sigma": model[code]["distance_sigmas"],
+               "sigma_precharge_mv": 1e3 * params.sigma_precharge, "sigma_latch_mv": 1e3 * params.sigma_latch,
+               "offset_latch_mv": 1e3 * params.offset_latch, "sigma_stack_mv": 1e3 * model[code]["sigma_stack"],
+               "sigma_replica_mv": 1e3 * model[code]["sigma_replica"], "noise_mv": 1e3 * model[code]["noise"],
+               "margin_model_mv": 1e3 * model[code]["margin"]}
+    if guard is not None:
+        figures["guard"] = guard
+    for c in CODES:
+        figures[f"ser_log10_code{c}"] = model[c]["ser_log10"]
+        figures[f"margin_model_code{c}_mv"] = 1e3 * model[c]["margin"]
+    return figures
+
+
+def integration_window(waves, vdd, drains, copies=SAMPLES):
+    """The latch's integration time: LAT's half-supply crossing to the first integrating node's, median of copies."""
+    time = measure.signal(waves, "time")
+    lat = measure.first_crossing(time, measure.signal(waves, "v(lat)"), vdd / 2, "rise", time[0], time[-1], "LAT")
+    ends = []
+    for copy in range(copies):
+        first = np.maximum(measure.signal(waves, f"v(x{copy}.{drains[0]})"), measure.signal(waves, f"v(x{copy}.{drains[1]})"))
+        ends.append(measure.first_crossing(time, first, vdd / 2, "rise", lat, time[-1], f"the integrating node of copy {copy}") - lat)
+    return float(np.median(ends))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -247,39 +247,63 @@ def timing_deck(search, gate, pins, loads, code_values, vdd):
     return "\n".join(body + [f".save {probes}", CONTROL.format("\n".join(control))])
 
 
-def line_deck(search, gate, replay, vdd):
-    """Three words: a full match left floating through PRE's fall and the searchlines' rise, a full match with ML
-    and REF forced (leakage, replica current and both capacitances), and a single miss with ML forced.
+def precharge_deck(search, replay):
+    """A full match left floating through PRE's fall and the searchlines' rise, from its precharge level.
 
     replay holds PRE's and the searchline's waveforms from the timing deck, moved to this deck's time.
     """
-    key = search.key
-    body = [f"v_pre_f pre_f 0 pwl({replay['pre']})", f"v_rise rise 0 pwl({replay['line']})"]
-    sl, slb = searchlines(key, lambda name: "rise", "0")
-    body += [word_line("xf", sl, slb, "pre_f", "0", "0", "0", "match_f"), "c_match_f match_f 0 1f"]
+    sl, slb = searchlines(search.key, lambda name: "rise", "0")
+    body = [f"v_pre_f pre_f 0 pwl({replay['pre']})", f"v_rise rise 0 pwl({replay['line']})",
+            word_line("xf", sl, slb, "pre_f", "0", "0", "0", "match_f"), "c_match_f match_f 0 1f"]
     body += stored("xf", search.full_data)
-    sl, slb = searchlines(key, lambda name: "vdd", "0")
-    body += [word_line("xd", sl, slb, "0", "0", "0", "0", "match_d"), "c_match_d match_d 0 1f"]
+    probes = "v(xf.ml) v(xf.xsa.ref) v(pre_f) v(rise)"
+    control = ["op", "print v(xf.ml) v(xf.xsa.ref)", f"tran 2p {replay['stop'] * 1e9:.4f}n 0 10p", f"wrdata precharge.dat {probes}"]
+    return "\n".join(body + [f".save {probes}", CONTROL.format("\n".join(control))])
+
+
+def triangle(top):
+    return f"pwl(0 0 {RAMP_NS}n 0 {2 * RAMP_NS}n {top} {3 * RAMP_NS}n 0)"
+
+
+def full_deck(search, vdd):
+    """A full match searched, its ML forced: leakage against the line's voltage, then a triangle for C_ML."""
+    sl, slb = searchlines(search.key, lambda name: "vdd", "0")
+    body = [word_line("xd", sl, slb, "0", "0", "0", "0", "match_d"), "c_match_d match_d 0 1f",
+            f"v_mld xd.ml 0 dc 0 {triangle(vdd)}"]
     body += stored("xd", search.full_data)
-    sl, slb = searchlines(key, lambda name: "g_miss" if name == search.line else "vdd", "0")
-    body += [word_line("xm", sl, slb, "0", "0", "0", "0", "match_m"), "c_match_m match_m 0 1f"]
+    control = [f"dc v_mld 0 {vdd} {vdd / LINE_POINTS}", "wrdata full.dat i(v_mld)",
+               f"tran 2p {3 * RAMP_NS}n 0 10p", "wrdata ramp.dat v(xd.ml) i(v_mld)"]
+    return "\n".join(body + [".save v(xd.ml) i(v_mld)", CONTROL.format("\n".join(control))])
+
+
+def miss_deck(search, vdd):
+    """A single miss, its ML forced, against the line's voltage and its missing bit's searchline."""
+    sl, slb = searchlines(search.key, lambda name: "g_miss" if name == search.line else "vdd", "0")
+    body = [word_line("xm", sl, slb, "0", "0", "0", "0", "match_m"), "c_match_m match_m 0 1f",
+            "v_mlm xm.ml 0 dc 0", "v_miss g_miss 0 dc 0"]
     body += stored("xm", search.miss_data)
-    top = vdd
-    triangle = f"pwl(0 0 {RAMP_NS}n 0 {2 * RAMP_NS}n {top} {3 * RAMP_NS}n 0)"
-    body += [f"v_mld xd.ml 0 dc 0 {triangle}", f"v_refd xd.xsa.ref 0 dc 0 {triangle}", f"v_gate xd.xsa.{gate} 0 dc 0",
-             "v_mlm xm.ml 0 dc 0", "v_miss g_miss 0 dc 0"]
-    step, gate_step = top / LINE_POINTS, vdd / GATE_POINTS
-    stop = max(replay["stop"], 3 * RAMP_NS * 1e-9)
-    control = ["op", "print v(xf.ml) v(xf.xsa.ref)",
-               f"dc v_mld 0 {top} {step}", "wrdata full.dat i(v_mld)",
-               f"dc v_mlm 0 {top} {step} v_miss 0 {vdd} {gate_step}", "wrdata miss.dat i(v_mlm) v(g_miss)",
-               f"dc v_refd 0 {top} {step} v_gate 0 {vdd} {gate_step}", f"wrdata replica.dat i(v_refd) v(xd.xsa.{gate})",
-               "alter v_gate dc = 0", "alter v_miss dc = 0",
-               f"tran 2p {stop * 1e9:.4f}n 0 10p",
-               "wrdata line.dat v(xf.ml) v(xf.xsa.ref) v(pre_f) v(rise) v(xd.ml) i(v_mld) v(xd.xsa.ref) i(v_refd)"]
-    saves = ".save v(xf.ml) v(xf.xsa.ref) v(pre_f) v(rise) v(xd.ml) i(v_mld) v(xd.xsa.ref) i(v_refd) v(g_miss) " \
-            f"i(v_mlm) v(xd.xsa.{gate})"
-    return "\n".join(body + [saves, CONTROL.format("\n".join(control))])
+    control = [f"dc v_mlm 0 {vdd} {vdd / LINE_POINTS} v_miss 0 {vdd} {vdd / GATE_POINTS}", "wrdata miss.dat i(v_mlm) v(g_miss)"]
+    return "\n".join(body + [".save i(v_mlm) v(g_miss)", CONTROL.format("\n".join(control))])
+
+
+def replica_deck(gate, vdd):
+    """A sense amplifier with REF forced: the replica's current against REF and its gate, then a triangle with
+    the replica off for C_REF."""
+    body = ["xr 0 0 0 0 0 match_r vdd 0 mlsa", "c_match_r match_r 0 1f",
+            f"v_refd xr.ref 0 dc 0 {triangle(vdd)}", f"v_gate xr.{gate} 0 dc 0"]
+    control = [f"dc v_refd 0 {vdd} {vdd / LINE_POINTS} v_gate 0 {vdd} {vdd / GATE_POINTS}",
+               f"wrdata replica.dat i(v_refd) v(xr.{gate})", "alter v_gate dc = 0",
+               f"tran 2p {3 * RAMP_NS}n 0 10p", "wrdata ramp.dat v(xr.ref) i(v_refd)"]
+    return "\n".join(body + [f".save v(xr.ref) i(v_refd) v(xr.{gate})", CONTROL.format("\n".join(control))])
+
+
+def replica_step_deck(gate, replay, v_hold):
+    """A sense amplifier with REF held at v_hold while its replica's gate rises as in the timing deck: the
+    current above the DC table is what the replica's inner nodes take as they charge."""
+    body = ["xh 0 0 0 0 0 match_h vdd 0 mlsa", "c_match_h match_h 0 1f", f"v_hold xh.ref 0 {v_hold:.5f}",
+            f"v_gate xh.{gate} 0 pwl({replay['gate']})"]
+    control = [f"tran 2p {replay['gate_stop'] * 1e9:.4f}n 0 10p", f"wrdata step.dat i(v_hold) v(xh.{gate})"]
+    return "\n".join(body + [f".save i(v_hold) v(xh.{gate})", CONTROL.format("\n".join(control))])
 
 
 def mismatch_deck(gate, v_ref, v_ml):
@@ -392,6 +416,14 @@ def ramp_capacitance(time, volts, current, vdd, points=24):
     falling = np.interp(grid, volts[down][::-1], delivered[down][::-1])
     slope = (volts[top] - volts[0]) / (time[top] - time[0])
     return grid, margin.line_capacitance(rising, falling, slope)
+
+
+def triangle_run(path, line, current):
+    """Time, voltage and current of a capacitance triangle, from the start of its rise."""
+    waves = measure.read_waveforms(path)
+    time = measure.signal(waves, "time")
+    ramp = (time >= RAMP_NS * 1e-9) & (time <= 3 * RAMP_NS * 1e-9)
+    return time[ramp], measure.signal(waves, line)[ramp], measure.signal(waves, current)[ramp]
 
 
 def start_time(time, values, vdd, after):
@@ -509,21 +541,23 @@ def model_bench(folder, header, netlist, vdd, temp):
     shift = pre_fall - 0.3e-9
     replay = {"pre": pwl(*window((time, pre_wave), shift, line_top + 0.1e-9), shift),
               "line": pwl(*window((time, line_wave), shift, line_top + 0.1e-9), shift),
-              "stop": line_top + 0.3e-9 - shift}
-    log = run(folder / "line", "line", deck("matchline and REF currents, capacitances and steps", header, netlist,
-                                            line_deck(search, gate, replay, vdd)))
+              "stop": line_top + 0.3e-9 - shift,
+              "gate": pwl(*window((time, gate_wave), shift, max(lat.values())), shift),
+              "gate_stop": max(lat.values()) + 0.05e-9 - shift}
+    log = run(folder / "precharge", "precharge", deck("precharge level and steps of a full match", header, netlist,
+                                                      precharge_deck(search, replay)))
     levels = printed(log.read_text(), ["v(xf.ml)", "v(xf.xsa.ref)"])
-    place = folder / "line"
-    full = current_table(measure.read_waveforms(place / "full.dat", "v-sweep"), "v-sweep", "i(v_mld)")
-    miss = current_table(measure.read_waveforms(place / "miss.dat", "v-sweep"), "v-sweep", "i(v_mlm)", "v(g_miss)")
-    replica = current_table(measure.read_waveforms(place / "replica.dat", "v-sweep"), "v-sweep", "i(v_refd)", f"v(xd.xsa.{gate})")
-    steps = measure.read_waveforms(place / "line.dat")
+    steps = measure.read_waveforms(folder / "precharge" / "precharge.dat")
     t = measure.signal(steps, "time")
-    ramp = t <= 3 * RAMP_NS * 1e-9
-    ramp &= t >= RAMP_NS * 1e-9
-    grid, c_ml = ramp_capacitance(t[ramp], measure.signal(steps, "v(xd.ml)")[ramp], measure.signal(steps, "i(v_mld)")[ramp], vdd)
-    grid_ref, c_ref = ramp_capacitance(t[ramp], measure.signal(steps, "v(xd.xsa.ref)")[ramp],
-                                       measure.signal(steps, "i(v_refd)")[ramp], vdd)
+    run(folder / "full", "full", deck("leakage and capacitance of a full match", header, netlist, full_deck(search, vdd)))
+    full = current_table(measure.read_waveforms(folder / "full" / "full.dat", "v-sweep"), "v-sweep", "i(v_mld)")
+    grid, c_ml = ramp_capacitance(*triangle_run(folder / "full" / "ramp.dat", "v(xd.ml)", "i(v_mld)"), vdd)
+    run(folder / "miss", "miss", deck("current of a single miss", header, netlist, miss_deck(search, vdd)))
+    miss = current_table(measure.read_waveforms(folder / "miss" / "miss.dat", "v-sweep"), "v-sweep", "i(v_mlm)", "v(g_miss)")
+    run(folder / "replica", "replica", deck("replica current and REF capacitance", header, netlist, replica_deck(gate, vdd)))
+    replica = current_table(measure.read_waveforms(folder / "replica" / "replica.dat", "v-sweep"), "v-sweep", "i(v_refd)",
+                            f"v(xr.{gate})")
+    grid_ref, c_ref = ramp_capacitance(*triangle_run(folder / "replica" / "ramp.dat", "v(xr.ref)", "i(v_refd)"), vdd)
 
     def capacitance_ml(v):
         return float(np.interp(v, grid, c_ml))
@@ -538,12 +572,22 @@ def model_bench(folder, header, netlist, vdd, temp):
     # the searchlines' step, less the leakage over the same time
     coupling = ml_top - ml_start + full(ml_start, vdd) * (at_top - at_start) / capacitance_ml(ml_start)
 
+    # REPLICA STEP: REF held at its evaluation level
+    v_hold = ref_start
+    run(folder / "step", "step", deck("replica current while its chain charges", header, netlist,
+                                      replica_step_deck(gate, replay, v_hold)))
+    held = measure.read_waveforms(folder / "step" / "step.dat")
+    t_held = measure.signal(held, "time")
+    drawn = -measure.signal(held, "i(v_hold)")
+    excess = drawn - np.array([replica(v_hold, g) for g in measure.signal(held, f"v(xh.{gate})")])
+
     params = margin.Parameters(
         temp_c=temp, v_pre_ml=levels["v(xf.ml)"], v_pre_ref=levels["v(xf.xsa.ref)"],
         feedthrough_ml=ml_start - levels["v(xf.ml)"], feedthrough_ref=ref_start - levels["v(xf.xsa.ref)"],
         coupling_ml=coupling, capacitance_ml=capacitance_ml, capacitance_ref=capacitance_ref,
         full=full, miss=miss, replica=replica,
         searchline=margin.Waveform(time, line_wave), replica_gate=margin.Waveform(time, gate_wave),
+        replica_excess=margin.Waveform(t_held + shift, excess), replica_hold=v_hold,
         start=start, lat=lat)
     nominal = margin.levels(params)
 

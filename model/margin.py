@@ -87,13 +87,14 @@ def line_capacitance(current_rising, current_falling, slope):
 
 
 # LINES
-def line_voltage(start, stop, v_start, current, capacitance, gate, coupling=0.0, swing=None):
-    """Line voltage from start to stop: C(V) dV/dt = -I(V, V_G(t)) + C(V) dV_SL ds/dt.
+def line_voltage(start, stop, v_start, current, capacitance, gate, coupling=0.0, swing=None, excess=None, hold=1.0):
+    """Line voltage from start to stop: C(V) dV/dt = -I(V, V_G(t)) - (V / V_hold) I_x(t) + C(V) dV_SL ds/dt.
 
     current is a CurrentTable (the stack, replica or leakage current out of the line), capacitance a function
     of V, gate a Waveform of the pull-down's gate. coupling is the line's step for a full swing of the
-    searchlines (dV_SL), and swing their Waveform normalised from 0 to 1. Integrated by Heun's method.
-    Returns (times, volts).
+    searchlines (dV_SL), and swing their Waveform normalised from 0 to 1. excess is a Waveform of the current
+    that the pull-down draws above its DC value while its inner nodes charge, measured with the line held at
+    hold; it scales with the line's voltage. Integrated by Heun's method. Returns (times, volts).
     """
     if stop <= start:
         raise ModelError("the line runs from a start to a later stop")
@@ -102,11 +103,12 @@ def line_voltage(start, stop, v_start, current, capacitance, gate, coupling=0.0,
     dt = times[1] - times[0]
     gates = gate(times)
     swings = swing(times) if swing is not None else np.zeros_like(times)
+    extras = excess(times) / hold if excess is not None else np.zeros_like(times)
     volts = np.empty_like(times)
     volts[0] = v_start
 
     def slope(index, v):
-        return -current(v, gates[index]) / capacitance(v)
+        return -(current(v, gates[index]) + v * extras[index]) / capacitance(v)
 
     for index in range(count):
         kick = coupling * (swings[index + 1] - swings[index])
@@ -235,6 +237,8 @@ class Parameters:
     replica: CurrentTable        # REF pull-down, gate: the replica's switched gate
     searchline: Waveform         # the missing bit's searchline at its cells
     replica_gate: Waveform
+    replica_excess: Waveform     # replica current above its DC value while its chain charges, REF held
+    replica_hold: float          # at this level
     start: float                 # PRE has fallen: the lines start at their evaluation levels
     lat: dict                    # code: LAT's half-supply crossing
     sigma_precharge: float = 0.0      # ML minus REF precharge level, mismatch
@@ -260,8 +264,9 @@ def lines(params, scale_miss=1.0, scale_replica=1.0):
                         params.coupling_ml, swing)
     miss = line_voltage(params.start, stop, v_ml, scaled(params.miss, scale_miss), params.capacitance_ml,
                         params.searchline, params.coupling_ml, swing)
+    excess = Waveform(params.replica_excess.time, params.replica_excess.value * scale_replica)
     ref = line_voltage(params.start, stop, v_ref, scaled(params.replica, scale_replica), params.capacitance_ref,
-                       params.replica_gate)
+                       params.replica_gate, excess=excess, hold=params.replica_hold)
     return full, miss, ref
 
 

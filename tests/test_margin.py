@@ -80,6 +80,14 @@ def test_coupling_follows_the_searchline_swing():
     assert margin.level_at(times, volts, 0.3e-9) == pytest.approx(0.504)
 
 
+def test_excess_current_scales_with_the_line():
+    # 15 uA measured at 0.6 V draws V / 0.6 V of it: from 0.3 V over 0.1 ns on 30 fF, V = 0.3 exp(-t I / (0.6 C))
+    excess = margin.Waveform(np.array([0.0, 0.1e-9, 0.1e-9 + 1e-15, 1e-8]), np.array([15e-6, 15e-6, 0.0, 0.0]))
+    times, volts = margin.line_voltage(0.0, 0.2e-9, 0.3, flat_table(0.0), lambda v: 30e-15, step(1.0),
+                                       excess=excess, hold=0.6)
+    assert margin.level_at(times, volts, 0.2e-9) == pytest.approx(0.3 * math.exp(-0.1e-9 * 15e-6 / (0.6 * 30e-15)), rel=2e-3)
+
+
 def test_level_outside_the_run_fails():
     times, volts = np.array([0.0, 1e-9]), np.array([0.5, 0.4])
     with pytest.raises(margin.ModelError):
@@ -160,7 +168,8 @@ def parameters():
         temp_c=27.0, v_pre_ml=0.70, v_pre_ref=0.69, feedthrough_ml=-0.02, feedthrough_ref=-0.01, coupling_ml=0.0,
         capacitance_ml=lambda v: c, capacitance_ref=lambda v: c,
         full=flat_table(0.9e-6), miss=flat_table(30e-6), replica=flat_table(7.5e-6),
-        searchline=step(0.1e-9), replica_gate=step(0.1e-9), start=0.0, lat={0: 0.3e-9, 1: 0.4e-9},
+        searchline=step(0.1e-9), replica_gate=step(0.1e-9),
+        replica_excess=margin.Waveform(np.array([0.0, 1e-8]), np.array([0.0, 0.0])), replica_hold=0.6, start=0.0, lat={0: 0.3e-9, 1: 0.4e-9},
         sigma_precharge=0.004, sigma_latch=0.003, offset_latch=0.0, spread_stack=0.02, spread_replica=0.05,
         noise_latch=0.001)
 

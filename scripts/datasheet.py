@@ -28,6 +28,22 @@ ARRAY = [("margin_mv", "full match minus single miss at LAT", "mV"), ("droop_mv"
          ("vpre_spread_mv", "precharge level, spread between histories", "mV"), ("lat_rise_ns", "LAT rise, 10 to 90%", "ns"),
          ("errors", "wrong decisions", "")]
 
+MODEL = [("margin_error_mv", "model margin less the replica's, worst over the codes the trim can pick", "mV"),
+         ("code", "trimmed code (picked at 27 C and 1.2 V)", ""),
+         ("s3_sigma_mv", "offset sigma of precharge pair, latch, compare stack and replica, at the trimmed code", "mV"),
+         ("s3_distance_sigma", "nearer line's distance from REF at the trimmed code, less the latch's mean offset", "sigma"),
+         ("sigma_precharge_mv", "precharge pair, ML less REF", "mV"), ("sigma_latch_mv", "latch input offset", "mV"),
+         ("offset_latch_mv", "latch input offset, mean", "mV"), ("sigma_stack_mv", "compare stack, single miss at LAT", "mV"),
+         ("sigma_replica_mv", "REF replica, REF at LAT", "mV"),
+         ("noise_mv", "input noise: latch (estimate from .noise) and both lines' kT/C", "mV"),
+         ("guard", "guard G above the smallest deciding code for a rate under 1e-9", "codes"),
+         ("vpre_ml_mv", "ML precharge level", "mV"), ("pre_step_ml_mv", "ML step as PRE falls", "mV"),
+         ("searchline_step_mv", "full-match ML step as the searchlines rise", "mV"), ("c_ml_ff", "ML capacitance", "fF"),
+         ("c_ref_ff", "REF capacitance", "fF"), ("stack_ua", "compare stack current, ML at half its level", "uA"),
+         ("replica_ua", "replica current, REF at its level at LAT", "uA"), ("leakage_na", "full-match leakage", "nA")]
+MODEL += [(f"margin_model_code{code}_mv", f"model margin at code {code}", "mV") for code in range(8)]
+MODEL += [(f"ser_log10_code{code}", f"log10 search error rate at code {code}", "") for code in range(8)]
+
 
 class FiguresError(ValueError):
     """A run's printed figures that are missing or cannot be read."""
@@ -57,6 +73,26 @@ def corner_table(spec, bench, rows, log):
     lines = ["| figure | unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for name, words, unit in rows:
         lines.append(f"| {words} | {unit} | " + " | ".join(f"{runs[corner][name]:.4g}" for corner in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def model_table(specs):
+    """The model bench's figures at every corner, each corner from the first folder that holds its run.
+
+    A figure that a run did not print (the guard, where no code gets under the rate) shows as "none".
+    """
+    runs = {}
+    for corner in CORNERS:
+        found = [spec / "model" / corner / "command.log" for spec in specs if (spec / "model" / corner / "command.log").is_file()]
+        if not found:
+            raise FiguresError(f"no model run at {corner} in {', '.join(map(str, specs))}")
+        runs[corner] = read_figures(found[0])
+    lines = ["| figure | unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for name, words, unit in MODEL:
+        if name != "guard" and any(name not in runs[corner] for corner in CORNERS):
+            raise FiguresError(f"a model run printed no {name}")
+        lines.append(f"| {words} | {unit} | " + " | ".join(f"{runs[corner][name]:.4g}" if name in runs[corner] else "none"
+                                                          for corner in CORNERS) + " |")
     return "\n".join(lines)
 
 
@@ -118,10 +154,19 @@ def held_table(spec):
 
 
 def main(argv):
-    spec = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "nascam" / "spec"
     sheet = ROOT / "docs" / "datasheet.md"
+    if argv[1:2] == ["model"]:
+        # the model's table alone, from 'signoff sim' runs of the model bench (their spec folders)
+        try:
+            sheet.write_text(sections.fill(sheet.read_text(), "model", model_table([Path(arg) for arg in argv[2:]]), "scripts/datasheet.py"))
+        except (FiguresError, OSError, ValueError) as error:
+            print(f"datasheet.py: {error}", file=sys.stderr)
+            return 1
+        return 0
+    spec = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "nascam" / "spec"
     try:
         text = sheet.read_text()
+        text = sections.fill(text, "model", model_table([spec]), "scripts/datasheet.py")
         text = sections.fill(text, "macro", corner_table(spec, "macro", MACRO, "post.log"), "scripts/datasheet.py")
         text = sections.fill(text, "energy", corner_table(spec, "macro", ENERGY, "post.log"), "scripts/datasheet.py")
         text = sections.fill(text, "array", corner_table(spec, "array", ARRAY, "post.log"), "scripts/datasheet.py")

@@ -44,3 +44,29 @@ def test_results_take_the_worst_corner_in_either_order(name):
 def test_results_reject_a_garbled_table():
     with pytest.raises(ValueError):
         results.table(CASES / "values_garbled.csv", [])
+
+
+MODEL_RUNS = CASES / "model_runs"
+
+
+def test_model_table_takes_each_corner_from_the_first_folder_holding_it():
+    text = datasheet.model_table([MODEL_RUNS / "first", MODEL_RUNS / "second"])
+    row = next(line for line in text.split("\n") if line.startswith("| model margin less"))
+    assert row.endswith("| mV | 9.25 | 8.5 | 13 | 5.75 | 10.5 |")
+    guard = next(line for line in text.split("\n") if line.startswith("| guard G"))
+    assert guard.endswith("| 1.5 | 1.5 | none | 1.5 | 1.5 |")
+    text = datasheet.model_table([MODEL_RUNS / "second", MODEL_RUNS / "first"])
+    assert "| mV | 9.25 | 99 | 13 | 5.75 | 10.5 |" in text
+
+
+def test_model_table_with_a_corner_missing_fails():
+    with pytest.raises(datasheet.FiguresError):
+        datasheet.model_table([MODEL_RUNS / "first"])
+
+
+def test_model_table_with_a_figure_missing_fails(tmp_path):
+    for corner in datasheet.CORNERS:
+        (tmp_path / "model" / corner).mkdir(parents=True)
+        (tmp_path / "model" / corner / "command.log").write_text("margin_error_mv = 3\n")
+    with pytest.raises(datasheet.FiguresError):
+        datasheet.model_table([tmp_path])

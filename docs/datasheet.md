@@ -138,6 +138,30 @@ temperature ranges. The margin is the least of the array at the held code and at
 | ss | 1.32 V, 125 C | 1 | 0 | 364.9 | 165.5 |
 <!-- held: end -->
 
+## Margin model and search error rate
+
+These figures come from the model (`model/margin.py`), not from a transistor run of the macro. Its parameters
+come from block simulations that the model bench runs at each corner: the precharge level and PRE's step from a
+word, the stack, replica and leakage currents from DC sweeps, both lines' capacitance from a ramp, LAT of every
+code from the timer, delay line and searchline drivers with the core's loads, the latch's input offset from 16
+fixed-seed mismatch copies of the sense amplifier (bisection on ML), the offsets of the precharge pair, compare
+stack and replica from 16 copies each, and the latch's input noise from `.noise` at its integrating bias. That
+noise is an estimate, since ngspice has no periodic noise analysis. The model's margin is compared with the
+replica search at the same corner (schematic) over the codes that the trim can pick.
+
+The search error rate is that of a search with one full match and 15 single misses, each decision wrong when its
+offset and noise exceed its distance from REF. The trimmed code is the one the trim procedure picks at 27 C and
+1.2 V, so every figure at that code is after trim.
+
+<!-- model: begin (written by scripts/datasheet.py) -->
+<!-- model: end -->
+
+The rate is set by the latch's input offset, about 45 to 55 mV sigma with a mean of -20 to -26 mV, against
+about 4 mV from its input pair alone (the kit's mismatch of two 2/0.3 um PMOS). In a copy probed at tt, whose
+offset came out at -84 mV, stage 1 released the ML side first and MATCH still rose: stage 2 decided against
+stage 1, as in the search-errors regression that the README lists. The rate row of the nascam specification
+(below 1e-9 after trim) is a stretch row and is not met.
+
 ## Layout
 
 The word is drawn by `layout/cam_word.py`: the 10T cell tiled 16 times on one matchline in Metal3, the sense
@@ -167,5 +191,4 @@ drawn word is not yet the macro's cell and every other figure on this sheet is t
 ## Not characterised yet
 
 - the extracted word within the macro, and every row on it
-- the model's margin, leakage and noise figures, and the predicted search error rate against the trim code
 - the logic's self-checking bench, reset test and timing closure

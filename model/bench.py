@@ -647,7 +647,12 @@ def model_bench(folder, header, netlist, vdd, temp):
                "sigma_precharge_mv": 1e3 * params.sigma_precharge, "sigma_latch_mv": 1e3 * params.sigma_latch,
                "offset_latch_mv": 1e3 * params.offset_latch, "sigma_stack_mv": 1e3 * model[code]["sigma_stack"],
                "sigma_replica_mv": 1e3 * model[code]["sigma_replica"], "noise_mv": 1e3 * model[code]["noise"],
-               "margin_model_mv": 1e3 * model[code]["margin"]}
+               "margin_model_mv": 1e3 * model[code]["margin"],
+               "vpre_ml_mv": 1e3 * params.v_pre_ml, "vpre_ref_mv": 1e3 * params.v_pre_ref,
+               "pre_step_ml_mv": 1e3 * params.feedthrough_ml, "pre_step_ref_mv": 1e3 * params.feedthrough_ref,
+               "searchline_step_mv": 1e3 * coupling, "c_ml_ff": 1e15 * capacitance_ml(v_eval),
+               "c_ref_ff": 1e15 * capacitance_ref(v_cm), "stack_ua": 1e6 * miss(v_eval / 2, vdd),
+               "replica_ua": 1e6 * replica(v_cm, vdd), "leakage_na": 1e9 * full(v_eval, vdd)}
     if guard is not None:
         figures["guard"] = guard
     for c in CODES:

@@ -643,6 +643,7 @@ def model_bench(folder, header, netlist, vdd, temp):
           + (f"{guard} code(s) keep the rate under 1e-9" if guard is not None else "no code keeps the rate under 1e-9"))
     figures = {"margin_error_mv": margin_error(model, seen["corner"], codes),
                "ser_log10": model[code]["ser_log10"], "code": code,
+               "ser_offset_log10": model[code]["offset_log10"], "ser_noise_log10": model[code]["noise_log10"],
                "s3_sigma_mv": 1e3 * model[code]["sigma_s3"], "s3_distance_sigma": model[code]["distance_sigmas"],
                "sigma_precharge_mv": 1e3 * params.sigma_precharge, "sigma_latch_mv": 1e3 * params.sigma_latch,
                "offset_latch_mv": 1e3 * params.offset_latch, "sigma_stack_mv": 1e3 * model[code]["sigma_stack"],

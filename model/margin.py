@@ -299,11 +299,17 @@ def predict(params, scale=0.01):
         # a latch offset V_os decides "match" when V_ML - V_REF > V_os
         p_full = decision_error_log10(level["dist_full"], params.offset_latch, combined_sigma(offset_full, noise))
         p_miss = decision_error_log10(level["dist_miss"], -params.offset_latch, combined_sigma(offset_miss, noise))
+        # apart: offsets alone (a part's yield, the same in every search) and noise alone (each search afresh)
+        offset_only = search_error_log10(decision_error_log10(level["dist_full"], params.offset_latch, offset_full),
+                                         decision_error_log10(level["dist_miss"], -params.offset_latch, offset_miss))
+        noise_only = search_error_log10(decision_error_log10(level["dist_full"], 0.0, noise),
+                                        decision_error_log10(level["dist_miss"], 0.0, noise))
         s3 = combined_sigma(params.sigma_precharge, params.sigma_latch, sigma_stack, sigma_replica)
         if s3 <= 0:
             raise ModelError("the offsets of the precharge pair, latch, stack and replica are all zero")
         level |= {"sigma_stack": sigma_stack, "sigma_replica": sigma_replica, "sigma_s3": s3, "noise": noise,
                   "distance_sigmas": min(level["dist_full"] - params.offset_latch,
                                          level["dist_miss"] + params.offset_latch) / s3,
-                  "full_log10": p_full, "miss_log10": p_miss, "ser_log10": search_error_log10(p_full, p_miss)}
+                  "full_log10": p_full, "miss_log10": p_miss, "ser_log10": search_error_log10(p_full, p_miss),
+                  "offset_log10": offset_only, "noise_log10": noise_only}
     return figures

@@ -36,6 +36,8 @@ MODEL = [("margin_error_mv", "model margin less the replica's, worst over the co
          ("offset_latch_mv", "latch input offset, mean", "mV"), ("sigma_stack_mv", "compare stack, single miss at LAT", "mV"),
          ("sigma_replica_mv", "REF replica, REF at LAT", "mV"),
          ("noise_mv", "input noise: latch (estimate from .noise) and both lines' kT/C", "mV"),
+         ("ser_offset_log10", "log10 search error rate at the trimmed code, offsets alone", ""),
+         ("ser_noise_log10", "log10 search error rate at the trimmed code, noise alone", ""),
          ("guard", "guard G above the smallest deciding code for a rate under 1e-9", "codes"),
          ("vpre_ml_mv", "ML precharge level", "mV"), ("pre_step_ml_mv", "ML step as PRE falls", "mV"),
          ("searchline_step_mv", "full-match ML step as the searchlines rise", "mV"), ("c_ml_ff", "ML capacitance", "fF"),

@@ -190,3 +190,9 @@ def test_predicted_sigmas():
     assert figures[1]["sigma_replica"] == pytest.approx(0.00375, rel=0.03)
     assert figures[1]["sigma_s3"] == pytest.approx(math.sqrt(0.004**2 + 0.003**2 + 0.006**2 + 0.00375**2), rel=0.02)
     assert figures[1]["ser_log10"] < figures[0]["ser_log10"] < 0
+    # noise alone: 1 mV latch noise and both lines' kT/C (0.37 and 0.37 mV) against the nearer line
+    noise = math.sqrt(0.001**2 + 2 * (3.717e-4) ** 2)
+    assert figures[1]["noise"] == pytest.approx(noise, rel=1e-3)
+    nearer = min(figures[1]["dist_full"], figures[1]["dist_miss"])
+    assert figures[1]["noise_log10"] == pytest.approx(margin.q_log10(nearer / noise) + math.log10(15 if nearer == figures[1]["dist_miss"] else 1), abs=0.5)
+    assert figures[1]["ser_log10"] >= figures[1]["offset_log10"] > figures[1]["noise_log10"]

@@ -89,7 +89,7 @@ First review
      - The offset budget left out both precharge devices.
      - medium
      - The sensing budget counts them.
-     - ``trim`` ``errors`` over 30 samples; the block mismatch runs of the model (not built yet)
+     - ``trim`` ``errors`` over 30 samples; the block mismatch runs of ``model`` and its rate from offsets and from noise apart
 
 Second review
 -------------
@@ -121,8 +121,9 @@ Second review
      - The 16 mV offset budget is spent by the precharge pair alone, so decisions are not 6 sigma.
      - high
      - Budget the precharge pair, latch pair, compare stack and REF replica together from block mismatch runs,
-       and require 6 sigma from REF at the trimmed code. Not built yet.
-     - ``trim`` ``errors`` over 30 samples (no sigma figure yet)
+       and require 6 sigma from REF at the trimmed code. The model bench gives both figures; 6 sigma is not
+       met, because the latch's offset is far above its input pair's.
+     - ``model`` ``s3_sigma_mv`` and ``s3_distance_sigma``; ``trim`` ``errors`` over 30 samples
 
 Review of the first build
 -------------------------

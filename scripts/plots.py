@@ -13,6 +13,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "scripts"))
+import datasheet  # noqa: E402
+
 
 def matchlines(run, out):
     waves = measure.read_waveforms(run / "array.dat")
@@ -44,14 +47,48 @@ def search(run, out):
     figure.savefig(out)
 
 
+def model(specs, out):
+    """The model's margin and log10 search error rate against the trim code, every corner."""
+    runs = {}
+    for corner in datasheet.CORNERS:
+        found = [spec / "model" / corner / "command.log" for spec in specs if (spec / "model" / corner / "command.log").is_file()]
+        if not found:
+            raise datasheet.FiguresError(f"no model run at {corner}")
+        runs[corner] = datasheet.read_figures(found[0])
+    codes = range(8)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=100, sharex=True)
+    for corner, figures in runs.items():
+        top.plot(codes, [figures[f"margin_model_code{code}_mv"] for code in codes], marker="o", linewidth=1, label=corner)
+        bottom.plot(codes, [figures[f"ser_log10_code{code}"] for code in codes], marker="o", linewidth=1, label=corner)
+    bottom.axhline(-9, color="gray", linestyle="--", linewidth=1)
+    bottom.set_ylim(min(-10.0, min(figures[f"ser_log10_code{code}"] for figures in runs.values() for code in codes) - 1), 0)
+    top.axhline(150, color="gray", linestyle="--", linewidth=1)
+    top.set_ylabel("margin at LAT (mV)")
+    bottom.set_ylabel("log10 search error rate")
+    bottom.set_xlabel("trim code")
+    top.set_title("margin model (model bench, schematic blocks): margin and search error rate against the code", fontsize=8)
+    top.legend(fontsize=7, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main(argv):
-    spec = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "nascam" / "spec"
     plots = ROOT / "docs" / "plots"
     plots.mkdir(parents=True, exist_ok=True)
+    if argv[1:2] == ["model"]:
+        # the model's plot alone, from 'signoff sim' runs of the model bench (their spec folders)
+        try:
+            model([Path(arg) for arg in argv[2:]], plots / "model.png")
+        except datasheet.FiguresError as error:
+            print(f"plots.py: {error}", file=sys.stderr)
+            return 1
+        return 0
+    spec = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "nascam" / "spec"
     try:
+        model([spec], plots / "model.png")
         matchlines(spec / "array" / "tt", plots / "matchlines_tt.png")
         search(spec / "macro" / "tt", plots / "search_tt.png")
-    except measure.WaveformError as error:
+    except (measure.WaveformError, datasheet.FiguresError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
     return 0

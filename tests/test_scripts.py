@@ -70,3 +70,11 @@ def test_model_table_with_a_figure_missing_fails(tmp_path):
         (tmp_path / "model" / corner / "command.log").write_text("margin_error_mv = 3\n")
     with pytest.raises(datasheet.FiguresError):
         datasheet.model_table([tmp_path])
+
+
+import plots  # noqa: E402
+
+
+def test_model_plot_with_a_corner_missing_fails(tmp_path):
+    with pytest.raises(datasheet.FiguresError):
+        plots.model([MODEL_RUNS / "first"], tmp_path / "model.png")

@@ -115,6 +115,27 @@ are drawn by `python3 scripts/plots.py` from that run's waveforms.
 The drawn word, 16 cells on one matchline and the sense amplifier to their right, written by
 `python3 layout/plot.py` from the GDS that `layout/cam_word.py` draws.
 
+## Margin model
+
+`model/margin.py` predicts the full-match and single-miss matchlines and REF at every code's LAT, and the search
+error rate, from block parameters. Each line starts from its precharge level and PRE's step, and falls by its
+pull-down current into its capacitance (C dV/dt = -I(V, V_G(t)), with the searchline's or replica gate's real
+edge). The rate counts the offsets of the precharge pair, latch, compare stack and replica, and the latch's input
+noise. The model bench (`model/bench.py`, bench `model`) simulates the blocks at each corner in small decks:
+word, stack and replica currents, both capacitances, LAT of every code from the timer and delay line with the
+core's loads, 16 fixed-seed mismatch copies of each block, and `.noise` of the latch while it integrates (an
+estimate, since ngspice has no periodic noise analysis). It compares the model's margin with the replica search
+at the same corner over the codes that the trim can pick.
+
+From `signoff sim signoff/nascam.toml model` at each corner of this commit, the model's margin is within 6 to
+13 mV of the transistors' (limit 30 mV). The predicted search error rate after trim is about 1e-2 (stretch
+row, limit 1e-9), set by a latch input offset of about 50 mV sigma, as the search-errors regression would lead one
+to expect. No guard G keeps the rate under 1e-9 at any corner, so the trim keeps its guard of one
+code. The datasheet gives every figure, and `docs/notes/model-replica-chain.md` the one correction the model
+needed. The bench took 2.4 to 3.4 core-minutes a corner, 14 over the five, three corners at a time on a shared
+machine. The results table above and the ledger below are from the last full sign-off run, made before the model bench
+existed.
+
 ## Pins
 
 | pin | direction | function |
@@ -157,8 +178,9 @@ The project needs:
   built, since the project writes no check of what signoff checks. `signoff/pending` says so too.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (PSP models through OSDI).
 - Yosys with read_slang built in, and KLayout's Python module in `$PYTHON_EXE` for the layout script.
-- Python 3 with numpy, pytest and matplotlib, which `.ci/run` installs. scipy, which the nascam specification
-  names, is imported by nothing yet, so it is not installed until the model needs it.
+- Python 3 with numpy, pytest and matplotlib, which `.ci/run` installs. The margin model needs numpy alone (its
+  Gaussian tail comes from the standard library's erfc), so scipy, which the nascam specification names, is not
+  installed.
 
 ## Stability and start-up
 

@@ -154,9 +154,54 @@ offset and noise exceed its distance from REF. The trimmed code is the one the t
 1.2 V, so every figure at that code is after trim.
 
 <!-- model: begin (written by scripts/datasheet.py) -->
+| figure | unit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| model margin less the replica's, worst over the codes the trim can pick | mV | 12.16 | 8.356 | 13.13 | 5.693 | 13.01 |
+| trimmed code (picked at 27 C and 1.2 V) |  | 1 | 1 | 1 | 1 | 1 |
+| offset sigma of precharge pair, latch, compare stack and replica, at the trimmed code | mV | 56.03 | 51 | 54.83 | 47.92 | 55.28 |
+| nearer line's distance from REF at the trimmed code, less the latch's mean offset | sigma | 2.963 | 2.945 | 2.604 | 2.975 | 2.934 |
+| precharge pair, ML less REF | mV | 12.35 | 12.65 | 12.01 | 12.19 | 12.38 |
+| latch input offset | mV | 52.91 | 46.61 | 52.57 | 44.23 | 52.09 |
+| latch input offset, mean | mV | -25.69 | -20.06 | -26.25 | -20.5 | -23.94 |
+| compare stack, single miss at LAT | mV | 13.16 | 15.62 | 9.588 | 13.38 | 13.1 |
+| REF replica, REF at LAT | mV | 3.726 | 4.933 | 2.468 | 3.548 | 4.234 |
+| input noise: latch (estimate from .noise) and both lines' kT/C | mV | 1.214 | 0.9941 | 1.48 | 1.446 | 1.019 |
+| log10 search error rate at the trimmed code, offsets alone |  | -1.645 | -1.617 | -1.174 | -1.659 | -1.604 |
+| log10 search error rate at the trimmed code, noise alone |  | -5224 | -4970 | -2833 | -2122 | -6995 |
+| guard G above the smallest deciding code for a rate under 1e-9 | codes | none | none | none | none | none |
+| ML precharge level | mV | 684.8 | 496.1 | 902.3 | 635.1 | 558.4 |
+| ML step as PRE falls | mV | -15.94 | -13.71 | -18.16 | -13.94 | -14.41 |
+| full-match ML step as the searchlines rise | mV | -0.059 | -0.1774 | 0.04192 | -0.03333 | -0.144 |
+| ML capacitance | fF | 23.01 | 22.53 | 23.38 | 22.23 | 24.29 |
+| REF capacitance | fF | 15.94 | 16.09 | 15.91 | 16.05 | 15.97 |
+| compare stack current, ML at half its level | uA | 36.67 | 20.2 | 47.4 | 22.16 | 30.21 |
+| replica current, REF at its level at LAT | uA | 7.145 | 3.71 | 9.649 | 4.209 | 5.519 |
+| full-match leakage | nA | 0.08354 | 7.164e-05 | 60.44 | 2.183 | 0.004657 |
+| model margin at code 0 | mV | 352.8 | 297.5 | 327.6 | 283.7 | 344.4 |
+| model margin at code 1 | mV | 380 | 320.6 | 353.1 | 305.9 | 368.9 |
+| model margin at code 2 | mV | 409.8 | 346.5 | 380.7 | 331.1 | 395.2 |
+| model margin at code 3 | mV | 449 | 376.9 | 421.9 | 365 | 426.4 |
+| model margin at code 4 | mV | 479.5 | 405 | 447 | 393.9 | 452.1 |
+| model margin at code 5 | mV | 533 | 437.9 | 514 | 445.8 | 486.9 |
+| model margin at code 6 | mV | 586.6 | 463.6 | 595.9 | 503.7 | 516.2 |
+| model margin at code 7 | mV | 632.7 | 477.3 | 701.4 | 561.3 | 534.9 |
+| log10 search error rate at code 0 |  | -1.238 | -1.25 | -0.8151 | -1.256 | -1.251 |
+| log10 search error rate at code 1 |  | -1.644 | -1.616 | -1.173 | -1.657 | -1.603 |
+| log10 search error rate at code 2 |  | -2.123 | -2.048 | -1.611 | -2.147 | -1.994 |
+| log10 search error rate at code 3 |  | -2.796 | -2.57 | -2.342 | -2.864 | -2.453 |
+| log10 search error rate at code 4 |  | -3.337 | -3.022 | -2.827 | -3.513 | -2.793 |
+| log10 search error rate at code 5 |  | -4.27 | -3.335 | -4.248 | -4.75 | -3.075 |
+| log10 search error rate at code 6 |  | -4.955 | -2.971 | -6.163 | -6.173 | -2.853 |
+| log10 search error rate at code 7 |  | -4.704 | -1.766 | -8.622 | -7.111 | -1.906 |
 <!-- model: end -->
 
-The rate is set by the latch's input offset, about 45 to 55 mV sigma with a mean of -20 to -26 mV, against
+![Margin and error rate against the code](plots/model.png)
+
+The model's margin and search error rate against the trim code at every corner, drawn by
+`python3 scripts/plots.py` from the same runs. The dashed lines are the margin row's 150 mV and the
+stretch row's 1e-9.
+
+The rate is set by the latch's input offset, 44 to 53 mV sigma with a mean of -20 to -26 mV, against
 about 4 mV from its input pair alone (the kit's mismatch of two 2/0.3 um PMOS). In a copy probed at tt, whose
 offset came out at -84 mV, stage 1 released the ML side first and MATCH still rose: stage 2 decided against
 stage 1, as in the search-errors regression that the README lists. The rate row of the nascam specification

@@ -19,4 +19,4 @@ The model's LAT is 10 to 19 ps earlier than the replica's at code 0 (tt 0.739 ag
 edge, ff 0.523 against 0.533 ns). Its timing deck has the core's loads only, while the replica's START also
 drives the buffer of its LAT copies, and the copies' estimate runs about 7 ps late at code 0 (see
 trim-replica-lat-copies.md). At code 0 the single miss still falls at 1 to 2 V/ns, so this sets most of the
-model's remaining margin error, 8 to 13 mV.
+model's remaining margin error, 6 to 13 mV.

@@ -171,7 +171,7 @@ def searchlines(key, rising, level):
 
 def deck(title, header, netlist, body):
     return (f"* nascam model: {title}\n{header}\n.include {netlist}\n.include {ROOT}/cells/cam_word.spice\n"
-            f".include {STDCELLS.replace('$PDK_ROOT', os.environ['PDK_ROOT'])}\n.param vdd_half={{vdd/2}}\n"
+            f".include {STDCELLS.replace('$PDK_ROOT', os.environ['PDK_ROOT'])}\n"
             f"v_vdd vdd 0 {{vdd}}\n{body}\n.end\n")
 
 
@@ -184,10 +184,11 @@ def loads_deck(search):
     body = []
     for pin, (at, level) in times.items():
         start, end = ("{vdd}", 0) if level == 0 else (0, "{vdd}")
-        body.append(f"v_{pin} {pin} 0 pwl(0 {start} {at}n {start} {at + 0.05}n {end})")
-    sl = ["sl0"] + ["0"] * 15
-    slb = ["slb0"] + ["0"] * 15
+        body.append(f"v_{pin} {pin} 0 pwl(0 {start} {at}n {start} {at + pattern.EDGE_PS / 1000}n {end})")
+    sl = ["sl0"] + ["0"] * (pattern.BITS - 1)
+    slb = ["slb0"] + ["0"] * (pattern.BITS - 1)
     body += [word_line("xw", sl, slb, "pre", "srst", "lat", "slen", "match"), "xl_match match_b match vdd 0 sg13g2_inv_1"]
+    # cell 0 holds a 1, so SLB0 opens its stack as a miss would and SL0 meets a stack held off
     body += stored("xw", search.miss_data | 1)
     body.append(CONTROL.format("tran 2p 2n 0 10p\nwrdata loads.dat " + " ".join(f"i(v_{pin})" for pin in times)))
     return "\n".join(body), times
@@ -254,7 +255,7 @@ def precharge_deck(search, replay):
     """
     sl, slb = searchlines(search.key, lambda name: "rise", "0")
     body = [f"v_pre_f pre_f 0 pwl({replay['pre']})", f"v_rise rise 0 pwl({replay['line']})",
-            word_line("xf", sl, slb, "pre_f", "0", "0", "0", "match_f"), "c_match_f match_f 0 1f"]
+            word_line("xf", sl, slb, "pre_f", "0", "0", "0", "match_f")]
     body += stored("xf", search.full_data)
     probes = "v(xf.ml) v(xf.xsa.ref) v(pre_f) v(rise)"
     control = ["op", "print v(xf.ml) v(xf.xsa.ref)", f"tran 2p {replay['stop'] * 1e9:.4f}n 0 10p", f"wrdata precharge.dat {probes}"]
@@ -268,7 +269,7 @@ def triangle(top):
 def full_deck(search, vdd):
     """A full match searched, its ML forced: leakage against the line's voltage, then a triangle for C_ML."""
     sl, slb = searchlines(search.key, lambda name: "vdd", "0")
-    body = [word_line("xd", sl, slb, "0", "0", "0", "0", "match_d"), "c_match_d match_d 0 1f",
+    body = [word_line("xd", sl, slb, "0", "0", "0", "0", "match_d"),
             f"v_mld xd.ml 0 dc 0 {triangle(vdd)}"]
     body += stored("xd", search.full_data)
     control = [f"dc v_mld 0 {vdd} {vdd / LINE_POINTS}", "wrdata full.dat i(v_mld)",
@@ -279,7 +280,7 @@ def full_deck(search, vdd):
 def miss_deck(search, vdd):
     """A single miss, its ML forced, against the line's voltage and its missing bit's searchline."""
     sl, slb = searchlines(search.key, lambda name: "g_miss" if name == search.line else "vdd", "0")
-    body = [word_line("xm", sl, slb, "0", "0", "0", "0", "match_m"), "c_match_m match_m 0 1f",
+    body = [word_line("xm", sl, slb, "0", "0", "0", "0", "match_m"),
             "v_mlm xm.ml 0 dc 0", "v_miss g_miss 0 dc 0"]
     body += stored("xm", search.miss_data)
     control = [f"dc v_mlm 0 {vdd} {vdd / LINE_POINTS} v_miss 0 {vdd} {vdd / GATE_POINTS}", "wrdata miss.dat i(v_mlm) v(g_miss)"]
@@ -289,7 +290,7 @@ def miss_deck(search, vdd):
 def replica_deck(gate, vdd):
     """A sense amplifier with REF forced: the replica's current against REF and its gate, then a triangle with
     the replica off for C_REF."""
-    body = ["xr 0 0 0 0 0 match_r vdd 0 mlsa", "c_match_r match_r 0 1f",
+    body = ["xr 0 0 0 0 0 match_r vdd 0 mlsa",
             f"v_refd xr.ref 0 dc 0 {triangle(vdd)}", f"v_gate xr.{gate} 0 dc 0"]
     control = [f"dc v_refd 0 {vdd} {vdd / LINE_POINTS} v_gate 0 {vdd} {vdd / GATE_POINTS}",
                f"wrdata replica.dat i(v_refd) v(xr.{gate})", "alter v_gate dc = 0",
@@ -300,7 +301,7 @@ def replica_deck(gate, vdd):
 def replica_step_deck(gate, replay, v_hold):
     """A sense amplifier with REF held at v_hold while its replica's gate rises as in the timing deck: the
     current above the DC table is what the replica's inner nodes take as they charge."""
-    body = ["xh 0 0 0 0 0 match_h vdd 0 mlsa", "c_match_h match_h 0 1f", f"v_hold xh.ref 0 {v_hold:.5f}",
+    body = ["xh 0 0 0 0 0 match_h vdd 0 mlsa", f"v_hold xh.ref 0 {v_hold:.5f}",
             f"v_gate xh.{gate} 0 pwl({replay['gate']})"]
     control = [f"tran 2p {replay['gate_stop'] * 1e9:.4f}n 0 10p", f"wrdata step.dat i(v_hold) v(xh.{gate})"]
     return "\n".join(body + [f".save i(v_hold) v(xh.{gate})", CONTROL.format("\n".join(control))])
@@ -346,7 +347,7 @@ def noise_deck(v_cm, v_hold, drains):
     """The sense amplifier integrating: LAT high, ML and REF at v_cm, its integrating nodes held at v_hold by
     sources whose currents, differenced by a noiseless transresistance, are the output of .noise."""
     body = ["v_lat lat 0 {vdd}", f"v_in ml 0 dc {v_cm:.5f} ac 1", f"v_ref xs.ref 0 {v_cm:.5f}",
-            "xs ml 0 0 lat 0 match vdd 0 mlsa", "c_match match 0 1f",
+            "xs ml 0 0 lat 0 match vdd 0 mlsa",
             f"v_sm xs.{drains[0]} hm 0", f"v_sr xs.{drains[1]} hr 0", f"v_hm hm 0 {v_hold:.5f}", f"v_hr hr 0 {v_hold:.5f}",
             "h_out out 0 poly(2) v_sm v_sr 0 1e4 -1e4"]
     control = ["op", "noise v(out) v_in dec 20 1e5 1e12", "setplot noise1", "wrdata noise.dat inoise_spectrum"]

@@ -132,7 +132,7 @@ From `signoff sim signoff/nascam.toml model` at each corner of this commit, the 
 row, limit 1e-9), set by a latch input offset of about 50 mV sigma, as the search-errors regression would lead one
 to expect. No guard G keeps the rate under 1e-9 at any corner, so the trim keeps its guard of one
 code. The datasheet gives every figure, and `docs/notes/model-replica-chain.md` the one correction the model
-needed. The bench took 2.4 to 3.4 core-minutes a corner, 14 over the five, three corners at a time on a shared
+needed. The bench took 2.0 to 2.9 core-minutes a corner, 13 over the five, three corners at a time on a shared
 machine. The results table above and the ledger below are from the last full sign-off run, made before the model bench
 existed.
 

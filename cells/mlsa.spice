@@ -60,6 +60,8 @@ XN22 dr latb VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ reset while LAT low
 * Self-timed tail: it opens once dm or dr passes an NMOS threshold, so stage 1 has released one
 * side first at every corner and LAT slope. Opened one inverter after LAT, it fired while dm and dr
 * still sat at 0 V (stage 1 waits for its tail node to charge) and stage 2's offset decided.
+* The release devices must hold their side up against the tail: at 0.3 um the held side fell with
+* the released one, and a 30 mV kick of the rising dm into om decided misses at ss.
 XN23 u LAT u2 VSS sg13_lv_nmos w=1u l=0.13u        $ tail, off at once when LAT falls
 XN29 u2 dm VSS VSS sg13_lv_nmos w=0.6u l=0.13u     $ tail, on once dm or dr; 1 um was no faster
 XN28 u2 dr VSS VSS sg13_lv_nmos w=0.6u l=0.13u     $ matches XN29: equal load on dm and dr
@@ -67,8 +69,14 @@ XN24 om orr u VSS sg13_lv_nmos w=0.5u l=0.13u      $ latch pair
 XN25 orr om u VSS sg13_lv_nmos w=0.5u l=0.13u      $ latch pair
 XP24 om orr VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ latch pair
 XP25 orr om VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ latch pair
-XP26 om dm VDD VDD sg13_lv_pmos w=0.3u l=0.13u     $ release
-XP27 orr dr VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ release
+XP26 om dm VDD VDD sg13_lv_pmos w=1u l=0.13u       $ release; holds om against the tail until dm rises
+XP27 orr dr VDD VDD sg13_lv_pmos w=1u l=0.13u      $ release, matches XP26
+* Kick dummies: dm rising couples through XP26's gate into om, the side it releases, and lifted om
+* 50 mV above VDD before the tail opened, which pushes stage 2 the wrong way (misses decided as
+* matches at ss). A half-width PMOS with source and drain on the other side has the same gate-to-drain
+* charge (half the channel plus one overlap, on or off), so the kick lands on both sides alike.
+XP36 orr dm orr VDD sg13_lv_pmos w=0.5u l=0.13u     $ kick dummy: half of XP26
+XP37 om dr om VDD sg13_lv_pmos w=0.5u l=0.13u       $ kick dummy: half of XP27
 * OUTPUT LATCH
 * MATCH = not(orr and b), b = not(om and MATCH). om and orr each drive one equal gate with its NMOS
 * at VSS: unequal loads here gave 60 mV of offset.

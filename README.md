@@ -195,15 +195,12 @@ RTL or the synthesis script.
   (`rtl/nascam_logic.sdc`, whose comments give each constraint's reason). The flow itself repairs against the
   envelope of both corners' edges.
 
-The last runs of `signoff sim signoff/nascam.toml logic` and `signoff sim signoff/nascam.toml flow` gave no
-failure and no unknown output on either view, setup slack of 0.0154 ns at slow and 0.5634 ns at fast, hold
-slack of 0.3824 ns at slow and 0.1564 ns at fast, and no violation left by the detailed router. The worst setup
-path is a write after a search at trim code 7. OPEN reopens the write latches 3.76 ns after the search edge at
-the slow corner, and the new address must reach the wordline gates before WLEN rises, 0.41 ns after the next
-edge. Against the envelope of both corners, where the flow repairs, that path misses by 0.19 ns (the flow's
-own final report). The kit has no Liberty at the macro's slow corner (ss, 1.08 V, -40 C), where the timer
-reopens OPEN about 0.1 ns later still, so that path is not timed there. The planted fault `encoder_y0_term` gives
-545 failures on each view.
+The figures of both benches stand in the results table above, from the last sign-off run. The worst setup
+path at the slow corner is a write after a search at trim code 7: OPEN reopens the write latches late in the
+cycle, and the new address must reach the wordline gates before WLEN rises after the next edge (the SDC's
+comments give the timer edges it assumes, measured with the timer bench). The kit has no Liberty at the
+macro's slow corner (ss, 1.08 V, -40 C), where the timer reopens OPEN later still, so that path is not timed
+there; `signoff/pending` lists it. The planted fault `encoder_y0_term` must make the logic bench fail.
 
 ## Tools
 

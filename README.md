@@ -40,7 +40,10 @@ standard-cell netlist.
 
 Each row of the nascam specification's sign-off and of the project's own configurations, worst over the
 corners that the row names, from the last runs of `signoff run signoff/nascam.toml` and
-`signoff run signoff/cam_word.toml` on this commit. "schematic" means the hand-written circuits with estimated
+`signoff run signoff/cam_word.toml` on commit cf08b2b. It is out of date: since that run the sense amplifier's
+stage 2 changed (docs/notes/mlsa-stage2-self-timed.md) and the model, logic and flow benches were added, and
+no whole sign-off has run since, so the rows of the model, the logic and the flow still read as not measured
+here; single-corner runs of the changed circuit are in that note. "schematic" means the hand-written circuits with estimated
 wire loads; "extracted" means the drawn word, extracted by the sign-off. The table is written by
 `python3 scripts/results.py` from those runs' `spec/values.csv`.
 

@@ -20,7 +20,9 @@ CELL_HEIGHT = 3800
 TAP_WIDTH = 1000
 CELL_LEFT = -255                # the cell's left edge from its BL contact
 MATCHED = (("XN1", "XN6"), ("XP22", "XP23"), ("XN24", "XN25"), ("XP24", "XP25"))
-SIDES = (("XN21", "XN22"), ("XP26", "XP27"))  # drawn as pairs too where the netlist has them
+# Drawn as pairs too where the netlist has them: the other devices that load dm and dr (reset, tail, kick
+# dummies) or om and orr (release, output gates) alike.
+SIDES = (("XN21", "XN22"), ("XP26", "XP27"), ("XN29", "XN28"), ("XP36", "XP37"), ("XN32", "XN30"), ("XP32", "XP30"))
 PORTS = ("ML", "PRE", "SRST", "LAT", "SLEN", "MATCH", "VDD", "VSS")
 
 # HORIZONTAL LINES OF THE WORD: y of centres
@@ -437,7 +439,13 @@ def spans_of(stubs, joins, end):
         if net in spans:
             spans[net] = (min(spans[net][0], jx), spans[net][1])
     spans["MATCH"] = (spans["MATCH"][0], end)
-    return {net: (low, max(high, low + 420)) for net, (low, high) in spans.items()}
+    spans = {net: (low, max(high, low + 420)) for net, (low, high) in spans.items()}
+    # Each stage's two outputs get tracks of one length: the shorter runs on to the longer one's length.
+    for first, second in PAIRED_NETS:
+        length = max(spans[first][1] - spans[first][0], spans[second][1] - spans[second][0])
+        for net in (first, second):
+            spans[net] = (spans[net][0], spans[net][0] + length)
+    return spans
 
 
 def tracks(spans, joins):
@@ -458,18 +466,35 @@ def tracks(spans, joins):
         if not all(apart(low, high, *other) for other in occupied[k]):
             return False
         for other, row in assigned.items():
+            if (net, other) in PAIRED_NETS or (other, net) in PAIRED_NETS or other in ("VDD", "VSS"):
+                continue
             if abs(row - k) == 1 and (net in GUARDED or other in GUARDED) and not apart(low, high, *spans[other]):
                 return False
         return True
 
+    def put(net, k):
+        while k >= len(occupied):
+            occupied.append([])
+        occupied[k].append(spans[net])
+        assigned[net] = k
+
+    # The two outputs of a stage lie on neighbouring tracks, so that their stubs climb about as far.
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
         if net in assigned:
             continue
-        k = next(k for k in range(len(occupied) + 2) if fits(net, k, low, high))
-        while k >= len(occupied):
-            occupied.append([])
-        occupied[k].append((low, high))
-        assigned[net] = k
+        pair = next((pair for pair in PAIRED_NETS if net in pair), None)
+        if pair:
+            other = pair[1 - pair.index(net)]
+            for k in range(len(occupied) + 2):
+                if fits(net, k, low, high):
+                    put(net, k)
+                    if fits(other, k + 1, *spans[other]):
+                        put(other, k + 1)
+                        break
+                    occupied[k].pop()
+                    del assigned[net]
+            continue
+        put(net, next(k for k in range(len(occupied) + 2) if fits(net, k, low, high)))
     return assigned, spans
 
 
@@ -479,6 +504,7 @@ WEIGHT = {"ML": 30, "ref": 30, "dm": 30, "dr": 30, "om": 10, "orr": 10, "latb": 
 SENSITIVE = ("ML", "ref", "dm", "dr", "om", "orr")
 BESIDE = {"dm": 6, "dr": 6}               # stage 1 outputs: a neighbour kicks them when LAT fires
 GUARDED = ("dm", "dr")                     # no track beside them
+PAIRED_NETS = (("dm", "dr"), ("om", "orr"))  # each stage's two outputs: equal wiring, or the latch has an offset
 
 
 def placement(devices, joins, x_start):
@@ -493,6 +519,9 @@ def placement(devices, joins, x_start):
         spans = spans_of(stubs, joins, end)
         assigned, spans = tracks(spans, joins)
         wire = sum(WEIGHT.get(net, 1) * (high - low) for net, (low, high) in spans.items())
+        # and each stub's climb to its track: a net on a high track also pays in its stubs
+        wire += sum(WEIGHT.get(net, 1) * TRACK * assigned[net] for _, _, _, net in stubs
+                    if net in assigned and net not in ("VDD", "VSS"))
         beside = 0
         for net in SENSITIVE:
             low, high = spans[net]

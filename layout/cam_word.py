@@ -26,8 +26,9 @@ SIDES = (("XN21", "XN22"), ("XP26", "XP27"), ("XN29", "XN28"), ("XP36", "XP37"),
 PORTS = ("ML", "PRE", "SRST", "LAT", "SLEN", "MATCH", "VDD", "VSS")
 
 # HORIZONTAL LINES OF THE WORD: y of centres
-# ML runs over the cells' matchline vias, so that no Metal2 riser of ML runs beside a searchline.
-ML_Y, SHIELD_Y, REF_Y, WL_Y = 200, 625, 1050, 1800
+# ML runs over the cells' matchline vias, so that no Metal2 riser of ML runs beside a searchline. WL runs well
+# above REF: 0.55 um from it, WL put 4 fF on REF that ML, with nothing on its other side, did not have.
+ML_Y, SHIELD_Y, REF_Y, WL_Y = 200, 625, 1050, 2600
 VSS_BAND = (880, 1080)          # Metal1
 SL_LOW, SLB_LOW, JOG_TOP = 620, 1910, 1050  # searchline columns beside the compare row
 VDD_RAIL = (3390, 3670)         # Metal1
@@ -160,7 +161,7 @@ def cam_cell(layout):
         via = pad + 80
         c.box(METAL1, via - 105, 1260, via + 105, 1550)
         c.box(VIA1, via - 95, 1310, via + 95, 1500)
-        c.box(METAL2, via - 100, 1260, via + 100, 1980)
+        c.box(METAL2, via - 100, 1260, via + 100, WL_Y + 180)
         c.box(VIA2, via - 95, WL_Y - 95, via + 95, WL_Y + 95)
 
     # STORAGE NMOS ROW: BL | WL | q | qb | VSS | q | qb | WL | BLB
@@ -485,7 +486,7 @@ def tracks(spans, joins):
         pair = next((pair for pair in PAIRED_NETS if net in pair), None)
         if pair:
             other = pair[1 - pair.index(net)]
-            for k in range(len(occupied) + 2):
+            for k in range(1, len(occupied) + 2):   # off the first track, which has the devices' stubs below it
                 if fits(net, k, low, high):
                     put(net, k)
                     if fits(other, k + 1, *spans[other]):
@@ -503,7 +504,7 @@ LONG = 1000
 WEIGHT = {"ML": 30, "ref": 30, "dm": 30, "dr": 30, "om": 10, "orr": 10, "latb": 10, "LAT": 5, "b": 5, "sld": 3, "b1": 0, "b2": 0}
 SENSITIVE = ("ML", "ref", "dm", "dr", "om", "orr")
 BESIDE = {"dm": 6, "dr": 6}               # stage 1 outputs: a neighbour kicks them when LAT fires
-GUARDED = ("dm", "dr")                     # no track beside them
+GUARDED = ("dm", "dr", "om", "orr")        # no track beside them but the other of the pair
 PAIRED_NETS = (("dm", "dr"), ("om", "orr"))  # each stage's two outputs: equal wiring, or the latch has an offset
 
 

@@ -505,6 +505,7 @@ WEIGHT = {"ML": 30, "ref": 30, "dm": 30, "dr": 30, "om": 10, "orr": 10, "latb": 
 SENSITIVE = ("ML", "ref", "dm", "dr", "om", "orr")
 BESIDE = {"dm": 6, "dr": 6}               # stage 1 outputs: a neighbour kicks them when LAT fires
 GUARDED = ("dm", "dr", "om", "orr")        # no track beside them but the other of the pair
+TWISTED = (("om", "orr"),)                 # beyond their free tracks they meet other nets: they change places halfway
 PAIRED_NETS = (("dm", "dr"), ("om", "orr"))  # each stage's two outputs: equal wiring, or the latch has an offset
 
 
@@ -564,6 +565,39 @@ def placement(devices, joins, x_start):
     return kept
 
 
+class Twist:
+    """The track of one net of a twisted pair at x: the lower one below x, the upper one from x on."""
+    def __init__(self, x, before, after):
+        self.x, self.before, self.after = x, before, after
+
+    def __call__(self, sx):
+        return self.before if sx < self.x else self.after
+
+
+def twist(s, pair, assigned, spans, y, stubs):
+    """Draws the two neighbouring tracks of a pair that change places halfway: the lower net steps up in Metal2
+    at x, the upper one hops over that step in Metal3 from x - 455 to x + 455. x is the free place nearest the
+    middle: no stub of the upper net within the hop, none of the lower one on the step. Returns {net: Twist}."""
+    lower, upper = sorted(pair, key=lambda net: assigned[net])
+    (low, high), (upper_low, upper_high) = spans[lower], spans[upper]
+    middle = (min(low, upper_low) + max(high, upper_high)) // 2
+    near = {net: [sx for sx, _, _, n in stubs if n == net] for net in pair}
+    x = min((x for x in range(middle - 6000, middle + 6000, 10)
+             if all(abs(x - sx) >= 470 for sx in near[upper]) and all(abs(x - sx) >= 300 for sx in near[lower])),
+            key=lambda x: abs(x - middle))
+    bottom, top = y[lower], y[upper]
+    s.box(METAL2, low - 150, bottom - 100, x + 100, bottom + 100)
+    s.box(METAL2, x - 100, bottom - 100, x + 100, top + 100)
+    s.box(METAL2, x - 100, top - 100, high + 150, top + 100)
+    s.box(METAL2, upper_low - 150, top - 100, x - 310, top + 100)
+    s.box(VIA2, x - 550, top - 95, x - 360, top + 95)
+    s.box(METAL3, x - 600, top - 100, x + 555, top + 100)
+    s.box(METAL3, x + 355, bottom - 145, x + 555, top + 100)
+    s.box(VIA2, x + 360, bottom - 95, x + 550, bottom + 95)
+    s.box(METAL2, x + 310, bottom - 100, upper_high + 150, bottom + 100)
+    return {lower: Twist(x, bottom, top), upper: Twist(x, top, bottom)}
+
+
 # SENSE AMPLIFIER
 def mlsa(layout, x_start, joins, controls):
     """Devices in one row from x_start over a Metal1 VSS rail, nets on Metal2 tracks above, a Metal1 VDD rail on
@@ -588,8 +622,12 @@ def mlsa(layout, x_start, joins, controls):
     y0 = top + 600
     y = {net: y0 + TRACK * k for net, k in assigned.items()}
     height = y0 + TRACK * max(assigned.values()) + 325 + RAIL
+    twists = {}
+    for pair in TWISTED:
+        twists.update(twist(s, pair, assigned, spans, y, stubs))
     for net, (low, high) in spans.items():
-        s.box(METAL2, low - 150, y[net] - 100, high + 150, y[net] + 100)
+        if net not in twists:
+            s.box(METAL2, low - 150, y[net] - 100, high + 150, y[net] + 100)
 
     # RAILS AND STUBS
     s.box(METAL1, joins["VSS"] - 105, 0, end, RAIL)
@@ -601,14 +639,17 @@ def mlsa(layout, x_start, joins, controls):
         elif net == "VDD":
             s.box(METAL1, sx - 80, low, sx + 80, height - RAIL + 10)
         else:
-            s.box(METAL1, sx - 80, low, sx + 80, y[net])
-            s.via1(sx, y[net], "v", None)
+            at = y[net] if net not in twists else twists[net](sx)
+            s.box(METAL1, sx - 80, low, sx + 80, at)
+            s.via1(sx, at, "v", None)
 
     # CONTROL LINES: Metal3 across the word, on the first stub of the net that keeps them apart
     used, pins = [], {}
     for net in controls:
         xs = sorted(sx for sx, _, _, n in stubs if n == net)
-        cx = next(sx for sx in xs if all(abs(sx - other) >= 410 for other in used))
+        hops = [x for net_twist in twists.values() for x in (net_twist.x - 910, net_twist.x + 910)]
+        cx = next(sx for sx in xs if all(abs(sx - other) >= 410 for other in used)
+                  and not any(hops[k] < sx < hops[k + 1] for k in range(0, len(hops), 2)))
         used.append(cx)
         s.via2(cx, y[net], None, "v")
         pins[net] = (cx, y[net])

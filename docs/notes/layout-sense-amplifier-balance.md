@@ -1,4 +1,4 @@
-# Layout: the sense amplifier's stage outputs see unequal wiring (partly fixed, open)
+# Layout: the sense amplifier's stage outputs see unequal wiring
 
 **Met:** on the extracted word, dm carried 7.36 fF of wiring and dr 4.28 fF, om 10.25 and orr 10.22, ML 29.6 and
 REF 33.5. dm and dr are charged by the input pair when LAT fires, so their difference is a systematic offset of
@@ -19,6 +19,9 @@ in the cells (4.0 fF), which ML, with nothing on its other side, did not have.
    high track pays for its stubs too.
 4. WL runs on Metal3 at y = 2.6 um instead of 1.8 um (the cell's WL risers are longer): REF to WL falls from
    4.0 to 1.7 fF.
+5. om and orr change tracks halfway (the lower one steps up in Metal2, the upper one hops over the step in
+   Metal3): beyond their free tracks, u ran two tracks under om (1.32 fF to om, 0.31 to orr) and b2 two tracks
+   over orr (1.05 fF to orr); each now meets both for half its length.
 
 Extracted wiring (sum of the extracted capacitors on each net, fF), before and after; ML to REF coupling from
 the coupling script:
@@ -28,10 +31,10 @@ the coupling script:
 | REF | 33.51 | 31.80 |
 | ML | 29.57 | 29.94 |
 | PRE | 14.44 | 9.70 |
-| om | 10.25 | 9.62 |
-| orr | 10.22 | 10.42 |
+| om | 10.25 | 10.02 |
+| orr | 10.22 | 10.11 |
 | preb | 9.59 | 5.99 |
-| u | 8.15 | 3.04 |
+| u | 8.15 | 3.03 |
 | dm | 7.36 | 10.04 |
 | dr | 4.28 | 9.96 |
 | MATCH | 7.28 | 6.69 |
@@ -39,20 +42,20 @@ the coupling script:
 | sld | 7.23 | 6.27 |
 | latb | 5.91 | 3.95 |
 | SLEN | 5.82 | 4.96 |
-| b | 5.60 | 4.13 |
+| b | 5.60 | 4.16 |
 | LAT | 4.62 | 4.29 |
 | SRST | 1.02 | 1.04 |
 | u2 | 3.88 | 1.24 |
 | t | 3.54 | 4.87 |
-| m1 | 2.45 | 4.68 |
-| m2 | 1.12 | 7.59 |
+| m1 | 2.45 | 4.64 |
+| m2 | 1.12 | 7.63 |
 | b1 (bleed) | 19.27 | 20.30 |
-| b2 (bleed) | 22.73 | 18.82 |
+| b2 (bleed) | 22.73 | 18.79 |
 | ML to REF coupling | 0.084 | 0.093 |
-| all wiring | 273.1 | 281.1 |
+| all wiring | 273.1 | 281.2 |
 
-dm and dr now differ by 0.08 fF (limit 0.3) and ML and REF by 1.86 fF (limit 2), but dm and dr each carry 2.6 to
-5.7 fF more: with a free track on each outer side they sit on tracks 8 and 9, the only place found. The word is
+dm and dr now differ by 0.08 fF (limit 0.3), om and orr by 0.09 fF (limit 0.3) and ML and REF by 1.86 fF
+(limit 2), but dm and dr each carry 2.6 to 5.7 fF more: with a free track on each outer side they sit on tracks 8 and 9, the only place found. The word is
 142.3 x 6.2 um (was 142.0 x 5.8): ten tracks instead of nine. PRE, preb, u, u2, latb and SLEN are lighter; m2
 is heavier (3.2 fF of it to b1, whose track now runs beside it).
 
@@ -65,9 +68,6 @@ replica's estimate of 11 fF (the note 'Layout: a compact sense amplifier, tried 
 'What sets the delay now is REF').
 
 **Still open:**
-- om and orr differ by 0.80 fF (limit 0.3): beyond the free tracks, u runs two tracks under om (1.32 fF to om,
-  0.31 to orr) and b2 two tracks over orr (1.05 fF to orr). A guard two tracks wide, or om and orr crossing
-  over halfway along their tracks, would even this out; neither is drawn.
 - The word is 0.4 um taller, which lengthens every column wire by as much.
 - The bleed nodes: b1 and b2 carry about 20 fF because each bleed's 10 um device stands at the amplifier's far
   end and its net runs 50 to 55 um of track from the switch beside ML (b1 to b2 alone was 9.9 fF before). The

@@ -20,12 +20,15 @@ CELL_HEIGHT = 3800
 TAP_WIDTH = 1000
 CELL_LEFT = -255                # the cell's left edge from its BL contact
 MATCHED = (("XN1", "XN6"), ("XP22", "XP23"), ("XN24", "XN25"), ("XP24", "XP25"))
-SIDES = (("XN21", "XN22"), ("XP26", "XP27"))  # drawn as pairs too where the netlist has them
+# Drawn as pairs too where the netlist has them: the other devices that load dm and dr (reset, tail, kick
+# dummies) or om and orr (release, output gates) alike.
+SIDES = (("XN21", "XN22"), ("XP26", "XP27"), ("XN29", "XN28"), ("XP36", "XP37"), ("XN32", "XN30"), ("XP32", "XP30"))
 PORTS = ("ML", "PRE", "SRST", "LAT", "SLEN", "MATCH", "VDD", "VSS")
 
 # HORIZONTAL LINES OF THE WORD: y of centres
-# ML runs over the cells' matchline vias, so that no Metal2 riser of ML runs beside a searchline.
-ML_Y, SHIELD_Y, REF_Y, WL_Y = 200, 625, 1050, 1800
+# ML runs over the cells' matchline vias, so that no Metal2 riser of ML runs beside a searchline. WL runs well
+# above REF: 0.55 um from it, WL put 4 fF on REF that ML, with nothing on its other side, did not have.
+ML_Y, SHIELD_Y, REF_Y, WL_Y = 200, 625, 1050, 2600
 VSS_BAND = (880, 1080)          # Metal1
 SL_LOW, SLB_LOW, JOG_TOP = 620, 1910, 1050  # searchline columns beside the compare row
 VDD_RAIL = (3390, 3670)         # Metal1
@@ -158,7 +161,7 @@ def cam_cell(layout):
         via = pad + 80
         c.box(METAL1, via - 105, 1260, via + 105, 1550)
         c.box(VIA1, via - 95, 1310, via + 95, 1500)
-        c.box(METAL2, via - 100, 1260, via + 100, 1980)
+        c.box(METAL2, via - 100, 1260, via + 100, WL_Y + 180)
         c.box(VIA2, via - 95, WL_Y - 95, via + 95, WL_Y + 95)
 
     # STORAGE NMOS ROW: BL | WL | q | qb | VSS | q | qb | WL | BLB
@@ -437,7 +440,13 @@ def spans_of(stubs, joins, end):
         if net in spans:
             spans[net] = (min(spans[net][0], jx), spans[net][1])
     spans["MATCH"] = (spans["MATCH"][0], end)
-    return {net: (low, max(high, low + 420)) for net, (low, high) in spans.items()}
+    spans = {net: (low, max(high, low + 420)) for net, (low, high) in spans.items()}
+    # Each stage's two outputs get tracks of one length: the shorter runs on to the longer one's length.
+    for first, second in PAIRED_NETS:
+        length = max(spans[first][1] - spans[first][0], spans[second][1] - spans[second][0])
+        for net in (first, second):
+            spans[net] = (spans[net][0], spans[net][0] + length)
+    return spans
 
 
 def tracks(spans, joins):
@@ -458,18 +467,35 @@ def tracks(spans, joins):
         if not all(apart(low, high, *other) for other in occupied[k]):
             return False
         for other, row in assigned.items():
+            if (net, other) in PAIRED_NETS or (other, net) in PAIRED_NETS or other in ("VDD", "VSS"):
+                continue
             if abs(row - k) == 1 and (net in GUARDED or other in GUARDED) and not apart(low, high, *spans[other]):
                 return False
         return True
 
+    def put(net, k):
+        while k >= len(occupied):
+            occupied.append([])
+        occupied[k].append(spans[net])
+        assigned[net] = k
+
+    # The two outputs of a stage lie on neighbouring tracks, so that their stubs climb about as far.
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
         if net in assigned:
             continue
-        k = next(k for k in range(len(occupied) + 2) if fits(net, k, low, high))
-        while k >= len(occupied):
-            occupied.append([])
-        occupied[k].append((low, high))
-        assigned[net] = k
+        pair = next((pair for pair in PAIRED_NETS if net in pair), None)
+        if pair:
+            other = pair[1 - pair.index(net)]
+            for k in range(1, len(occupied) + 2):   # off the first track, which has the devices' stubs below it
+                if fits(net, k, low, high):
+                    put(net, k)
+                    if fits(other, k + 1, *spans[other]):
+                        put(other, k + 1)
+                        break
+                    occupied[k].pop()
+                    del assigned[net]
+            continue
+        put(net, next(k for k in range(len(occupied) + 2) if fits(net, k, low, high)))
     return assigned, spans
 
 
@@ -478,7 +504,9 @@ LONG = 1000
 WEIGHT = {"ML": 30, "ref": 30, "dm": 30, "dr": 30, "om": 10, "orr": 10, "latb": 10, "LAT": 5, "b": 5, "sld": 3, "b1": 0, "b2": 0}
 SENSITIVE = ("ML", "ref", "dm", "dr", "om", "orr")
 BESIDE = {"dm": 6, "dr": 6}               # stage 1 outputs: a neighbour kicks them when LAT fires
-GUARDED = ("dm", "dr")                     # no track beside them
+GUARDED = ("dm", "dr", "om", "orr")        # no track beside them but the other of the pair
+TWISTED = (("om", "orr"),)                 # beyond their free tracks they meet other nets: they change places halfway
+PAIRED_NETS = (("dm", "dr"), ("om", "orr"))  # each stage's two outputs: equal wiring, or the latch has an offset
 
 
 def placement(devices, joins, x_start):
@@ -493,6 +521,9 @@ def placement(devices, joins, x_start):
         spans = spans_of(stubs, joins, end)
         assigned, spans = tracks(spans, joins)
         wire = sum(WEIGHT.get(net, 1) * (high - low) for net, (low, high) in spans.items())
+        # and each stub's climb to its track: a net on a high track also pays in its stubs
+        wire += sum(WEIGHT.get(net, 1) * TRACK * assigned[net] for _, _, _, net in stubs
+                    if net in assigned and net not in ("VDD", "VSS"))
         beside = 0
         for net in SENSITIVE:
             low, high = spans[net]
@@ -534,6 +565,39 @@ def placement(devices, joins, x_start):
     return kept
 
 
+class Twist:
+    """The track of one net of a twisted pair at x: the lower one below x, the upper one from x on."""
+    def __init__(self, x, before, after):
+        self.x, self.before, self.after = x, before, after
+
+    def __call__(self, sx):
+        return self.before if sx < self.x else self.after
+
+
+def twist(s, pair, assigned, spans, y, stubs):
+    """Draws the two neighbouring tracks of a pair that change places halfway: the lower net steps up in Metal2
+    at x, the upper one hops over that step in Metal3 from x - 455 to x + 455. x is the free place nearest the
+    middle: no stub of the upper net within the hop, none of the lower one on the step. Returns {net: Twist}."""
+    lower, upper = sorted(pair, key=lambda net: assigned[net])
+    (low, high), (upper_low, upper_high) = spans[lower], spans[upper]
+    middle = (min(low, upper_low) + max(high, upper_high)) // 2
+    near = {net: [sx for sx, _, _, n in stubs if n == net] for net in pair}
+    x = min((x for x in range(middle - 6000, middle + 6000, 10)
+             if all(abs(x - sx) >= 470 for sx in near[upper]) and all(abs(x - sx) >= 300 for sx in near[lower])),
+            key=lambda x: abs(x - middle))
+    bottom, top = y[lower], y[upper]
+    s.box(METAL2, low - 150, bottom - 100, x + 100, bottom + 100)
+    s.box(METAL2, x - 100, bottom - 100, x + 100, top + 100)
+    s.box(METAL2, x - 100, top - 100, high + 150, top + 100)
+    s.box(METAL2, upper_low - 150, top - 100, x - 310, top + 100)
+    s.box(VIA2, x - 550, top - 95, x - 360, top + 95)
+    s.box(METAL3, x - 600, top - 100, x + 555, top + 100)
+    s.box(METAL3, x + 355, bottom - 145, x + 555, top + 100)
+    s.box(VIA2, x + 360, bottom - 95, x + 550, bottom + 95)
+    s.box(METAL2, x + 310, bottom - 100, upper_high + 150, bottom + 100)
+    return {lower: Twist(x, bottom, top), upper: Twist(x, top, bottom)}
+
+
 # SENSE AMPLIFIER
 def mlsa(layout, x_start, joins, controls):
     """Devices in one row from x_start over a Metal1 VSS rail, nets on Metal2 tracks above, a Metal1 VDD rail on
@@ -558,8 +622,12 @@ def mlsa(layout, x_start, joins, controls):
     y0 = top + 600
     y = {net: y0 + TRACK * k for net, k in assigned.items()}
     height = y0 + TRACK * max(assigned.values()) + 325 + RAIL
+    twists = {}
+    for pair in TWISTED:
+        twists.update(twist(s, pair, assigned, spans, y, stubs))
     for net, (low, high) in spans.items():
-        s.box(METAL2, low - 150, y[net] - 100, high + 150, y[net] + 100)
+        if net not in twists:
+            s.box(METAL2, low - 150, y[net] - 100, high + 150, y[net] + 100)
 
     # RAILS AND STUBS
     s.box(METAL1, joins["VSS"] - 105, 0, end, RAIL)
@@ -571,14 +639,17 @@ def mlsa(layout, x_start, joins, controls):
         elif net == "VDD":
             s.box(METAL1, sx - 80, low, sx + 80, height - RAIL + 10)
         else:
-            s.box(METAL1, sx - 80, low, sx + 80, y[net])
-            s.via1(sx, y[net], "v", None)
+            at = y[net] if net not in twists else twists[net](sx)
+            s.box(METAL1, sx - 80, low, sx + 80, at)
+            s.via1(sx, at, "v", None)
 
     # CONTROL LINES: Metal3 across the word, on the first stub of the net that keeps them apart
     used, pins = [], {}
     for net in controls:
         xs = sorted(sx for sx, _, _, n in stubs if n == net)
-        cx = next(sx for sx in xs if all(abs(sx - other) >= 410 for other in used))
+        hops = [x for net_twist in twists.values() for x in (net_twist.x - 910, net_twist.x + 910)]
+        cx = next(sx for sx in xs if all(abs(sx - other) >= 410 for other in used)
+                  and not any(hops[k] < sx < hops[k + 1] for k in range(0, len(hops), 2)))
         used.append(cx)
         s.via2(cx, y[net], None, "v")
         pins[net] = (cx, y[net])

@@ -14,8 +14,16 @@ def test_macro_pattern_expected_results():
     run = pattern.load(ROOT / "benches" / "macro.pattern")
     assert [(key, address, hit) for _, key, address, hit in run.expected()] == [
         (0xFFFF, 13, 1), (0x0000, 1, 1), (0xA5C3, 15, 1), (0x25C3, 0, 1), (0x5A3C, 0, 0)]
-    assert run.written_words() == [0, 2, 3, 4, 11, 15]
-    assert run.stop_ns == 61
+    assert run.written_words() == [0, 3, 4, 15]
+    assert run.stop_ns == 51
+
+
+def test_macro_pattern_searches_written_words():
+    # The multiple match is won by a written word, and the no-match key is a written word's old data.
+    run = pattern.load(ROOT / "benches" / "macro.pattern")
+    results = {key: (address, hit) for _, key, address, hit in run.expected()}
+    assert results[0xA5C3] == (15, 1) and 15 in run.written_words()
+    assert results[0x5A3C] == (0, 0) and run.presets[15] == 0x5A3C
 
 
 def test_written_words_start_opposite():

@@ -12,12 +12,12 @@ schematic, with estimated wire loads; the drawn word's from its extracted netlis
 | R1 SRST pulse from synthesised logic | `macro`: `spacing_srst_slen_ns`, `spacing_srst_lat_ns` (SRST falls before SLEN and LAT rise), and `errors` over five back-to-back searches; `timer` bench: SRST width | fixed: the timer is hand-written SPICE; run at every corner |
 | R2 same-edge race of key and address | `macro`: FFFF then 0000, writes to words 3 and 4 back to back, `spacing_key_slen_ns`, every written bit checked at the end (in `errors`) | fixed: transparent capture latches closed by OPEN, WLEN in the last wordline gate |
 | R3 threshold does not track V_pre | `array`: `dist_full_mv`, `dist_miss_mv` at every corner | fixed: REF is precharged like ML and discharged by a replica stack |
-| R4 precharge level depends on history | `array`: the measured search holds words that missed and words that matched the search before (`vpre_min_mv`, `vpre_max_mv`, `vpre_spread_mv`); `macro`: first search after reset and 30 ns of precharge; `idle` bench after 240 ns at ff | fixed: PRE-gated bleed conducting through the precharge; run at every corner |
+| R4 precharge level depends on history | `array`: the measured search holds words that missed and words that matched the search before (`vpre_min_mv`, `vpre_max_mv`, `vpre_spread_mv`); `macro`: first search after reset and 20 ns of precharge; `idle` bench after 240 ns at ff | fixed: PRE-gated bleed conducting through the precharge; run at every corner |
 | R5 LAT falls late | `macro`: `spacing_latlow_prehigh_ns`; `timer` bench at code 7 | fixed at code 4 in the macro; code 7 is run by the timer bench only, not by a sign-off row |
 | R6 trim code dead, reversed, unbounded | `delay` bench: codes 0 to 7 monotonic at every corner; `trim` and `held`: `code`, `replica_edge_done_ns` and the window of 2.6 ns | fixed: base leg plus 1-2-4 legs, code 0 fastest; the trim rejects codes outside the window |
 | R7 outputs undefined after reset | `macro`: ADDR = 0 and HIT = 0 checked after reset, before any search (in `errors`); `logic`: reset test | fixed: `logic` bench, `unknown_outputs` of the Icarus reset test with MATCH unknown, on the RTL and the netlist (row `logic_reset`) |
 | R8 edge order across library corners | `macro` spacings at every corner | fixed: as R1 |
-| R9 macro bench run time | the simulation ledger in the README; `make search PATTERN=tests/cases/all_words.pattern` writes and searches all 16 words outside CI, record in `docs/records/all_words_tt.txt` | fixed: 12 cycles, six words written, ten preset; the full record is at tt only |
+| R9 macro bench run time | the simulation ledger in the README; `make search PATTERN=tests/cases/all_words.pattern` writes and searches all 16 words outside CI, record in `docs/records/all_words_tt.txt` | fixed: 10 cycles, four words written, twelve preset; the full record is at tt only |
 | R10 ledger left out the mismatch runs | the simulation ledger in the README | the code pick is one replica search a sample; the ledger is measured over both configurations |
 | R11 register clock energy | `macro`: `energy_pj` and `energy_logic_pj` | the logic is on its own supply in the macro bench; the energy row is not met (pending) |
 | R12 edge to searchline | `macro`: `edge_slen_ns`, `edge_lat_ns` | SLEN rises from CLK through the timer alone; the 0.3 ns budget of the plan is missed at ss, while the search time meets its row |

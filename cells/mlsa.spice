@@ -53,6 +53,11 @@ XP22 dm ML t VDD sg13_lv_pmos w=2u l=0.3u          $ ML input, 2.8 mV sigma
 XP23 dr ref t VDD sg13_lv_pmos w=2u l=0.3u         $ REF input, matches XP22
 XN21 dm latb VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ reset while LAT low
 XN22 dr latb VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ reset while LAT low
+* Stage 1 regenerates: once the faster side passes an NMOS threshold it clamps the slower one low, so
+* stage 2 releases one side only. Without it, with both inputs low (a single miss at ss) both sides rose
+* to VDD within 0.2 ns, stage 2 released both, and the kick of the first release decided.
+XN26 dm dr VSS VSS sg13_lv_nmos w=0.5u l=0.13u     $ clamp of dm by dr; 1 um decided the same
+XN27 dr dm VSS VSS sg13_lv_nmos w=0.5u l=0.13u     $ matches XN26
 * SENSE AMPLIFIER, STAGE 2
 * om and orr are held at VDD by XP26/XP27 until dm/dr rise; the side released first falls.
 * ML above REF: orr falls (match). The tail must open before dm/dr reset: released while the

@@ -117,7 +117,7 @@ XMK1P START SRST KP1 VDD sg13_lv_pmos w=4u l=0.13u       $ delay line input, 9 f
 XMK2P KP1 Z VDD VDD sg13_lv_pmos w=4u l=0.13u
 
 * DECISION REPLICA
-* DONE follows LAT by two inverters and a NAND latch, at least the sense amplifiers' resolution
+* DONE follows LAT by four inverters and a NAND latch, at least the sense amplifiers' resolution
 * time, and DRB drops out with LAT, so the latch is free again as soon as LAT is low.
 XMD0N LATX LAT VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMD0P LATX LAT VDD VDD sg13_lv_pmos w=1.5u l=0.13u
@@ -125,10 +125,16 @@ XMD1N LD1 LAT VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMD1P LD1 LAT VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMD2N LD2 LD1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMD2P LD2 LD1 VDD VDD sg13_lv_pmos w=2u l=0.13u          $ with DRB and the latch, 0.35 ns at ss
+* With stage 1's clamp the sense amplifiers decide 0.77 to 0.83 ns after LAT at ss, after LAT's 0.8 ns
+* high phase with two inverters here; these two hold LAT high 0.27 ns longer (1.07 ns at ss).
+XMD3N LD3 LD2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u         $ long channel: delay, not drive
+XMD3P LD3 LD2 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMD4N LD4 LD3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMD4P LD4 LD3 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 XMDR1N DRB LAT DRM VSS sg13_lv_nmos w=0.5u l=0.13u
-XMDR2N DRM LD2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMDR2N DRM LD4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMDR1P DRB LAT VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMDR2P DRB LD2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMDR2P DRB LD4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * DONE LATCH
 * Set by DRB low, cleared while OPEN is high.

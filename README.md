@@ -39,34 +39,31 @@ standard-cell netlist.
 ## Results
 
 Each row of the nascam specification's sign-off and of the project's own configurations, worst over the
-corners that the row names, from the last runs of `signoff run signoff/nascam.toml` and
-`signoff run signoff/cam_word.toml` on commit cf08b2b. It is out of date: since that run the sense amplifier's
-stage 2 changed (docs/notes/mlsa-stage2-self-timed.md) and the model, logic and flow benches were added, and
-no whole sign-off has run since, so the rows of the model, the logic and the flow still read as not measured
-here; single-corner runs of the changed circuit are in that note. "schematic" means the hand-written circuits with estimated
-wire loads; "extracted" means the drawn word, extracted by the sign-off. The table is written by
-`python3 scripts/results.py` from those runs' `spec/values.csv`.
+corners that the row names, from the runs of `signoff run signoff/nascam.toml` and
+`signoff run signoff/cam_word.toml` that `.ci/run` made on a clean clone of commit 6f9646e. "schematic" means
+the hand-written circuits with estimated wire loads; "extracted" means the drawn word, extracted by the
+sign-off. The table is written by `python3 scripts/results.py` from those runs' `spec/values.csv`.
 
 <!-- results: begin (written by scripts/results.py) -->
 | row | limit | worst | at | from | run | state |
 |---|---|---|---|---|---|---|
 | function_typical | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
 | function | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
-| search_time | <= 4 ns | 2.589 ns | ss | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
-| energy | <= 3 pJ | 4.451 pJ | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | missed, pending |
-| ml_margin | >= 150 mV | 375.2 mV | sf | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
-| ml_droop | <= 40 mV | 1.583 mV | ff | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
-| search_errors | <= 0  | 1  | ss sample 11 | schematic | `signoff run signoff/nascam.toml`, bench `trim` | missed, pending |
-| model_margin | <= 30 mV | | | | no bench `model` yet | not measured, pending |
-| search_time_stretch | <= 2.5 ns | 2.589 ns | ss | schematic | `signoff run signoff/nascam.toml`, bench `macro` | missed (stretch) |
-| model_ser_stretch | <= -9  | | | | no bench `model` yet | stretch, not measured |
-| logic_bench | <= 0  | | | | no bench `logic` yet | not measured, pending |
-| logic_reset | <= 0  | | | | no bench `logic` yet | not measured, pending |
-| flow_setup_slow | >= 0 ns | | | | no bench `flow` yet | not measured, pending |
-| flow_hold_slow | >= 0 ns | | | | no bench `flow` yet | not measured, pending |
-| flow_setup_fast | >= 0 ns | | | | no bench `flow` yet | not measured, pending |
-| flow_hold_fast | >= 0 ns | | | | no bench `flow` yet | not measured, pending |
-| flow_routing | <= 0  | | | | no bench `flow` yet | not measured, pending |
+| search_time | <= 4 ns | 2.893 ns | ss | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
+| energy | <= 3 pJ | 4.669 pJ | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | missed, pending |
+| ml_margin | >= 150 mV | 374.3 mV | sf | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
+| ml_droop | <= 40 mV | 1.382 mV | ff | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
+| search_errors | <= 0  | 0  | ss sample 1 | schematic | `signoff run signoff/nascam.toml`, bench `trim` | met |
+| model_margin | <= 30 mV | 16.24 mV | fs | schematic | `signoff run signoff/nascam.toml`, bench `model` | met |
+| search_time_stretch | <= 2.5 ns | 2.893 ns | ss | schematic | `signoff run signoff/nascam.toml`, bench `macro` | missed (stretch) |
+| model_ser_stretch | <= -9  | -6.46  | ss | schematic | `signoff run signoff/nascam.toml`, bench `model` | missed (stretch) |
+| logic_bench | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `logic` | met |
+| logic_reset | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `logic` | met |
+| flow_setup_slow | >= 0 ns | 0.0154 ns | tt | schematic | `signoff run signoff/nascam.toml`, bench `flow` | met |
+| flow_hold_slow | >= 0 ns | 0.3824 ns | tt | schematic | `signoff run signoff/nascam.toml`, bench `flow` | met |
+| flow_setup_fast | >= 0 ns | 0.5634 ns | tt | schematic | `signoff run signoff/nascam.toml`, bench `flow` | met |
+| flow_hold_fast | >= 0 ns | 0.1564 ns | tt | schematic | `signoff run signoff/nascam.toml`, bench `flow` | met |
+| flow_routing | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `flow` | met |
 | held_margin | >= 150 mV | 303.9 mV | ff temp=125 vdd=1.08 | schematic | `signoff run signoff/nascam.toml`, bench `held` | met |
 | held_errors | <= 0  | 0  | ss temp=-40 vdd=1.08 | schematic | `signoff run signoff/nascam.toml`, bench `held` | met |
 | word_margin | >= 150 mV | | | | bench `array` gave this row no figure in this run | not measured, pending |
@@ -75,13 +72,15 @@ wire loads; "extracted" means the drawn word, extracted by the sign-off. The tab
 
 The rows of the whole macro are still read on the schematic. The word is drawn (`layout/cam_word.py`, zero
 DRC errors and an LVS match), but on its extracted netlist the sense amplifier decides too late, so the drawn
-word is not yet the macro's cell: `word_errors` counts its wrong decisions, and `word_margin`, which only
-compares the two lines, passes although the word does not work. `word_errors` stands in `signoff/pending` with
-the energy row, whose best figure is the one above. The search-errors row, which the first build met, is missed
-by this one: a few mismatch samples make one wrong decision each, where a latch fails to raise MATCH with its
-matchline well above REF; it stands in `signoff/pending` as a regression, with what is known of its cause. The
-pending list, which CI prints, gives every open item with its reason. The datasheet (`docs/datasheet.md`) gives the figures of every corner,
-the held trim codes and the energy split from the same run.
+word is not yet the macro's cell: `word_errors` counts its wrong decisions and `word_margin` compares its two
+lines; both stand in `signoff/pending`, with the energy row, whose best figure is the one above. The
+schematic's wire estimates are still those of the plan, a third of the drawn word's;
+`docs/notes/mlsa-drawn-loads.md` gives what the schematic with the drawn wiring does and why it is not yet kept.
+The search-errors row, missed by the earlier build in a few mismatch samples, is met: stage 1 of the sense
+amplifier now clamps its slower side, and LAT stays high long enough for that stage to decide
+(`docs/notes/mlsa-stage1-clamp.md`). The pending list, which CI prints, gives every open item with its reason.
+The datasheet (`docs/datasheet.md`) gives the figures of every corner, the held trim codes and the energy split
+from the same run.
 
 ## Energy
 
@@ -91,12 +90,12 @@ source (macro bench, schematic, same run). The five parts add up to the whole.
 <!-- energy: begin (written by scripts/datasheet.py) -->
 | figure | unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| nascam_logic | pJ | 0.8456 | 0.5971 | 1.177 | 0.6628 | 0.6481 |
-| search_timer | pJ | 0.891 | 0.6834 | 1.15 | 0.7242 | 0.7081 |
-| delay_line | pJ | 0.329 | 0.2396 | 0.4444 | 0.2622 | 0.2585 |
-| 16 sl_driver | pJ | 0.7053 | 0.5564 | 0.9436 | 0.5759 | 0.5685 |
-| 16 cam_word (cells and sense amplifiers) | pJ | 1.68 | 1.21 | 2.255 | 1.296 | 1.328 |
-| whole macro | pJ | 4.451 | 3.287 | 5.971 | 3.521 | 3.511 |
+| nascam_logic | pJ | 0.8232 | 0.5972 | 1.178 | 0.6624 | 0.6478 |
+| search_timer | pJ | 0.9078 | 0.6924 | 1.175 | 0.7323 | 0.7171 |
+| delay_line | pJ | 0.3306 | 0.2412 | 0.4457 | 0.2635 | 0.2597 |
+| 16 sl_driver | pJ | 0.7044 | 0.5557 | 0.943 | 0.5762 | 0.5684 |
+| 16 cam_word (cells and sense amplifiers) | pJ | 1.903 | 1.432 | 2.503 | 1.517 | 1.5 |
+| whole macro | pJ | 4.669 | 3.518 | 6.245 | 3.751 | 3.693 |
 <!-- energy: end -->
 
 Three cuts (sense amplifier, delay line, timer) took the first build's 5.21 pJ at tt down to the figure above;
@@ -130,14 +129,13 @@ core's loads, 16 fixed-seed mismatch copies of each block, and `.noise` of the l
 estimate, since ngspice has no periodic noise analysis). It compares the model's margin with the replica search
 at the same corner over the codes that the trim can pick.
 
-From `signoff sim signoff/nascam.toml model` at each corner of this commit, the model's margin is within 6 to
-13 mV of the transistors' (limit 30 mV). The predicted search error rate after trim is about 1e-2 (stretch
-row, limit 1e-9), set by a latch input offset of about 50 mV sigma, as the search-errors regression would lead one
-to expect. No guard G keeps the rate under 1e-9 at any corner, so the trim keeps its guard of one
-code. The datasheet gives every figure, and `docs/notes/model-replica-chain.md` the one correction the model
-needed. The bench took 2.0 to 2.9 core-minutes a corner, 13 over the five, three corners at a time on a shared
-machine. The results table above and the ledger below are from the last full sign-off run, made before the model bench
-existed.
+In the sign-off run named above (schematic), the model's margin is within 8.8 to 16.2 mV of the transistors'
+at every corner (limit 30 mV). With the stage-1 clamp the latch's input offset is 6 to 7.5 mV sigma at tt, ff,
+sf and fs and 16.9 mV at ss; the predicted search error rate after trim is 10^-12.6 to 10^-18.9 there and
+10^-6.5 at ss, so the stretch row (1e-9) is missed at ss alone. The model's guard G is 0 at four corners and 3
+codes at ss; the trim keeps its guard of one code, and `signoff/pending` (review_s3) says what a guard of three
+would cost. The datasheet gives every figure, and `docs/notes/model-replica-chain.md` the one correction the
+model needed.
 
 ## Pins
 
@@ -230,26 +228,31 @@ that row.
 
 ## Simulation ledger
 
-Core-minutes of each check and bench in the last `signoff run` of both configurations, measured from their run
+Core-minutes of each check and bench in the `signoff run` of both configurations named under Results, measured from their run
 folders by `python3 scripts/ledger.py` (one tool run is one core). The trim procedure picks the code of each
-mismatch sample from one replica search, about half a core-minute, and then runs the array; its 60 runs are
-still the largest part.
+mismatch sample from one replica search, about 0.7 core-minutes, and then runs the array; its 60 runs are
+still the largest part. The whole stays within the 360 core-minutes that the architecture budgets, but not
+within CI's 120 minutes on a two-core machine; a looser simulator tolerance would halve it and was tried and not
+kept, since it made runs fail and moved figures that rows judge (`docs/notes/benches-reltol.md`).
 
 <!-- ledger: begin (written by scripts/ledger.py) -->
 | configuration and check | runs | core-minutes | longest run, minutes |
 |---|---|---|---|
-| nascam faults | 3 | 1.3 | 1.3 |
-| nascam array | 10 | 8.3 | 1.7 |
-| nascam held | 8 | 26.2 | 3.5 |
-| nascam macro | 10 | 60.9 | 13.0 |
-| nascam trim | 60 | 129.1 | 2.8 |
+| nascam faults | 17 | 8.6 | 1.6 |
+| nascam array | 10 | 8.4 | 1.8 |
+| nascam flow | 1 | 2.3 | 2.3 |
+| nascam held | 8 | 28.6 | 3.9 |
+| nascam logic | 1 | 0.1 | 0.1 |
+| nascam macro | 10 | 56.2 | 12.7 |
+| nascam model | 5 | 14.6 | 3.2 |
+| nascam trim | 60 | 138.4 | 2.7 |
 | cam_word cells | 8 | 0.0 | 0.0 |
-| cam_word drc | 3 | 3.3 | 1.7 |
-| cam_word faults | 3 | 0.5 | 0.5 |
-| cam_word array | 10 | 17.6 | 3.7 |
-| all | | 247 | |
+| cam_word drc | 3 | 0.2 | 0.1 |
+| cam_word faults | 3 | 0.6 | 0.6 |
+| cam_word array | 10 | 8.5 | 1.9 |
+| all | | 266 | |
 
-The two runs took 247 core-minutes. On a machine with two cores they would take at least 124 minutes, over CI's 120-minute limit.
+The two runs took 266 core-minutes. On a machine with two cores they would take at least 133 minutes, over CI's 120-minute limit.
 <!-- ledger: end -->
 
 ## Documents

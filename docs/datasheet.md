@@ -6,8 +6,7 @@ word matches. A write stores DIN in word WADDR. Each matchline is precharged by 
 VDD - VTHN and compared at LAT with a reference line of its own, by a latch fired from a trimmed delay line.
 
 Every figure on this sheet comes from the schematic (hand-written circuits with estimated wire loads and the
-logic as its synthesised kit-cell netlist), simulated in ngspice by `signoff run signoff/nascam.toml` on this
-commit. The word is drawn, but its extracted netlist does not decide in time yet, so no figure here is from an
+logic as its synthesised kit-cell netlist), simulated in ngspice by `signoff run signoff/nascam.toml` in the `.ci/run` of commit 6f9646e. The word is drawn, but its extracted netlist does not decide in time yet, so no figure here is from an
 extracted layout. The tables are written by `python3 scripts/datasheet.py` from that run.
 
 ## Operating conditions
@@ -50,17 +49,17 @@ default trim code 4 (before trim).
 <!-- macro: begin (written by scripts/datasheet.py) -->
 | figure | unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| search edge to valid ADDR and HIT | ns | 1.573 | 2.589 | 1.118 | 2.071 | 2.032 |
-| search edge to the first output change (hold) | ns | 0.4707 | 1.045 | 0.3421 | 0.6632 | 0.5936 |
-| edge to SLEN | ns | 0.3472 | 0.5356 | 0.261 | 0.4313 | 0.445 |
-| edge to LAT | ns | 0.8447 | 1.389 | 0.5822 | 1.069 | 1.087 |
-| edge to DONE (SLEN falls) | ns | 1.249 | 2.018 | 0.8938 | 1.599 | 1.587 |
-| PRE low to SLEN high, least | ns | 0.2569 | 0.3975 | 0.1888 | 0.3074 | 0.3359 |
-| SRST low to SLEN high, least | ns | 0.1017 | 0.1547 | 0.07821 | 0.1234 | 0.1332 |
-| LAT low to PRE high, least | ns | 0.294 | 0.4287 | 0.2091 | 0.3343 | 0.395 |
-| last KEYQ change to SLEN high, least | ns | 2.522 | 1.58 | 2.53 | 2.349 | 2.262 |
-| energy of a search with one word matching | pJ | 4.451 | 3.287 | 5.971 | 3.521 | 3.511 |
-| supply current in the idle, PRE high | uA | 65.53 | 51.27 | 78.34 | 37.96 | 71 |
+| search edge to valid ADDR and HIT | ns | 1.845 | 2.893 | 1.366 | 2.315 | 2.353 |
+| search edge to the first output change (hold) | ns | 0.4709 | 1.048 | 0.3421 | 0.6633 | 0.5938 |
+| edge to SLEN | ns | 0.3472 | 0.5351 | 0.261 | 0.4313 | 0.4449 |
+| edge to LAT | ns | 0.8447 | 1.388 | 0.5826 | 1.07 | 1.087 |
+| edge to DONE (SLEN falls) | ns | 1.48 | 2.293 | 1.122 | 1.935 | 1.818 |
+| PRE low to SLEN high, least | ns | 0.2569 | 0.3971 | 0.1888 | 0.3072 | 0.3358 |
+| SRST low to SLEN high, least | ns | 0.1017 | 0.1549 | 0.07819 | 0.1232 | 0.1331 |
+| LAT low to PRE high, least | ns | 0.2923 | 0.3909 | 0.2081 | 0.3318 | 0.3917 |
+| last KEYQ change to SLEN high, least | ns | 2.522 | 1.309 | 2.53 | 2.003 | 2.012 |
+| energy of a search with one word matching | pJ | 4.669 | 3.518 | 6.245 | 3.751 | 3.693 |
+| supply current in the idle, PRE high | uA | 65.53 | 51.27 | 78.21 | 37.91 | 71.01 |
 | wrong outputs and stored bits |  | 0 | 0 | 0 | 0 | 0 |
 <!-- macro: end -->
 
@@ -74,12 +73,12 @@ source over the same period. The energy row of the nascam specification (3 pJ at
 <!-- energy: begin (written by scripts/datasheet.py) -->
 | figure | unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| nascam_logic | pJ | 0.8456 | 0.5971 | 1.177 | 0.6628 | 0.6481 |
-| search_timer | pJ | 0.891 | 0.6834 | 1.15 | 0.7242 | 0.7081 |
-| delay_line | pJ | 0.329 | 0.2396 | 0.4444 | 0.2622 | 0.2585 |
-| 16 sl_driver | pJ | 0.7053 | 0.5564 | 0.9436 | 0.5759 | 0.5685 |
-| 16 cam_word (cells and sense amplifiers) | pJ | 1.68 | 1.21 | 2.255 | 1.296 | 1.328 |
-| whole macro | pJ | 4.451 | 3.287 | 5.971 | 3.521 | 3.511 |
+| nascam_logic | pJ | 0.8232 | 0.5972 | 1.178 | 0.6624 | 0.6478 |
+| search_timer | pJ | 0.9078 | 0.6924 | 1.175 | 0.7323 | 0.7171 |
+| delay_line | pJ | 0.3306 | 0.2412 | 0.4457 | 0.2635 | 0.2597 |
+| 16 sl_driver | pJ | 0.7044 | 0.5557 | 0.943 | 0.5762 | 0.5684 |
+| 16 cam_word (cells and sense amplifiers) | pJ | 1.903 | 1.432 | 2.503 | 1.517 | 1.5 |
+| whole macro | pJ | 4.669 | 3.518 | 6.245 | 3.751 | 3.693 |
 <!-- energy: end -->
 
 ## Matchline sensing
@@ -91,14 +90,14 @@ match. The spread is that of the precharge levels of every word at the end of pr
 <!-- array: begin (written by scripts/datasheet.py) -->
 | figure | unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| full match minus single miss at LAT | mV | 464 | 397.1 | 427.2 | 375.2 | 441.7 |
-| full-match droop, end of precharge to LAT | mV | -0.827 | -2.328 | 1.583 | -0.3491 | -0.6209 |
-| full match above REF at LAT, least | mV | 222.3 | 185.8 | 209.8 | 164.9 | 218 |
-| single miss below REF at LAT, least | mV | 232.9 | 204.1 | 208.4 | 202.1 | 216.3 |
-| precharge level, lowest | mV | 663.3 | 480 | 879.3 | 611.3 | 539.8 |
-| precharge level, highest | mV | 663.5 | 480.8 | 879.3 | 614.2 | 540 |
-| precharge level, spread between histories | mV | 0.1367 | 0.805 | 0.05652 | 2.838 | 0.205 |
-| LAT rise, 10 to 90% | ns | 0.07759 | 0.104 | 0.08239 | 0.0937 | 0.09311 |
+| full match minus single miss at LAT | mV | 464.5 | 396.7 | 428 | 374.3 | 442.3 |
+| full-match droop, end of precharge to LAT | mV | -1.095 | -2.425 | 1.382 | -0.4888 | -0.8315 |
+| full match above REF at LAT, least | mV | 222.2 | 183.7 | 209.6 | 163.2 | 217.9 |
+| single miss below REF at LAT, least | mV | 234 | 206.2 | 209.9 | 203.3 | 217.2 |
+| precharge level, lowest | mV | 663.4 | 479.7 | 879.1 | 610.2 | 540.6 |
+| precharge level, highest | mV | 663.6 | 480.9 | 879.3 | 614 | 540.9 |
+| precharge level, spread between histories | mV | 0.2117 | 1.187 | 0.1608 | 3.824 | 0.3099 |
+| LAT rise, 10 to 90% | ns | 0.07842 | 0.1059 | 0.06572 | 0.09633 | 0.09453 |
 | wrong decisions |  | 0 | 0 | 0 | 0 | 0 |
 <!-- array: end -->
 
@@ -116,8 +115,8 @@ over the mismatch samples of the search-errors row.
 <!-- trim: begin (written by scripts/datasheet.py) -->
 | corner | samples | code | smallest deciding code | errors | margin, least (mV) | full match above REF, least (mV) | replica margin at 27 C, 1.2 V (mV) |
 |---|---|---|---|---|---|---|---|
-| ff | 30 | 1 | 0 | 7 | 270.1 | 142.5 | 380.3 |
-| ss | 30 | 1 | 0 | 5 | 226.6 | 106.9 | 380.7 |
+| ff | 30 | 1 | 0 | 0 | 263.1 | 141 | 380.6 |
+| ss | 30 | 1 | 0 | 0 | 218.8 | 95.57 | 380.8 |
 <!-- trim: end -->
 
 ### Held over supply and temperature
@@ -128,14 +127,14 @@ temperature ranges. The margin is the least of the array at the held code and at
 <!-- held: begin (written by scripts/datasheet.py) -->
 | process | supply and temperature | held code | errors | margin, least of held and default code (mV) | REF from either line, least (mV) |
 |---|---|---|---|---|---|
-| ff | 1.08 V, -40 C | 1 | 0 | 334.8 | 162.7 |
-| ff | 1.32 V, -40 C | 1 | 0 | 376.9 | 169.7 |
-| ff | 1.08 V, 125 C | 1 | 0 | 303.9 | 148.6 |
-| ff | 1.32 V, 125 C | 1 | 0 | 332.8 | 146.2 |
-| ss | 1.08 V, -40 C | 1 | 0 | 308.1 | 146.3 |
-| ss | 1.32 V, -40 C | 1 | 0 | 377 | 170.7 |
-| ss | 1.08 V, 125 C | 1 | 0 | 321.8 | 145.4 |
-| ss | 1.32 V, 125 C | 1 | 0 | 364.9 | 165.5 |
+| ff | 1.08 V, -40 C | 1 | 0 | 335.5 | 163.7 |
+| ff | 1.32 V, -40 C | 1 | 0 | 377.5 | 170.7 |
+| ff | 1.08 V, 125 C | 1 | 0 | 303.9 | 148 |
+| ff | 1.32 V, 125 C | 1 | 0 | 333.5 | 147.5 |
+| ss | 1.08 V, -40 C | 1 | 0 | 308 | 145 |
+| ss | 1.32 V, -40 C | 1 | 0 | 377.4 | 171.2 |
+| ss | 1.08 V, 125 C | 1 | 0 | 320 | 142.5 |
+| ss | 1.32 V, 125 C | 1 | 0 | 365.2 | 166.5 |
 <!-- held: end -->
 
 ## Margin model and search error rate
@@ -156,43 +155,43 @@ offset and noise exceed its distance from REF. The trimmed code is the one the t
 <!-- model: begin (written by scripts/datasheet.py) -->
 | figure | unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| model margin less the replica's, worst over the codes the trim can pick | mV | 12.16 | 8.356 | 13.13 | 5.693 | 13.01 |
+| model margin less the replica's, worst over the codes the trim can pick | mV | 14.23 | 12.41 | 14.72 | 8.849 | 16.24 |
 | trimmed code (picked at 27 C and 1.2 V) |  | 1 | 1 | 1 | 1 | 1 |
-| offset sigma of precharge pair, latch, compare stack and replica, at the trimmed code | mV | 56.03 | 51 | 54.83 | 47.92 | 55.28 |
-| nearer line's distance from REF at the trimmed code, less the latch's mean offset | sigma | 2.963 | 2.945 | 2.604 | 2.975 | 2.934 |
-| precharge pair, ML less REF | mV | 12.35 | 12.65 | 12.01 | 12.19 | 12.38 |
-| latch input offset | mV | 52.91 | 46.61 | 52.57 | 44.23 | 52.09 |
-| latch input offset, mean | mV | -25.69 | -20.06 | -26.25 | -20.5 | -23.94 |
-| compare stack, single miss at LAT | mV | 13.16 | 15.62 | 9.588 | 13.38 | 13.1 |
-| REF replica, REF at LAT | mV | 3.726 | 4.933 | 2.468 | 3.548 | 4.234 |
-| input noise: latch (estimate from .noise) and both lines' kT/C | mV | 1.214 | 0.9941 | 1.48 | 1.446 | 1.019 |
-| log10 search error rate at the trimmed code, offsets alone |  | -1.645 | -1.617 | -1.174 | -1.659 | -1.604 |
-| log10 search error rate at the trimmed code, noise alone |  | -5224 | -4970 | -2833 | -2122 | -6995 |
-| guard G above the smallest deciding code for a rate under 1e-9 | codes | none | none | none | none | none |
+| offset sigma of precharge pair, latch, compare stack and replica, at the trimmed code | mV | 21.18 | 28.86 | 18.2 | 21.65 | 21.49 |
+| nearer line's distance from REF at the trimmed code, less the latch's mean offset | sigma | 8.832 | 3.798 | 9.296 | 6.391 | 8.338 |
+| precharge pair, ML less REF | mV | 12.95 | 13.03 | 12.79 | 12.77 | 12.93 |
+| latch input offset | mV | 6.027 | 16.89 | 7.454 | 7 | 5.886 |
+| latch input offset, mean | mV | 0.5625 | 39.25 | 0.8125 | 3.562 | 2.375 |
+| compare stack, single miss at LAT | mV | 14.88 | 18.6 | 9.959 | 15.36 | 15.32 |
+| REF replica, REF at LAT | mV | 4.806 | 5.616 | 3.565 | 4.534 | 5.071 |
+| input noise: latch (estimate from .noise) and both lines' kT/C | mV | 1.011 | 0.8854 | 1.057 | 1.214 | 0.8689 |
+| log10 search error rate at the trimmed code, offsets alone |  | -17.89 | -6.469 | -18.96 | -12.68 | -16.55 |
+| log10 search error rate at the trimmed code, noise alone |  | -7477 | -6138 | -5510 | -2972 | -9486 |
+| guard G above the smallest deciding code for a rate under 1e-9 | codes | 0 | 3 | 0 | 0 | 0 |
 | ML precharge level | mV | 684.8 | 496.1 | 902.3 | 635.1 | 558.4 |
-| ML step as PRE falls | mV | -15.94 | -13.71 | -18.16 | -13.94 | -14.41 |
-| full-match ML step as the searchlines rise | mV | -0.059 | -0.1774 | 0.04192 | -0.03333 | -0.144 |
-| ML capacitance | fF | 23.01 | 22.53 | 23.38 | 22.23 | 24.29 |
-| REF capacitance | fF | 15.94 | 16.09 | 15.91 | 16.05 | 15.97 |
+| ML step as PRE falls | mV | -15.94 | -13.71 | -18.17 | -13.94 | -14.41 |
+| full-match ML step as the searchlines rise | mV | -0.05784 | -0.1773 | 0.04807 | -0.03329 | -0.1415 |
+| ML capacitance | fF | 23.01 | 22.53 | 23.39 | 22.23 | 24.29 |
+| REF capacitance | fF | 15.94 | 16.09 | 15.91 | 16.04 | 15.97 |
 | compare stack current, ML at half its level | uA | 36.67 | 20.2 | 47.4 | 22.16 | 30.21 |
-| replica current, REF at its level at LAT | uA | 7.145 | 3.71 | 9.649 | 4.209 | 5.519 |
-| full-match leakage | nA | 0.08354 | 7.164e-05 | 60.44 | 2.183 | 0.004657 |
-| model margin at code 0 | mV | 352.8 | 297.5 | 327.6 | 283.7 | 344.4 |
-| model margin at code 1 | mV | 380 | 320.6 | 353.1 | 305.9 | 368.9 |
-| model margin at code 2 | mV | 409.8 | 346.5 | 380.7 | 331.1 | 395.2 |
-| model margin at code 3 | mV | 449 | 376.9 | 421.9 | 365 | 426.4 |
-| model margin at code 4 | mV | 479.5 | 405 | 447 | 393.9 | 452.1 |
-| model margin at code 5 | mV | 533 | 437.9 | 514 | 445.8 | 486.9 |
-| model margin at code 6 | mV | 586.6 | 463.6 | 595.9 | 503.7 | 516.2 |
-| model margin at code 7 | mV | 632.7 | 477.3 | 701.4 | 561.3 | 534.9 |
-| log10 search error rate at code 0 |  | -1.238 | -1.25 | -0.8151 | -1.256 | -1.251 |
-| log10 search error rate at code 1 |  | -1.644 | -1.616 | -1.173 | -1.657 | -1.603 |
-| log10 search error rate at code 2 |  | -2.123 | -2.048 | -1.611 | -2.147 | -1.994 |
-| log10 search error rate at code 3 |  | -2.796 | -2.57 | -2.342 | -2.864 | -2.453 |
-| log10 search error rate at code 4 |  | -3.337 | -3.022 | -2.827 | -3.513 | -2.793 |
-| log10 search error rate at code 5 |  | -4.27 | -3.335 | -4.248 | -4.75 | -3.075 |
-| log10 search error rate at code 6 |  | -4.955 | -2.971 | -6.163 | -6.173 | -2.853 |
-| log10 search error rate at code 7 |  | -4.704 | -1.766 | -8.622 | -7.111 | -1.906 |
+| replica current, REF at its level at LAT | uA | 7.148 | 3.715 | 9.65 | 4.211 | 5.528 |
+| full-match leakage | nA | 0.08354 | 7.184e-05 | 60.44 | 2.183 | 0.004657 |
+| model margin at code 0 | mV | 351.1 | 293.3 | 326.6 | 280.8 | 341.2 |
+| model margin at code 1 | mV | 378.4 | 316.7 | 352.1 | 303 | 365.9 |
+| model margin at code 2 | mV | 408.3 | 343 | 379.6 | 328.3 | 392.6 |
+| model margin at code 3 | mV | 447.7 | 374 | 420.8 | 362.5 | 424.2 |
+| model margin at code 4 | mV | 478.3 | 402.8 | 446 | 391.5 | 450.4 |
+| model margin at code 5 | mV | 532.1 | 436.5 | 513.1 | 443.7 | 485.8 |
+| model margin at code 6 | mV | 586 | 463 | 595 | 502.2 | 515.6 |
+| model margin at code 7 | mV | 632.4 | 477.2 | 700.9 | 560.5 | 534.7 |
+| log10 search error rate at code 0 |  | -15.39 | -5.641 | -15.8 | -11.07 | -14.08 |
+| log10 search error rate at code 1 |  | -17.85 | -6.46 | -18.9 | -12.63 | -16.52 |
+| log10 search error rate at code 2 |  | -20.73 | -7.535 | -22.37 | -14.46 | -19.59 |
+| log10 search error rate at code 3 |  | -25.09 | -9.103 | -27.8 | -17.08 | -24.05 |
+| log10 search error rate at code 4 |  | -29.05 | -11.05 | -31.28 | -19.56 | -28.59 |
+| log10 search error rate at code 5 |  | -38.12 | -14.59 | -41.17 | -25.08 | -35.79 |
+| log10 search error rate at code 6 |  | -50.12 | -20.36 | -55.25 | -34.26 | -39.4 |
+| log10 search error rate at code 7 |  | -57.31 | -17.56 | -78.79 | -47.47 | -31.72 |
 <!-- model: end -->
 
 ![Margin and error rate against the code](plots/model.png)
@@ -201,17 +200,18 @@ The model's margin and search error rate against the trim code at every corner, 
 `python3 scripts/plots.py` from the same runs. The dashed lines are the margin row's 150 mV and the
 stretch row's 1e-9.
 
-The rate is set by the latch's input offset, 44 to 53 mV sigma with a mean of -20 to -26 mV, against
-about 4 mV from its input pair alone (the kit's mismatch of two 2/0.3 um PMOS). In a copy probed at tt, whose
-offset came out at -84 mV, stage 1 released the ML side first and MATCH still rose: stage 2 decided against
-stage 1, as in the search-errors regression that the README lists. The rate row of the nascam specification
-(below 1e-9 after trim) is a stretch row and is not met.
+With stage 1's clamp (docs/notes/mlsa-stage1-clamp.md) the latch's input offset is 6 to 7.5 mV sigma at tt,
+ff, sf and fs and 16.9 mV at ss, against about 4 mV from its input pair alone (the kit's mismatch of two
+2/0.3 um PMOS). After trim the rate is under 1e-12 at those four corners; at ss, where the latch and the
+compare stack give 17 and 19 mV, it is about 10^-6.5 at the trim's guard of one code, and the model asks for a
+guard of three. The rate row of the nascam specification (below 1e-9 after trim) is a stretch row and is missed at
+ss alone.
 
 ## Layout
 
 The word is drawn by `layout/cam_word.py`: the 10T cell tiled 16 times on one matchline in Metal3, the sense
 amplifier in one row to their right, and REF beside ML with a VSS shield track between them. The figures
-below come from `signoff run signoff/cam_word.toml` on this commit, the coupling from its extracted netlist.
+below come from `signoff run signoff/cam_word.toml` in the same `.ci/run`, the coupling from its extracted netlist.
 On that netlist the sense amplifier decides too late (the wiring of its inner nets slows the latch), so the
 drawn word is not yet the macro's cell and every other figure on this sheet is the schematic's.
 
@@ -220,15 +220,15 @@ drawn word is not yet the macro's cell and every other figure on this sheet is t
 |---|---|
 | DRC (kit deck) | pass |
 | LVS | pass |
-| area | 864.3 um2 |
-| wiring capacitance | 268.4 fF |
-| ML to REF coupling | 0.087 fF |
+| area | 892.3 um2 |
+| wiring capacitance | 289.5 fF |
+| ML to REF coupling | 0.256 fF |
 
 | array on the extracted word | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| wrong decisions | 11 | no figure | 11 | 5 | 11 |
-| margin, mV | 222.3 | no figure | 195 | 162.7 | 221.9 |
-| droop, mV | -78.17 | no figure | -87.4 | -70.42 | -68.23 |
+| wrong decisions | 11 | no figure | 11 | 11 | 11 |
+| margin, mV | 191.5 | no figure | 168.5 | 108.4 | 135.6 |
+| droop, mV | -77.24 | no figure | -85.2 | -68.07 | -67.02 |
 <!-- layout: end -->
 
 ![The drawn word](plots/cam_word_layout.png)

@@ -21,10 +21,10 @@ schematic, with estimated wire loads; the drawn word's from its extracted netlis
 | R10 ledger left out the mismatch runs | the simulation ledger in the README | the code pick is one replica search a sample; the ledger is measured over both configurations |
 | R11 register clock energy | `macro`: `energy_pj` and `energy_logic_pj` | the logic is on its own supply in the macro bench; the energy row is not met (pending) |
 | R12 edge to searchline | `macro`: `edge_slen_ns`, `edge_lat_ns` | SLEN rises from CLK through the timer alone; the 0.3 ns budget of the plan is missed at ss, while the search time meets its row |
-| R13 offset budget | `model`: `sigma_precharge_mv`, `sigma_latch_mv`, `sigma_stack_mv`, `sigma_replica_mv` from block mismatch runs, `noise_mv`, and the rate from offsets alone (`ser_offset_log10`) and noise alone (`ser_noise_log10`) at every corner; `trim`: `errors` over 30 samples at ss and ff | open: the offsets give about 1e-2 a search after trim, noise alone far under 1e-9; 12 of 60 samples err (pending) |
+| R13 offset budget | `model`: `sigma_precharge_mv`, `sigma_latch_mv`, `sigma_stack_mv`, `sigma_replica_mv` from block mismatch runs, `noise_mv`, and the rate from offsets alone (`ser_offset_log10`) and noise alone (`ser_noise_log10`) at every corner; `trim`: `errors` over 30 samples at ss and ff | open: on the sense amplifier with the stage-1 clamp the latch's offset is 6 to 17 mV sigma; the rate after trim is under 1e-12 at tt, ff, sf and fs and 10^-6.5 at ss (model bench); 0 of 60 samples err (last run) |
 | S1 writes never flip opposite data | `macro`: written words preset to their complement, search for the old data (5A3C), stored bits checked (in `errors`) | fixed |
 | S2 margin judged at code 4 only | `held`: the code held at 1.08 and 1.32 V, -40 and 125 C at ss and ff, `margin_mv` the least of the held and the default code, rows `held_margin` and `held_errors` of `signoff/nascam.toml`; `trim`: the array at the trimmed code over the samples | fixed where both held rows are met in the last run (README results) |
-| S3 offset budget used up by the precharge pair | `model`: `s3_sigma_mv` and `s3_distance_sigma` at the trimmed code, every corner | open: 48 to 56 mV, 2.6 to 3.0 sigma against 6; the latch's offset, not the precharge pair (12 mV), sets it (pending) |
+| S3 offset budget used up by the precharge pair | `model`: `s3_sigma_mv` and `s3_distance_sigma` at the trimmed code, every corner | open at ss: 18 to 29 mV, 8.8 sigma at tt, 3.8 at ss, 9.3 at ff, 6.4 at sf, 8.3 at fs against 6; at ss the latch (16.9 mV) and the compare stack (18.6 mV) set it (pending) |
 | V1 energy 5.21 pJ with no split | `macro`: `energy_pj` beside `energy_logic_pj`, `energy_timer_pj`, `energy_delay_pj`, `energy_sl_pj`, `energy_word_pj` at every corner; `docs/notes/energy-second-cut.md` | open: three cuts recorded; the energy row is not met (pending) |
 | V2 slow LAT edge | `array`: `lat_rise_ns` at every corner; `delay` bench: `lat_rise_ns` into the real load | fixed: regenerating stage in the delay line |
 | V3 sign-off cost | the README's ledger | fixed: one replica search a sample; the array ends once PRE rises after its last search |
@@ -32,6 +32,6 @@ schematic, with estimated wire loads; the drawn word's from its extracted netlis
 | V5 ML to REF coupling | `scripts/coupling.py` on the word extracted by `signoff run signoff/cam_word.toml`; `word_margin` | drawn with a VSS shield between ML and REF; the drawn word is not yet in the macro (pending) |
 | V6 budget lines under their floors | `macro` split as V1; the floors in `docs/notes/energy-second-cut.md` | as V1 |
 | V7 verification budget | the README's ledger | measured over both configurations in the last run |
-| V8 matching devices shrunk for energy | the ML and REF precharge pair and the latch input pair keep their sizes; `search_errors` over 30 samples at ss and ff; the `word` bench with 30 samples at ss, recorded in `docs/notes/mlsa-energy-cut.md` | open: the pair kept its sizes, but 12 of the 60 samples of `search_errors` make one wrong decision, where a latch fails to raise MATCH with its matchline well above REF; listed as a regression in `signoff/pending` |
+| V8 matching devices shrunk for energy | the ML and REF precharge pair and the latch input pair keep their sizes; `search_errors` over 30 samples at ss and ff; the `word` bench with 30 samples at ss, recorded in `docs/notes/mlsa-energy-cut.md` | fixed: the pair kept its sizes; with the stage-1 clamp (docs/notes/mlsa-stage1-clamp.md) none of the 60 samples of `search_errors` errs in the last run |
 | V9 weak or windowed bleed | `array`: `vpre_spread_mv` at every corner; `idle` bench at ff | fixed: the bleed conducts through the precharge; a windowed bleed was tried and taken out |
 | V10 HIT falls between two hits | `macro`: `t_hold_ns` beside `t_search_ns`; datasheet timing | documented: outputs may move from the hold time to the search time |

@@ -45,3 +45,6 @@ at the moment one side passes the tail's threshold, and that gain is small becau
 tail lets the losing side rise too (a miss at ss: dr at 0.2 to 0.3 V while dm passes 0.8 V). A stage 1 whose
 losing side stays low (a larger input overdrive against the tail, or a tail that charges t before LAT) is the
 next step; the trim's guard carries the rest (see the model's guard in the datasheet).
+
+**Followed by:** the stage-1 clamp (docs/notes/mlsa-stage1-clamp.md), with which none of the 60 samples of
+the search-errors row errs.

@@ -1,17 +1,20 @@
-.subckt mlsa ML PRE SRST LAT SLEN MATCH VDD VSS
+.subckt mlsa ML PRE SRST LAT SLEN EMP MATCH VDD VSS
 * ML PRECHARGE
 XN1 VDD PRE ML VSS sg13_lv_nmos w=1u l=0.13u      $ ML to VDD - VTHN; 11 mV sigma
 XN2 ML PRE b1 VSS sg13_lv_nmos w=0.15u l=0.13u    $ bleed switch, ML side
-XN3 b1 VDD VSS VSS sg13_lv_nmos w=0.15u l=10u     $ bleed, 1.5 to 2 uA
-* The bleed device's 1.5 um2 gate sits at VDD: gated by PRE, it coupled 250 mV of PRE's fall into ML.
-* A bleed cut by a window after PRE rises let lines left precharged creep 170 mV above restored ones (array, ss).
+XP3 b1 VSS VSS VDD sg13_lv_pmos w=0.15u l=3u      $ weak bleed, 0.2 uA at tt
+* The bleed only bounds the level over a long idle; EMP sets every line's start. A long NMOS at VDD gives a
+* tenth of its 2 uA only at 100 um; a diode-connected NMOS stack fades to 1 nA at ss, -40 C and lets the line
+* creep to 0.68 V, where this PMOS holds it near 0.62 V.
+XN40 ML EMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ empties ML after each decision
 XP4 preb PRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ PRE inverter, light load
 XN4 preb PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XN5 ML preb ML VSS sg13_lv_nmos w=0.3u l=0.13u    $ dummy: cancels PRE feedthrough
 * REFERENCE PRECHARGE
 XN6 VDD PRE ref VSS sg13_lv_nmos w=1u l=0.13u     $ matches XN1
 XN7 ref PRE b2 VSS sg13_lv_nmos w=0.15u l=0.13u   $ matches XN2
-XN8 b2 VDD VSS VSS sg13_lv_nmos w=0.15u l=10u     $ matches XN3
+XP8 b2 VSS VSS VDD sg13_lv_pmos w=0.15u l=3u      $ matches XP3
+XN41 ref EMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ matches XN40
 XN9 ref preb ref VSS sg13_lv_nmos w=0.3u l=0.13u  $ matches XN5
 * REFERENCE LINE
 * REF runs beside ML as a dummy line of the same length, so that REF and ML see about the same
@@ -85,10 +88,11 @@ XP37 om dr om VDD sg13_lv_pmos w=0.5u l=0.13u       $ kick dummy: half of XP27
 * OUTPUT LATCH
 * MATCH = not(orr and b), b = not(om and MATCH). om and orr each drive one equal gate with its NMOS
 * at VSS: unequal loads here gave 60 mV of offset.
-* SRST clears MATCH while LAT is low (orr high); the timer never raises both. XN33 overrides the
-* hold device XP31 until b rises; against a 0.3 um hold device MATCH stayed at 0.35 V at ss.
+* SRST clears MATCH while LAT is low (orr high); the timer never raises both. XP38 cuts the hold device
+* while SRST is high: against the hold alone SRST dipped MATCH only to 0.47 V at ss, -40 C, and b kept it set.
 XP30 MATCH orr VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives one gate and 5 fF
-XP31 MATCH b VDD VDD sg13_lv_pmos w=0.15u l=0.13u  $ hold, weak: SRST overrides it
+XP31 MATCH b h VDD sg13_lv_pmos w=0.15u l=0.13u    $ hold, weak
+XP38 h SRST VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ hold cut during SRST
 XN30 m1 orr VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XN31 MATCH b m1 VSS sg13_lv_nmos w=0.3u l=0.13u
 XN33 MATCH SRST VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ clear, 8 times XP31

@@ -60,22 +60,22 @@ VLAT latd latr 0
 cw_lat latr VSS 16f
 xinvr latbr latr VDD VSS sg13g2_inv_1
 cml0 ml0 VSS 28f
-xsa0 ml0 pre srst latr start_src match0 VDD VSS mlsa
-xsa1 VSS pre srst latr start_src match1 VDD VSS mlsa
-xsa2 VSS pre srst latr start_src match2 VDD VSS mlsa
-xsa3 VSS pre srst latr start_src match3 VDD VSS mlsa
-xsa4 VSS pre srst latr start_src match4 VDD VSS mlsa
-xsa5 VSS pre srst latr start_src match5 VDD VSS mlsa
-xsa6 VSS pre srst latr start_src match6 VDD VSS mlsa
-xsa7 VSS pre srst latr start_src match7 VDD VSS mlsa
-xsa8 VSS pre srst latr start_src match8 VDD VSS mlsa
-xsa9 VSS pre srst latr start_src match9 VDD VSS mlsa
-xsa10 VSS pre srst latr start_src match10 VDD VSS mlsa
-xsa11 VSS pre srst latr start_src match11 VDD VSS mlsa
-xsa12 VSS pre srst latr start_src match12 VDD VSS mlsa
-xsa13 VSS pre srst latr start_src match13 VDD VSS mlsa
-xsa14 VSS pre srst latr start_src match14 VDD VSS mlsa
-xsa15 VSS pre srst latr start_src match15 VDD VSS mlsa
+xsa0 ml0 pre srst latr start_src VSS match0 VDD VSS mlsa
+xsa1 VSS pre srst latr start_src VSS match1 VDD VSS mlsa
+xsa2 VSS pre srst latr start_src VSS match2 VDD VSS mlsa
+xsa3 VSS pre srst latr start_src VSS match3 VDD VSS mlsa
+xsa4 VSS pre srst latr start_src VSS match4 VDD VSS mlsa
+xsa5 VSS pre srst latr start_src VSS match5 VDD VSS mlsa
+xsa6 VSS pre srst latr start_src VSS match6 VDD VSS mlsa
+xsa7 VSS pre srst latr start_src VSS match7 VDD VSS mlsa
+xsa8 VSS pre srst latr start_src VSS match8 VDD VSS mlsa
+xsa9 VSS pre srst latr start_src VSS match9 VDD VSS mlsa
+xsa10 VSS pre srst latr start_src VSS match10 VDD VSS mlsa
+xsa11 VSS pre srst latr start_src VSS match11 VDD VSS mlsa
+xsa12 VSS pre srst latr start_src VSS match12 VDD VSS mlsa
+xsa13 VSS pre srst latr start_src VSS match13 VDD VSS mlsa
+xsa14 VSS pre srst latr start_src VSS match14 VDD VSS mlsa
+xsa15 VSS pre srst latr start_src VSS match15 VDD VSS mlsa
 
 .save v(start0) v(lat0) v(start1) v(lat1) v(start2) v(lat2) v(start3) v(lat3) v(start4) v(lat4) v(start5) v(lat5) v(start6) v(lat6) v(start7) v(lat7) v(startr) v(latr) i(VDL) i(VLAT) v(VDD)
 .tran 2p 9.8n

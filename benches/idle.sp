@@ -12,11 +12,13 @@ v_drv vdrv 0 {vdd}
 
 * STIMULUS
 * Edges: PRE falls at E+0.1 ns, SRST pulses E+0.1 to E+0.3 ns, SLEN rises at E+0.3 ns, SL follows SLEN by tsl
-* plus a buffer; LAT rises at E+tlat; SLEN falls at LAT+0.4 ns, LAT at LAT+0.45 ns, PRE rises at LAT+0.55 ns.
-v_pre in_pre 0 pwl(0 {vdd} {2.5n+0.1n} {vdd} {2.5n+0.1n+50p} {0} {2.5n+tlat+0.55n} {0} {2.5n+tlat+0.55n+50p} {vdd} {7.5n+0.1n} {vdd} {7.5n+0.1n+50p} {0} {7.5n+tlat+0.55n} {0} {7.5n+tlat+0.55n+50p} {vdd} {250n+0.1n} {vdd} {250n+0.1n+50p} {0} {250n+tlat+0.55n} {0} {250n+tlat+0.55n+50p} {vdd} {255n+0.1n} {vdd} {255n+0.1n+50p} {0} {255n+tlat+0.55n} {0} {255n+tlat+0.55n+50p} {vdd})
+* plus a buffer; LAT rises at E+tlat; SLEN falls at LAT+0.4 ns, LAT at LAT+0.45 ns, EMP pulses
+* LAT+0.5 to LAT+0.65 ns, PRE rises at LAT+0.75 ns.
+v_pre in_pre 0 pwl(0 {vdd} {2.5n+0.1n} {vdd} {2.5n+0.1n+50p} {0} {2.5n+tlat+0.75n} {0} {2.5n+tlat+0.75n+50p} {vdd} {7.5n+0.1n} {vdd} {7.5n+0.1n+50p} {0} {7.5n+tlat+0.75n} {0} {7.5n+tlat+0.75n+50p} {vdd} {250n+0.1n} {vdd} {250n+0.1n+50p} {0} {250n+tlat+0.75n} {0} {250n+tlat+0.75n+50p} {vdd} {255n+0.1n} {vdd} {255n+0.1n+50p} {0} {255n+tlat+0.75n} {0} {255n+tlat+0.75n+50p} {vdd})
 v_srst in_srst 0 pwl(0 {vdd} {0.3n} {vdd} {0.3n+50p} {0} {2.5n+0.1n} {0} {2.5n+0.1n+50p} {vdd} {2.5n+0.3n} {vdd} {2.5n+0.3n+50p} {0} {7.5n+0.1n} {0} {7.5n+0.1n+50p} {vdd} {7.5n+0.3n} {vdd} {7.5n+0.3n+50p} {0} {250n+0.1n} {0} {250n+0.1n+50p} {vdd} {250n+0.3n} {vdd} {250n+0.3n+50p} {0} {255n+0.1n} {0} {255n+0.1n+50p} {vdd} {255n+0.3n} {vdd} {255n+0.3n+50p} {0})
 v_slen in_slen 0 pwl(0 {0} {2.5n+0.3n} {0} {2.5n+0.3n+50p} {vdd} {2.5n+tlat+0.4n} {vdd} {2.5n+tlat+0.4n+50p} {0} {7.5n+0.3n} {0} {7.5n+0.3n+50p} {vdd} {7.5n+tlat+0.4n} {vdd} {7.5n+tlat+0.4n+50p} {0} {250n+0.3n} {0} {250n+0.3n+50p} {vdd} {250n+tlat+0.4n} {vdd} {250n+tlat+0.4n+50p} {0} {255n+0.3n} {0} {255n+0.3n+50p} {vdd} {255n+tlat+0.4n} {vdd} {255n+tlat+0.4n+50p} {0})
 v_lat in_lat 0 pwl(0 {0} {2.5n+tlat-0.05n} {0} {2.5n+tlat-0.05n+50p} {vdd} {2.5n+tlat+0.45n} {vdd} {2.5n+tlat+0.45n+50p} {0} {7.5n+tlat-0.05n} {0} {7.5n+tlat-0.05n+50p} {vdd} {7.5n+tlat+0.45n} {vdd} {7.5n+tlat+0.45n+50p} {0} {250n+tlat-0.05n} {0} {250n+tlat-0.05n+50p} {vdd} {250n+tlat+0.45n} {vdd} {250n+tlat+0.45n+50p} {0} {255n+tlat-0.05n} {0} {255n+tlat-0.05n+50p} {vdd} {255n+tlat+0.45n} {vdd} {255n+tlat+0.45n+50p} {0})
+v_emp in_emp 0 pwl(0 {0} {2.5n+tlat+0.5n} {0} {2.5n+tlat+0.5n+50p} {vdd} {2.5n+tlat+0.65n} {vdd} {2.5n+tlat+0.65n+50p} {0} {7.5n+tlat+0.5n} {0} {7.5n+tlat+0.5n+50p} {vdd} {7.5n+tlat+0.65n} {vdd} {7.5n+tlat+0.65n+50p} {0} {250n+tlat+0.5n} {0} {250n+tlat+0.5n+50p} {vdd} {250n+tlat+0.65n} {vdd} {250n+tlat+0.65n+50p} {0} {255n+tlat+0.5n} {0} {255n+tlat+0.5n+50p} {vdd} {255n+tlat+0.65n} {vdd} {255n+tlat+0.65n+50p} {0})
 * Write: WL high 0.5 to 1.3 ns. in_bl1 drives the bitlines of bits written 1, in_bl0 the others;
 * at 1.6 ns every bitline toggles with WL low.
 v_wl in_wl 0 pwl(0 {0} {0.5n} {0} {0.5n+50p} {vdd} {1.3n} {vdd} {1.3n+50p} {0})
@@ -33,6 +35,7 @@ xb_pre pre in_pre vdrv 0 sg13g2_buf_2
 xb_srst srst in_srst vdrv 0 sg13g2_buf_2
 xb_slen slen in_slen vdrv 0 sg13g2_buf_2
 xb_lat lat in_lat vdrv 0 sg13g2_buf_2
+xb_emp emp in_emp vdrv 0 sg13g2_buf_2
 xb_wl wl in_wl vdrv 0 sg13g2_buf_2
 xb_bl0 bl0 in_bl0 vdrv 0 sg13g2_buf_2
 xb_blb0 blb0 in_bl1 vdrv 0 sg13g2_buf_2
@@ -175,7 +178,7 @@ xl_match match_b match vdrv 0 sg13g2_inv_1
 c_match match 0 5f
 
 * WORD
-xw bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 wl pre srst lat slen match vdd 0 cam_word
+xw bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 wl pre srst lat slen emp match vdd 0 cam_word
 
 * INITIAL STATE
 * Cells hold the complement of the pattern written; ML and REF start discharged, so the first precharge is real.

@@ -101,7 +101,8 @@ def worst(values, pick):
 def array_figures(waves, pattern, vdd, words=range(WORDS)):
     """Matchline margin, droop, distances to REF and wrong decisions of every measured search.
 
-    The first search only sets up the matchlines' history; every later search is measured. The margin is
+    The first search only sets up the matchlines' history and every later search is measured, unless the run
+    starts from the operating point, where the first search is measured too. The margin is
     the lowest full-match ML at LAT less the highest single-miss ML at LAT over the measured searches; the
     precharge levels at the end of precharge are those of every word in them, whatever its history. LAT's rise
     is taken from 10 to 90% of the supply.
@@ -112,7 +113,8 @@ def array_figures(waves, pattern, vdd, words=range(WORDS)):
     period = pattern.period_ns * 1e-9
     contents = pattern.contents()
     searches = [index for index, operation in enumerate(pattern.operations) if operation.kind == "search"]
-    if len(searches) < 2:
+    setup = 0 if pattern.start == "op" else 1
+    if len(searches) < setup + 1:
         raise WaveformError("the array pattern needs a set-up search and at least one measured search")
     figures = {"errors": 0}
     full, single, droops, full_distances, miss_distances, levels, done, rises = [], [], [], [], [], [], [], []
@@ -137,7 +139,7 @@ def array_figures(waves, pattern, vdd, words=range(WORDS)):
             at_lat, ref = value_at(time, ml, lat), value_at(time, signal(waves, f"ref{word}"), lat)
             matched = value_at(time, signal(waves, f"match{word}"), decided) > half
             figures["errors"] += matched != (misses == 0)
-            if count < 1:
+            if count < setup:
                 continue
             start = value_at(time, ml, precharge_end)
             levels.append(start)
@@ -215,6 +217,7 @@ def macro_figures(waves, pattern, vdd, supply="supply"):
     """Output errors, search time, output hold time, energy and edge spacings of a whole-macro run.
 
     The hold time is the earliest change of any output after a search edge; the search time the latest.
+    Every MATCH must be below a quarter of the supply when SRST falls: clear_errors counts those that are not.
     Energy is taken over one period from the marked search's edge, from the supply and from every supply_<block>.
 
     errors counts wrong ADDR or HIT after reset and 4 ns after every search edge, and every stored bit of a
@@ -225,6 +228,7 @@ def macro_figures(waves, pattern, vdd, supply="supply"):
     period = pattern.period_ns * 1e-9
     outputs = [f"addr{bit}" for bit in range(4)] + ["hit"]
     errors, lines, times, holds, energy = 0, [], [], [], None
+    cleared, uncleared = [], 0
     spacings = {name: [] for name in ("pre_slen", "srst_slen", "srst_lat", "latlow_prehigh", "key_slen")}
     edge_slen, edge_lat, edge_done = [], [], []
 
@@ -254,6 +258,9 @@ def macro_figures(waves, pattern, vdd, supply="supply"):
                      f"valid {1e9 * times[-1]:.3f} ns{'  WRONG' if wrong else ''}")
         pre_fall = first_crossing(time, signal(waves, "pre"), half, "fall", edge - period / 4, edge + period / 2, "PRE")
         srst_fall = first_crossing(time, signal(waves, "srst"), half, "fall", edge, edge + period / 2, "SRST")
+        held = [value_at(time, signal(waves, f"match{word}"), srst_fall) for word in range(WORDS)]
+        cleared.append(max(held))
+        uncleared += sum(level > vdd / 4 for level in held)
         slen_rise = first_crossing(time, signal(waves, "slen"), half, "rise", edge, edge + period / 2, "SLEN")
         lat_rise = first_crossing(time, signal(waves, "lat"), half, "rise", edge, edge + period, "LAT")
         lat_fall = first_crossing(time, signal(waves, "lat"), half, "fall", lat_rise, edge + period, "LAT")
@@ -288,6 +295,7 @@ def macro_figures(waves, pattern, vdd, supply="supply"):
 
     figures = {"errors": errors, "t_search_ns": 1e9 * worst(times, max), "t_hold_ns": 1e9 * worst(holds, min)}
     figures["idle_ua"] = 1e6 * idle
+    figures |= {"clear_errors": uncleared, "match_clear_mv": 1e3 * worst(cleared, max)}
     if energy is not None:
         figures["energy_pj"] = 1e12 * energy.pop(supply)
         figures |= {f"energy_{name.removeprefix(supply + '_')}_pj": 1e12 * value for name, value in energy.items()}

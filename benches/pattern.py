@@ -36,6 +36,7 @@ class Pattern:
     period_ns: float = 5.0
     input_at: float = 0.5          # share of the period after an edge at which the next inputs change
     trim: int = 4
+    start: str = "reset"           # "op": the run starts from the operating point, PRE high for ever before it
     presets: dict = dataclasses.field(default_factory=dict)
     operations: list = dataclasses.field(default_factory=list)
     name: str = "pattern"
@@ -114,18 +115,22 @@ def parse(text, name="pattern"):
         if not words:
             continue
         command, arguments = words[0].lower(), words[1:]
-        expected = {"period": 1, "trim": 1, "inputs": 1, "preset": 2, "write": 2, "search": (1, 2), "idle": 0}
+        expected = {"period": 1, "trim": 1, "inputs": 1, "start": 1, "preset": 2, "write": 2, "search": (1, 2), "idle": 0}
         if command not in expected:
             raise PatternError(f"line {number}: unknown command {words[0]!r}; expected one of {', '.join(expected)}")
         counts = expected[command] if isinstance(expected[command], tuple) else (expected[command],)
         if len(arguments) not in counts:
             raise PatternError(f"line {number}: {command} takes {' or '.join(map(str, counts))} arguments, not {len(arguments)}")
-        if command in ("period", "trim", "inputs", "preset") and seen_operation:
+        if command in ("period", "trim", "inputs", "start", "preset") and seen_operation:
             raise PatternError(f"line {number}: {command} must come before the first operation")
         if command == "period":
             pattern.period_ns = _ranged(arguments[0], 4.5, 100, "period in ns", number)
         elif command == "inputs":
             pattern.input_at = _ranged(arguments[0], 0.3, 0.9, "inputs, as a share of the period,", number)
+        elif command == "start":
+            if arguments[0] not in ("reset", "op"):
+                raise PatternError(f"line {number}: start {arguments[0]!r} is neither 'reset' nor 'op'")
+            pattern.start = arguments[0]
         elif command == "trim":
             if not re.fullmatch(r"[0-7]", arguments[0]):
                 raise PatternError(f"line {number}: trim {arguments[0]!r} is not a code from 0 to 7")
@@ -244,8 +249,9 @@ def stimulus(pattern, flavour, flat=False):
         lines += [".ic " + " ".join(nodes[start:start + 4]) for start in range(0, BITS, 4)]
     stop = pattern.edge_ns(len(pattern.operations) - 1) + REPLICA_TAIL_NS if flavour == "replica" else pattern.stop_ns
     # The array starts from its presets and zero elsewhere: with mismatch at ss the operating point failed to
-    # converge in some samples, and the reset phase before the first edge settles every other node.
-    lines.append(f".tran 20p {stop:g}n 0 {TMAX_PS}p" + (" uic" if flavour == "array" else ""))
+    # converge in some samples, and the reset phase before the first edge settles every other node. A pattern
+    # that starts from the operating point has the lines where an idle of any length leaves them.
+    lines.append(f".tran 20p {stop:g}n 0 {TMAX_PS}p" + (" uic" if flavour == "array" and pattern.start != "op" else ""))
     return "\n".join(lines + _probes(pattern, flavour, flat)) + "\n"
 
 
@@ -255,6 +261,7 @@ def _probes(pattern, flavour, flat):
         named = {"pre": "xdut.xcore.pre", "srst": "xdut.xcore.srst", "slen": "xdut.xcore.slen", "lat": "xdut.xcore.lat"}
         named |= {f"addr{bit}": f"addr{bit}" for bit in range(4)} | {"hit": "hit"}
         named |= {f"keyq{bit}": f"xdut.keyq{bit}" for bit in range(BITS)}
+        named |= {f"match{word}": f"xdut.match{word}" for word in range(WORDS)}
         named |= {f"q{word}_{bit}": inner(f"xdut.xcore.xw{word}.xc{bit}", "q", flat) for word in pattern.written_words() for bit in range(BITS)}
     else:
         named = {"pre": "xcore.pre", "lat": "xcore.lat", "slen": "xcore.slen"}

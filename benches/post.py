@@ -11,16 +11,17 @@ BENCHES = Path(__file__).resolve().parent
 
 
 def figures(kind, folder, vdd):
-    waves = measure.read_waveforms(Path(folder) / f"{kind}.dat")
+    # The wake run is an array run from another pattern, so its stimulus writes array.dat.
+    waves = measure.read_waveforms(Path(folder) / f"{'array' if kind == 'wake' else kind}.dat")
     run = pattern.load(BENCHES / f"{kind}.pattern")
-    if kind == "array":
+    if kind in ("array", "wake"):
         return measure.array_figures(waves, run, vdd), []
     return measure.macro_figures(waves, run, vdd)
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("array", "macro"):
-        print("usage: post.py array|macro  (reads $SIGNOFF_DIR and $SIGNOFF_VDD)", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("array", "wake", "macro"):
+        print("usage: post.py array|wake|macro  (reads $SIGNOFF_DIR and $SIGNOFF_VDD)", file=sys.stderr)
         return 2
     try:
         folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])

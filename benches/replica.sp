@@ -10,7 +10,7 @@ nascam trim replica: two words with the array's searchline, sense and control lo
 .param c_ml=30f
 
 .subckt replica_core CLK RST_N SEARCHQ KEYQ0 KEYQ1 KEYQ2 KEYQ3 KEYQ4 KEYQ5 KEYQ6 KEYQ7 KEYQ8 KEYQ9 KEYQ10 KEYQ11 KEYQ12 KEYQ13 KEYQ14 KEYQ15 TRIM0 TRIM1 TRIM2 MATCH0 MATCH1 VDD VSS
-xtimer CLK RST_N SEARCHQ VSS lat pre srst slen start wlen open VDD VSS search_timer
+xtimer CLK RST_N SEARCHQ VSS lat pre srst slen start emp wlen open VDD VSS search_timer
 xdelay start TRIM0 TRIM1 TRIM2 lat VDD VSS delay_line
 cw_pre pre VSS 16f
 cw_srst srst VSS 16f
@@ -72,8 +72,8 @@ cw_slb15 slb15 VSS {10f + c_gates}
 
 * THE WORDS
 * Word 0 matches the key in full, word 1 misses it in its last bit.
-xw0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 VSS pre srst lat slen MATCH0 VDD VSS cam_word
-xw1 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 VSS pre srst lat slen MATCH1 VDD VSS cam_word
+xw0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 VSS pre srst lat slen emp MATCH0 VDD VSS cam_word
+xw1 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 VSS pre srst lat slen emp MATCH1 VDD VSS cam_word
 
 * LAT OF EVERY CODE
 * Eight copies of the delay line, one a code, started with the timer's START through one buffer and loaded by
@@ -99,46 +99,46 @@ cw_lat7 lat7 VSS 16f
 
 * SENSE LOADS
 * Fourteen more sense amplifiers load PRE, SRST, LAT and SLEN as in the core; each holds a full-match line.
-xsa2 ml2 pre srst lat slen match2 VDD VSS mlsa
+xsa2 ml2 pre srst lat slen emp match2 VDD VSS mlsa
 cl_ml2 ml2 VSS {c_ml}
 cl_match2 match2 VSS 8f
-xsa3 ml3 pre srst lat slen match3 VDD VSS mlsa
+xsa3 ml3 pre srst lat slen emp match3 VDD VSS mlsa
 cl_ml3 ml3 VSS {c_ml}
 cl_match3 match3 VSS 8f
-xsa4 ml4 pre srst lat slen match4 VDD VSS mlsa
+xsa4 ml4 pre srst lat slen emp match4 VDD VSS mlsa
 cl_ml4 ml4 VSS {c_ml}
 cl_match4 match4 VSS 8f
-xsa5 ml5 pre srst lat slen match5 VDD VSS mlsa
+xsa5 ml5 pre srst lat slen emp match5 VDD VSS mlsa
 cl_ml5 ml5 VSS {c_ml}
 cl_match5 match5 VSS 8f
-xsa6 ml6 pre srst lat slen match6 VDD VSS mlsa
+xsa6 ml6 pre srst lat slen emp match6 VDD VSS mlsa
 cl_ml6 ml6 VSS {c_ml}
 cl_match6 match6 VSS 8f
-xsa7 ml7 pre srst lat slen match7 VDD VSS mlsa
+xsa7 ml7 pre srst lat slen emp match7 VDD VSS mlsa
 cl_ml7 ml7 VSS {c_ml}
 cl_match7 match7 VSS 8f
-xsa8 ml8 pre srst lat slen match8 VDD VSS mlsa
+xsa8 ml8 pre srst lat slen emp match8 VDD VSS mlsa
 cl_ml8 ml8 VSS {c_ml}
 cl_match8 match8 VSS 8f
-xsa9 ml9 pre srst lat slen match9 VDD VSS mlsa
+xsa9 ml9 pre srst lat slen emp match9 VDD VSS mlsa
 cl_ml9 ml9 VSS {c_ml}
 cl_match9 match9 VSS 8f
-xsa10 ml10 pre srst lat slen match10 VDD VSS mlsa
+xsa10 ml10 pre srst lat slen emp match10 VDD VSS mlsa
 cl_ml10 ml10 VSS {c_ml}
 cl_match10 match10 VSS 8f
-xsa11 ml11 pre srst lat slen match11 VDD VSS mlsa
+xsa11 ml11 pre srst lat slen emp match11 VDD VSS mlsa
 cl_ml11 ml11 VSS {c_ml}
 cl_match11 match11 VSS 8f
-xsa12 ml12 pre srst lat slen match12 VDD VSS mlsa
+xsa12 ml12 pre srst lat slen emp match12 VDD VSS mlsa
 cl_ml12 ml12 VSS {c_ml}
 cl_match12 match12 VSS 8f
-xsa13 ml13 pre srst lat slen match13 VDD VSS mlsa
+xsa13 ml13 pre srst lat slen emp match13 VDD VSS mlsa
 cl_ml13 ml13 VSS {c_ml}
 cl_match13 match13 VSS 8f
-xsa14 ml14 pre srst lat slen match14 VDD VSS mlsa
+xsa14 ml14 pre srst lat slen emp match14 VDD VSS mlsa
 cl_ml14 ml14 VSS {c_ml}
 cl_match14 match14 VSS 8f
-xsa15 ml15 pre srst lat slen match15 VDD VSS mlsa
+xsa15 ml15 pre srst lat slen emp match15 VDD VSS mlsa
 cl_ml15 ml15 VSS {c_ml}
 cl_match15 match15 VSS 8f
 .ends replica_core

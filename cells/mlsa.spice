@@ -17,19 +17,20 @@ XP8 b2 VSS VSS VDD sg13_lv_pmos w=0.15u l=3u      $ matches XP3
 XN41 ref EMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ matches XN40
 XN9 ref preb ref VSS sg13_lv_nmos w=0.3u l=0.13u  $ matches XN5
 * REFERENCE LINE
-* REF runs beside ML as a dummy line of the same length, so that REF and ML see about the same
-* capacitance, PRE feedthrough and kickback: 53 um of Metal1/2 at about 0.2 fF/um
-cw_ref ref VSS 11f
+* REF carries about ML's capacitance: both lines are emptied and precharged for the same time, and a lighter
+* line runs ahead (at 11 fF REF ended 12.5 mV above a full-match ML at tt; at 17 fF 4.8 mV). ML has 11 fF of
+* wire and 32 compare junctions.
+cw_ref ref VSS 19f
 * REFERENCE PULL-DOWN
 * Two inverters stand in for the searchline driver's delay from SLEN to SL.
 XP10 sln SLEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
 XN10 sln SLEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XP11 sld sln VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ drives one replica gate
 XN11 sld sln VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* Seven compare stacks in series. A single miss empties ML well before LAT, so a half-strength
-* replica would put REF near 0 V; at a seventh of a stack's current REF sits near V_pre/2 at LAT.
-* While searching, every gate of the stack is high, as when all seven SL gates were switched; only
-* the second device switches, so sld drives one gate. r2 to r13 then rest at VSS.
+* Five compare stacks in series. A single miss empties ML well before LAT, so a half-strength
+* replica would put REF near 0 V; at a fifth of a stack's current into REF's heavier line REF sits near
+* V_pre/2 at LAT. While searching, every gate of the stack is high, as when all five SL gates were switched;
+* only the second device switches, so sld drives one gate. r2 to r9 then rest at VSS.
 XR1 ref VDD r1 VSS sg13_lv_nmos w=0.15u l=0.13u  $ data device, gate high
 XR2 r1 sld r2 VSS sg13_lv_nmos w=0.15u l=0.13u   $ SL device
 XR3 r2 VDD r3 VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -39,11 +40,7 @@ XR6 r5 VDD r6 VSS sg13_lv_nmos w=0.15u l=0.13u
 XR7 r6 VDD r7 VSS sg13_lv_nmos w=0.15u l=0.13u
 XR8 r7 VDD r8 VSS sg13_lv_nmos w=0.15u l=0.13u
 XR9 r8 VDD r9 VSS sg13_lv_nmos w=0.15u l=0.13u
-XR10 r9 VDD r10 VSS sg13_lv_nmos w=0.15u l=0.13u
-XR11 r10 VDD r11 VSS sg13_lv_nmos w=0.15u l=0.13u
-XR12 r11 VDD r12 VSS sg13_lv_nmos w=0.15u l=0.13u
-XR13 r12 VDD r13 VSS sg13_lv_nmos w=0.15u l=0.13u
-XR14 r13 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XR10 r9 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * SENSE AMPLIFIER, STAGE 1
 * PMOS inputs: ML is 0.45 V at ss, under an NMOS threshold. While LAT is high dm and dr charge
 * from 0 V, the side with the lower input faster. A strong tail let both inputs run as free current

@@ -146,10 +146,10 @@ def window(waveform, start, stop, step=2e-12):
     return times, np.interp(times, *waveform)
 
 
-def word_line(name, sl, slb, pre, srst, lat, slen, match):
+def word_line(name, sl, slb, pre, srst, lat, slen, emp, match):
     """A cam_word with its write port at rest: bitlines held, wordline low."""
     return (f"{name} {' '.join(['0'] * 16)} {' '.join(['vdd'] * 16)} {' '.join(sl)} {' '.join(slb)} 0 "
-            f"{pre} {srst} {lat} {slen} {match} vdd 0 cam_word")
+            f"{pre} {srst} {lat} {slen} {emp} {match} vdd 0 cam_word")
 
 
 def stored(name, data):
@@ -187,7 +187,7 @@ def loads_deck(search):
         body.append(f"v_{pin} {pin} 0 pwl(0 {start} {at}n {start} {at + pattern.EDGE_PS / 1000}n {end})")
     sl = ["sl0"] + ["0"] * (pattern.BITS - 1)
     slb = ["slb0"] + ["0"] * (pattern.BITS - 1)
-    body += [word_line("xw", sl, slb, "pre", "srst", "lat", "slen", "match"), "xl_match match_b match vdd 0 sg13g2_inv_1"]
+    body += [word_line("xw", sl, slb, "pre", "srst", "lat", "slen", "0", "match"), "xl_match match_b match vdd 0 sg13g2_inv_1"]
     # cell 0 holds a 1, so SLB0 opens its stack as a miss would and SL0 meets a stack held off
     body += stored("xw", search.miss_data | 1)
     body.append(CONTROL.format("tran 2p 2n 0 10p\nwrdata loads.dat " + " ".join(f"i(v_{pin})" for pin in times)))
@@ -223,7 +223,7 @@ def timing_deck(search, gate, pins, loads, code_values, vdd):
             "xb_rst_n rst_n in_rst_n vdrv 0 sg13g2_buf_2",
             "v_searchq in_searchq 0 {vdd}", "xb_searchq searchq in_searchq vdrv 0 sg13g2_buf_2",
             "v_trim0 trim0 0 0", "v_trim1 trim1 0 0", "v_trim2 trim2 0 0",
-            "xtimer clk rst_n searchq 0 lat pre srst slen start wlen open vdd 0 search_timer",
+            "xtimer clk rst_n searchq 0 lat pre srst slen start emp wlen open vdd 0 search_timer",
             "xdelay start trim0 trim1 trim2 lat vdd 0 delay_line",
             f"c_open open 0 {load(loads, 'cl_open'):.4g}", f"c_wlen wlen 0 {load(loads, 'cl_wlen'):.4g}"]
     for pin in ("pre", "srst", "lat", "slen"):
@@ -233,7 +233,7 @@ def timing_deck(search, gate, pins, loads, code_values, vdd):
         body.append(f"xsl{b} {'vdd' if (key >> b) & 1 else 0} slen sl{b} slb{b} vdd 0 sl_driver")
         rest = column if b == bit else column + pattern.WORDS * cell
         body += [f"c_sl{b} sl{b} 0 {rest:.4g}", f"c_slb{b} slb{b} 0 {rest:.4g}"]
-    body += ["xsa ml pre srst lat slen match vdd 0 mlsa", "xl_match match_b match vdd 0 sg13g2_inv_1",
+    body += ["xsa ml pre srst lat slen emp match vdd 0 mlsa", "xl_match match_b match vdd 0 sg13g2_inv_1",
              f"c_ml ml 0 {load(loads, 'cw_ml'):.4g}"]
     for word, data in sorted(search.words.items()):
         one = (data >> bit) & 1
@@ -255,7 +255,7 @@ def precharge_deck(search, replay):
     """
     sl, slb = searchlines(search.key, lambda name: "rise", "0")
     body = [f"v_pre_f pre_f 0 pwl({replay['pre']})", f"v_rise rise 0 pwl({replay['line']})",
-            word_line("xf", sl, slb, "pre_f", "0", "0", "0", "match_f")]
+            word_line("xf", sl, slb, "pre_f", "0", "0", "0", "0", "match_f")]
     body += stored("xf", search.full_data)
     probes = "v(xf.ml) v(xf.xsa.ref) v(pre_f) v(rise)"
     control = ["op", "print v(xf.ml) v(xf.xsa.ref)", f"tran 2p {replay['stop'] * 1e9:.4f}n 0 10p", f"wrdata precharge.dat {probes}"]
@@ -269,7 +269,7 @@ def triangle(top):
 def full_deck(search, vdd):
     """A full match searched, its ML forced: leakage against the line's voltage, then a triangle for C_ML."""
     sl, slb = searchlines(search.key, lambda name: "vdd", "0")
-    body = [word_line("xd", sl, slb, "0", "0", "0", "0", "match_d"),
+    body = [word_line("xd", sl, slb, "0", "0", "0", "0", "0", "match_d"),
             f"v_mld xd.ml 0 dc 0 {triangle(vdd)}"]
     body += stored("xd", search.full_data)
     control = [f"dc v_mld 0 {vdd} {vdd / LINE_POINTS}", "wrdata full.dat i(v_mld)",
@@ -280,7 +280,7 @@ def full_deck(search, vdd):
 def miss_deck(search, vdd):
     """A single miss, its ML forced, against the line's voltage and its missing bit's searchline."""
     sl, slb = searchlines(search.key, lambda name: "g_miss" if name == search.line else "vdd", "0")
-    body = [word_line("xm", sl, slb, "0", "0", "0", "0", "match_m"),
+    body = [word_line("xm", sl, slb, "0", "0", "0", "0", "0", "match_m"),
             "v_mlm xm.ml 0 dc 0", "v_miss g_miss 0 dc 0"]
     body += stored("xm", search.miss_data)
     control = [f"dc v_mlm 0 {vdd} {vdd / LINE_POINTS} v_miss 0 {vdd} {vdd / GATE_POINTS}", "wrdata miss.dat i(v_mlm) v(g_miss)"]
@@ -290,7 +290,7 @@ def miss_deck(search, vdd):
 def replica_deck(gate, vdd):
     """A sense amplifier with REF forced: the replica's current against REF and its gate, then a triangle with
     the replica off for C_REF."""
-    body = ["xr 0 0 0 0 0 match_r vdd 0 mlsa",
+    body = ["xr 0 0 0 0 0 0 match_r vdd 0 mlsa",
             f"v_refd xr.ref 0 dc 0 {triangle(vdd)}", f"v_gate xr.{gate} 0 dc 0"]
     control = [f"dc v_refd 0 {vdd} {vdd / LINE_POINTS} v_gate 0 {vdd} {vdd / GATE_POINTS}",
                f"wrdata replica.dat i(v_refd) v(xr.{gate})", "alter v_gate dc = 0",
@@ -301,7 +301,7 @@ def replica_deck(gate, vdd):
 def replica_step_deck(gate, replay, v_hold):
     """A sense amplifier with REF held at v_hold while its replica's gate rises as in the timing deck: the
     current above the DC table is what the replica's inner nodes take as they charge."""
-    body = ["xh 0 0 0 0 0 match_h vdd 0 mlsa", f"v_hold xh.ref 0 {v_hold:.5f}",
+    body = ["xh 0 0 0 0 0 0 match_h vdd 0 mlsa", f"v_hold xh.ref 0 {v_hold:.5f}",
             f"v_gate xh.{gate} 0 pwl({replay['gate']})"]
     control = [f"tran 2p {replay['gate_stop'] * 1e9:.4f}n 0 10p", f"wrdata step.dat i(v_hold) v(xh.{gate})"]
     return "\n".join(body + [f".save i(v_hold) v(xh.{gate})", CONTROL.format("\n".join(control))])
@@ -312,8 +312,8 @@ def mismatch_deck(gate, v_ref, v_ml):
     the replica on (its current), and compare stacks with ML held at v_ml and both gates high (their current)."""
     body = []
     for copy in range(SAMPLES):
-        body += [f"xa{copy} mla{copy} vdd 0 0 0 ma{copy} vdd 0 mlsa",
-                 f"xb{copy} mlb{copy} 0 0 0 vdd mb{copy} vdd 0 mlsa",
+        body += [f"xa{copy} mla{copy} vdd 0 0 0 0 ma{copy} vdd 0 mlsa",
+                 f"xb{copy} mlb{copy} 0 0 0 vdd 0 mb{copy} vdd 0 mlsa",
                  f"v_mlb{copy} mlb{copy} 0 {v_ref:.5f}", f"v_refb{copy} xb{copy}.ref 0 {v_ref:.5f}",
                  f"xs{copy} 0 0 0 0 vdd mls{copy} vdd 0 cam_cell", f"v_mls{copy} mls{copy} 0 {v_ml:.5f}",
                  f"v_qs{copy} xs{copy}.q 0 {{vdd}}", f"v_qbs{copy} xs{copy}.qb 0 0"]
@@ -330,7 +330,7 @@ def latch_deck(v_cm, vdd, drains):
             f"v_in_lat in_lat 0 pwl(0 0 0.35n 0 {0.35 + edge}n {{vdd}})", "xb_lat lat in_lat vdrv 0 sg13g2_buf_8"]
     saves = ["v(lat)"]
     for copy in range(SAMPLES):
-        body += [f"x{copy} ml{copy} 0 srst lat 0 m{copy} vdd 0 mlsa", f"xl{copy} mb{copy} m{copy} vdd 0 sg13g2_inv_1",
+        body += [f"x{copy} ml{copy} 0 srst lat 0 0 m{copy} vdd 0 mlsa", f"xl{copy} mb{copy} m{copy} vdd 0 sg13g2_inv_1",
                  f"v_ml{copy} ml{copy} 0 {v_cm:.5f}", f"v_ref{copy} x{copy}.ref 0 {v_cm:.5f}"]
         saves += [f"v(m{copy})", f"v(x{copy}.{drains[0]})", f"v(x{copy}.{drains[1]})"]
     control = [f"let d{c} = 0" for c in range(SAMPLES)] + [f"let s = {OFFSET_RANGE / 2}", f"repeat {BISECTIONS}", "tran 2p 1.3n 0 10p"]
@@ -347,7 +347,7 @@ def noise_deck(v_cm, v_hold, drains):
     """The sense amplifier integrating: LAT high, ML and REF at v_cm, its integrating nodes held at v_hold by
     sources whose currents, differenced by a noiseless transresistance, are the output of .noise."""
     body = ["v_lat lat 0 {vdd}", f"v_in ml 0 dc {v_cm:.5f} ac 1", f"v_ref xs.ref 0 {v_cm:.5f}",
-            "xs ml 0 0 lat 0 match vdd 0 mlsa",
+            "xs ml 0 0 lat 0 0 match vdd 0 mlsa",
             f"v_sm xs.{drains[0]} hm 0", f"v_sr xs.{drains[1]} hr 0", f"v_hm hm 0 {v_hold:.5f}", f"v_hr hr 0 {v_hold:.5f}",
             "h_out out 0 poly(2) v_sm v_sr 0 1e4 -1e4"]
     control = ["op", "noise v(out) v_in dec 20 1e5 1e12", "setplot noise1", "wrdata noise.dat inoise_spectrum"]

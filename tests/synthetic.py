@@ -67,9 +67,12 @@ def array_waves(run, vdd, full=0.6, miss=0.3, ref=0.45, droop=0.01, lat_ns=1.2, 
     return waves
 
 
-def macro_waves(run, vdd, valid_ns=None, wrong_search=None, srst_late=False, stored_wrong=None, clear_ns=None, blocks=None):
+def macro_waves(run, vdd, valid_ns=None, wrong_search=None, srst_late=False, stored_wrong=None, clear_ns=None, blocks=None,
+                held_match=None):
     """A whole-macro run whose outputs clear clear_ns[i] (default 0.5 ns) and settle valid_ns[i] (default 2.0 ns)
-    after search i's edge. blocks: {name: supply current} of block supplies, which also make up the total."""
+    after search i's edge. blocks: {name: supply current} of block supplies, which also make up the total.
+    Each matching word's MATCH rises with the outputs and falls 0.2 ns after the next edge, before SRST falls;
+    held_match = (i, word) keeps that word's MATCH at half the supply through search i's SRST."""
     time = grid(run)
     waves = {"time": time, "clk": clock(run, time, vdd), "supply": np.full_like(time, -1e-3)}
     for name, current in (blocks or {}).items():
@@ -97,6 +100,18 @@ def macro_waves(run, vdd, valid_ns=None, wrong_search=None, srst_late=False, sto
             keys[bit].append((edge - run.period_ns * 0.5e-9, (key >> bit) & 1))
     for name, changes in outputs.items():
         waves[name] = steps(time, changes, 0, vdd)
+    contents = run.contents()
+    for word in range(patterns.WORDS):
+        changes = []
+        for number, (index, key, _, _) in enumerate(expected):
+            edge = run.edge_ns(index) * 1e-9
+            fall = edge + (0.6 if held_match == (number, word) else 0.2) * 1e-9
+            changes += [(fall, 0), (edge + (valid_ns[number] if valid_ns else 2.0) * 1e-9, int(contents[index][word] == key))]
+        waves[f"match{word}"] = steps(time, changes, 0, vdd)
+        if held_match and held_match[1] == word:
+            edge = run.edge_ns(expected[held_match[0]][0]) * 1e-9
+            window = (time >= edge + 0.2e-9) & (time < edge + 0.6e-9)
+            waves[f"match{word}"] = np.where(window, vdd / 2, waves[f"match{word}"])
     for name, changes in (("pre", pre), ("srst", srst), ("slen", slen), ("lat", lat)):
         waves[name] = steps(time, changes, 1 if name == "pre" else 0, vdd)
     for bit, changes in keys.items():

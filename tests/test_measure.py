@@ -142,6 +142,16 @@ def test_array_margin_sign(array_pattern):
     assert figures["margin_mv"] == pytest.approx(-200, abs=1)
 
 
+def test_wake_measures_its_first_search():
+    # From the operating point the only search is measured: words 2 5 8 11 14 match, 0 3 6 9 12 15 miss once.
+    run = pattern.load(ROOT / "benches" / "wake.pattern")
+    figures = measure.array_figures(synthetic.array_waves(run, VDD, levels={5: 0.58}), run, VDD)
+    assert figures["errors"] == 0
+    assert figures["margin_mv"] == pytest.approx(270, abs=1)
+    assert figures["dist_full_mv"] == pytest.approx(120, abs=1)
+    assert figures["vpre_spread_mv"] == pytest.approx(20, abs=1)
+
+
 def test_array_missing_signal_fails(array_pattern):
     waves = synthetic.array_waves(array_pattern, VDD)
     del waves["ref7"]
@@ -206,6 +216,28 @@ def test_macro_output_hold_is_the_earliest_change(macro_pattern, clear):
     waves = synthetic.macro_waves(macro_pattern, VDD, clear_ns=clear)
     figures, _ = measure.macro_figures(waves, macro_pattern, VDD)
     assert figures["t_hold_ns"] == pytest.approx(0.8 if clear[0] == 0.3 else 0.3, abs=0.03)
+
+
+def test_macro_match_cleared_by_srst(macro_pattern):
+    figures, _ = measure.macro_figures(synthetic.macro_waves(macro_pattern, VDD), macro_pattern, VDD)
+    assert figures["clear_errors"] == 0
+    assert figures["match_clear_mv"] == pytest.approx(0, abs=1)
+
+
+@pytest.mark.parametrize("held", [(4, 0), (1, 13)])
+def test_macro_match_held_through_srst(macro_pattern, held):
+    # A MATCH left at half the supply when SRST falls, in the last search or in an early one.
+    waves = synthetic.macro_waves(macro_pattern, VDD, held_match=held)
+    figures, _ = measure.macro_figures(waves, macro_pattern, VDD)
+    assert figures["clear_errors"] == 1
+    assert figures["match_clear_mv"] == pytest.approx(600, abs=5)
+
+
+def test_macro_missing_match_fails(macro_pattern):
+    waves = synthetic.macro_waves(macro_pattern, VDD)
+    del waves["match7"]
+    with pytest.raises(measure.WaveformError):
+        measure.macro_figures(waves, macro_pattern, VDD)
 
 
 def test_write_figures_rejects_nan(capsys):

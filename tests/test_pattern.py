@@ -49,12 +49,28 @@ def test_malformed_pattern_fails(name, words):
         pattern.load(CASES / name)
 
 
-@pytest.mark.parametrize("flavour", ["macro", "array", "replica"])
-def test_committed_stimulus_is_current(flavour, tmp_path):
-    source = ROOT / "benches" / f"{flavour}.pattern"
+@pytest.mark.parametrize("bench,flavour", [("macro", "macro"), ("array", "array"), ("replica", "replica"), ("wake", "array")])
+def test_committed_stimulus_is_current(bench, flavour, tmp_path):
+    source = ROOT / "benches" / f"{bench}.pattern"
     out = tmp_path / "stimulus.inc"
     subprocess.run([sys.executable, "pattern.py", source.name, flavour, str(out)], check=True, cwd=ROOT / "benches")
-    assert out.read_text() == (ROOT / "benches" / f"{flavour}_stimulus.inc").read_text()
+    assert out.read_text() == (ROOT / "benches" / f"{bench}_stimulus.inc").read_text()
+
+
+def test_start_from_the_operating_point():
+    presets = "\n".join(f"preset {word} 0000" for word in range(16))
+    from_op, from_reset = (pattern.parse(f"start {start}\n{presets}\nsearch 0000\n") for start in ("op", "reset"))
+    assert from_op.start == "op" and from_reset.start == "reset"
+    assert " uic" not in pattern.stimulus(from_op, "array")
+    assert " uic" in pattern.stimulus(from_reset, "array")
+
+
+@pytest.mark.parametrize("text,words", [("start idle", "neither 'reset' nor 'op'"), ("start", "takes 1"),
+                                        ("search 0000\nstart op", "before the first operation")])
+def test_malformed_start_fails(text, words):
+    presets = "\n".join(f"preset {word} 0000" for word in range(16))
+    with pytest.raises(pattern.PatternError, match=words):
+        pattern.parse(f"{presets}\n{text}\nsearch 0000\n")
 
 
 def test_pwl_edges():

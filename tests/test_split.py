@@ -13,7 +13,7 @@ def test_committed_copy_is_current():
 
 def test_every_block_gets_its_supply():
     text = split.generate()
-    assert "xtimer CLK RST_N SEARCHQ WEQ lat pre srst slen start WLEN OPEN vdd_timer VSS search_timer" in text
+    assert "xtimer CLK RST_N SEARCHQ WEQ lat pre srst slen start emp WLEN OPEN vdd_timer VSS search_timer" in text
     assert text.count(" vdd_sl VSS sl_driver") == 16
     assert text.count(" vdd_word VSS cam_word") == 16
     assert "nascam_core_split\n" in text or " nascam_core_split" in text

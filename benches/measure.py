@@ -217,7 +217,7 @@ def macro_figures(waves, pattern, vdd, supply="supply"):
     """Output errors, search time, output hold time, energy and edge spacings of a whole-macro run.
 
     The hold time is the earliest change of any output after a search edge; the search time the latest.
-    Every MATCH must be below a quarter of the supply when SRST falls: clear_errors counts those that are not.
+    Every MATCH must be cleared below a quarter of the supply when LAT rises: clear_errors counts those that are not.
     Energy is taken over one period from the marked search's edge, from the supply and from every supply_<block>.
 
     errors counts wrong ADDR or HIT after reset and 4 ns after every search edge, and every stored bit of a
@@ -258,11 +258,11 @@ def macro_figures(waves, pattern, vdd, supply="supply"):
                      f"valid {1e9 * times[-1]:.3f} ns{'  WRONG' if wrong else ''}")
         pre_fall = first_crossing(time, signal(waves, "pre"), half, "fall", edge - period / 4, edge + period / 2, "PRE")
         srst_fall = first_crossing(time, signal(waves, "srst"), half, "fall", edge, edge + period / 2, "SRST")
-        held = [value_at(time, signal(waves, f"match{word}"), srst_fall) for word in range(WORDS)]
-        cleared.append(max(held))
-        uncleared += sum(level > vdd / 4 for level in held)
         slen_rise = first_crossing(time, signal(waves, "slen"), half, "rise", edge, edge + period / 2, "SLEN")
         lat_rise = first_crossing(time, signal(waves, "lat"), half, "rise", edge, edge + period, "LAT")
+        held = [value_at(time, signal(waves, f"match{word}"), lat_rise) for word in range(WORDS)]
+        cleared.append(max(held))
+        uncleared += sum(level > vdd / 4 for level in held)
         lat_fall = first_crossing(time, signal(waves, "lat"), half, "fall", lat_rise, edge + period, "LAT")
         slen_fall = first_crossing(time, signal(waves, "slen"), half, "fall", slen_rise, edge + period, "SLEN")
         pre_rise = first_crossing(time, signal(waves, "pre"), half, "rise", lat_fall - 0.5e-9, edge + period, "PRE")

@@ -85,11 +85,14 @@ XP37 om dr om VDD sg13_lv_pmos w=0.5u l=0.13u       $ kick dummy: half of XP27
 * OUTPUT LATCH
 * MATCH = not(orr and b), b = not(om and MATCH). om and orr each drive one equal gate with its NMOS
 * at VSS: unequal loads here gave 60 mV of offset.
-* SRST clears MATCH while LAT is low (orr high); the timer never raises both. XP38 cuts the hold device
-* while SRST is high: against the hold alone SRST dipped MATCH only to 0.47 V at ss, -40 C, and b kept it set.
+* MATCH is cleared while SLEN is high and LAT still low, from the searchlines' rise until the amplifier fires,
+* and by SRST in reset. SRST's pulse alone, self-timed and 0.89 V high at ss, -40 C, dipped a set MATCH only to
+* 0.47 V, and the hold device restored it.
 XP30 MATCH orr VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives one gate and 5 fF
-XP31 MATCH b h VDD sg13_lv_pmos w=0.15u l=0.13u    $ hold, weak
-XP38 h SRST VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ hold cut during SRST
+XP31 MATCH b h VDD sg13_lv_pmos w=0.15u l=0.13u    $ hold, weak: SRST overrides it
+XP38 h SLEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ hold cut while searching: orr drives a match
+XN35 MATCH SLEN c1 VSS sg13_lv_nmos w=0.3u l=0.13u $ search clear
+XN36 c1 latb VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ search clear, off once LAT rises
 XN30 m1 orr VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XN31 MATCH b m1 VSS sg13_lv_nmos w=0.3u l=0.13u
 XN33 MATCH SRST VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ clear, 8 times XP31

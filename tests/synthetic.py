@@ -71,8 +71,8 @@ def macro_waves(run, vdd, valid_ns=None, wrong_search=None, srst_late=False, sto
                 held_match=None):
     """A whole-macro run whose outputs clear clear_ns[i] (default 0.5 ns) and settle valid_ns[i] (default 2.0 ns)
     after search i's edge. blocks: {name: supply current} of block supplies, which also make up the total.
-    Each matching word's MATCH rises with the outputs and falls 0.2 ns after the next edge, before SRST falls;
-    held_match = (i, word) keeps that word's MATCH at half the supply through search i's SRST."""
+    Each matching word's MATCH rises with the outputs and falls 0.2 ns after the next edge, before LAT rises;
+    held_match = (i, word) keeps that word's MATCH at half the supply until after search i's LAT has risen."""
     time = grid(run)
     waves = {"time": time, "clk": clock(run, time, vdd), "supply": np.full_like(time, -1e-3)}
     for name, current in (blocks or {}).items():
@@ -105,12 +105,12 @@ def macro_waves(run, vdd, valid_ns=None, wrong_search=None, srst_late=False, sto
         changes = []
         for number, (index, key, _, _) in enumerate(expected):
             edge = run.edge_ns(index) * 1e-9
-            fall = edge + (0.6 if held_match == (number, word) else 0.2) * 1e-9
+            fall = edge + (1.4 if held_match == (number, word) else 0.2) * 1e-9
             changes += [(fall, 0), (edge + (valid_ns[number] if valid_ns else 2.0) * 1e-9, int(contents[index][word] == key))]
         waves[f"match{word}"] = steps(time, changes, 0, vdd)
         if held_match and held_match[1] == word:
             edge = run.edge_ns(expected[held_match[0]][0]) * 1e-9
-            window = (time >= edge + 0.2e-9) & (time < edge + 0.6e-9)
+            window = (time >= edge + 0.2e-9) & (time < edge + 1.4e-9)
             waves[f"match{word}"] = np.where(window, vdd / 2, waves[f"match{word}"])
     for name, changes in (("pre", pre), ("srst", srst), ("slen", slen), ("lat", lat)):
         waves[name] = steps(time, changes, 1 if name == "pre" else 0, vdd)

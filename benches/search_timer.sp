@@ -36,7 +36,7 @@ cw_open open VSS 20f
 
 * DEVICES UNDER TEST
 * The timer has its own supply VDDT, so its energy is read alone.
-xtimer clk rst_n searchq weq lat pre srst slen start wlen open vddt VSS search_timer
+xtimer clk rst_n searchq weq lat pre srst slen start emp wlen open vddt VSS search_timer
 xdelay start trim0 trim1 trim2 lat VDD VSS delay_line
 
 * CONTROL WIRES
@@ -45,6 +45,7 @@ cw_pre pre VSS 16f
 cw_srst srst VSS 16f
 cw_slen slen VSS 16f
 cw_lat lat VSS 16f
+cw_emp emp VSS 20f
 
 * SEARCHLINE DRIVERS
 * All 16, each on its 25 fF column. Driver 0's SL is measured; with its key high it follows SLEN.
@@ -98,109 +99,118 @@ csl15 sl15 VSS 25f
 cslb15 slb15 VSS 25f
 
 * SENSE AMPLIFIERS
-* All 16 on PRE, SRST, LAT and SLEN. Each matchline is its wire and 16 cells, about 28 fF; words 1 to 15
+* All 16 on PRE, SRST, LAT, SLEN and EMP (two emptying gates each, 32 on EMP). Each matchline is its wire and
+* 16 cells, about 28 fF; words 1 to 15
 * miss through one compare stack on SL, word 0 matches. Each MATCH sees an encoder gate and its wire.
-xsa0 ml0 pre srst lat slen match0 VDD VSS mlsa
+xsa0 ml0 pre srst lat slen emp match0 VDD VSS mlsa
 cml0 ml0 VSS 28f
 xenc0 matchb0 match0 VDD VSS sg13g2_inv_1
 cmatch0 match0 VSS 8f
-xsa1 ml1 pre srst lat slen match1 VDD VSS mlsa
+xsa1 ml1 pre srst lat slen emp match1 VDD VSS mlsa
 cml1 ml1 VSS 28f
 xmc1 ml1 VDD mc1 VSS sg13_lv_nmos w=0.15u l=0.13u
 xms1 mc1 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xenc1 matchb1 match1 VDD VSS sg13g2_inv_1
 cmatch1 match1 VSS 8f
-xsa2 ml2 pre srst lat slen match2 VDD VSS mlsa
+xsa2 ml2 pre srst lat slen emp match2 VDD VSS mlsa
 cml2 ml2 VSS 28f
 xmc2 ml2 VDD mc2 VSS sg13_lv_nmos w=0.15u l=0.13u
 xms2 mc2 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xenc2 matchb2 match2 VDD VSS sg13g2_inv_1
 cmatch2 match2 VSS 8f
-xsa3 ml3 pre srst lat slen match3 VDD VSS mlsa
+xsa3 ml3 pre srst lat slen emp match3 VDD VSS mlsa
 cml3 ml3 VSS 28f
 xmc3 ml3 VDD mc3 VSS sg13_lv_nmos w=0.15u l=0.13u
 xms3 mc3 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xenc3 matchb3 match3 VDD VSS sg13g2_inv_1
 cmatch3 match3 VSS 8f
-xsa4 ml4 pre srst lat slen match4 VDD VSS mlsa
+xsa4 ml4 pre srst lat slen emp match4 VDD VSS mlsa
 cml4 ml4 VSS 28f
 xmc4 ml4 VDD mc4 VSS sg13_lv_nmos w=0.15u l=0.13u
 xms4 mc4 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xenc4 matchb4 match4 VDD VSS sg13g2_inv_1
 cmatch4 match4 VSS 8f
-xsa5 ml5 pre srst lat slen match5 VDD VSS mlsa
+xsa5 ml5 pre srst lat slen emp match5 VDD VSS mlsa
 cml5 ml5 VSS 28f
 xmc5 ml5 VDD mc5 VSS sg13_lv_nmos w=0.15u l=0.13u
 xms5 mc5 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xenc5 matchb5 match5 VDD VSS sg13g2_inv_1
 cmatch5 match5 VSS 8f
-xsa6 ml6 pre srst lat slen match6 VDD VSS mlsa
+xsa6 ml6 pre srst lat slen emp match6 VDD VSS mlsa
 cml6 ml6 VSS 28f
 xmc6 ml6 VDD mc6 VSS sg13_lv_nmos w=0.15u l=0.13u
 xms6 mc6 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xenc6 matchb6 match6 VDD VSS sg13g2_inv_1
 cmatch6 match6 VSS 8f
-xsa7 ml7 pre srst lat slen match7 VDD VSS mlsa
+xsa7 ml7 pre srst lat slen emp match7 VDD VSS mlsa
 cml7 ml7 VSS 28f
 xmc7 ml7 VDD mc7 VSS sg13_lv_nmos w=0.15u l=0.13u
 xms7 mc7 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xenc7 matchb7 match7 VDD VSS sg13g2_inv_1
 cmatch7 match7 VSS 8f
-xsa8 ml8 pre srst lat slen match8 VDD VSS mlsa
+xsa8 ml8 pre srst lat slen emp match8 VDD VSS mlsa
 cml8 ml8 VSS 28f
 xmc8 ml8 VDD mc8 VSS sg13_lv_nmos w=0.15u l=0.13u
 xms8 mc8 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xenc8 matchb8 match8 VDD VSS sg13g2_inv_1
 cmatch8 match8 VSS 8f
-xsa9 ml9 pre srst lat slen match9 VDD VSS mlsa
+xsa9 ml9 pre srst lat slen emp match9 VDD VSS mlsa
 cml9 ml9 VSS 28f
 xmc9 ml9 VDD mc9 VSS sg13_lv_nmos w=0.15u l=0.13u
 xms9 mc9 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xenc9 matchb9 match9 VDD VSS sg13g2_inv_1
 cmatch9 match9 VSS 8f
-xsa10 ml10 pre srst lat slen match10 VDD VSS mlsa
+xsa10 ml10 pre srst lat slen emp match10 VDD VSS mlsa
 cml10 ml10 VSS 28f
 xmc10 ml10 VDD mc10 VSS sg13_lv_nmos w=0.15u l=0.13u
 xms10 mc10 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xenc10 matchb10 match10 VDD VSS sg13g2_inv_1
 cmatch10 match10 VSS 8f
-xsa11 ml11 pre srst lat slen match11 VDD VSS mlsa
+xsa11 ml11 pre srst lat slen emp match11 VDD VSS mlsa
 cml11 ml11 VSS 28f
 xmc11 ml11 VDD mc11 VSS sg13_lv_nmos w=0.15u l=0.13u
 xms11 mc11 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xenc11 matchb11 match11 VDD VSS sg13g2_inv_1
 cmatch11 match11 VSS 8f
-xsa12 ml12 pre srst lat slen match12 VDD VSS mlsa
+xsa12 ml12 pre srst lat slen emp match12 VDD VSS mlsa
 cml12 ml12 VSS 28f
 xmc12 ml12 VDD mc12 VSS sg13_lv_nmos w=0.15u l=0.13u
 xms12 mc12 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xenc12 matchb12 match12 VDD VSS sg13g2_inv_1
 cmatch12 match12 VSS 8f
-xsa13 ml13 pre srst lat slen match13 VDD VSS mlsa
+xsa13 ml13 pre srst lat slen emp match13 VDD VSS mlsa
 cml13 ml13 VSS 28f
 xmc13 ml13 VDD mc13 VSS sg13_lv_nmos w=0.15u l=0.13u
 xms13 mc13 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xenc13 matchb13 match13 VDD VSS sg13g2_inv_1
 cmatch13 match13 VSS 8f
-xsa14 ml14 pre srst lat slen match14 VDD VSS mlsa
+xsa14 ml14 pre srst lat slen emp match14 VDD VSS mlsa
 cml14 ml14 VSS 28f
 xmc14 ml14 VDD mc14 VSS sg13_lv_nmos w=0.15u l=0.13u
 xms14 mc14 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xenc14 matchb14 match14 VDD VSS sg13g2_inv_1
 cmatch14 match14 VSS 8f
-xsa15 ml15 pre srst lat slen match15 VDD VSS mlsa
+xsa15 ml15 pre srst lat slen emp match15 VDD VSS mlsa
 cml15 ml15 VSS 28f
 xmc15 ml15 VDD mc15 VSS sg13_lv_nmos w=0.15u l=0.13u
 xms15 mc15 sl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xenc15 matchb15 match15 VDD VSS sg13g2_inv_1
 cmatch15 match15 VSS 8f
 
+* MODEL LINE
+* The heaviest line the emptying pulse must clear: 40 fF behind a 1/0.13 um precharge device on PRE and a
+* 0.3/0.13 um emptying device on EMP (the 33rd gate on EMP). It is precharged in reset and nothing else pulls
+* it down, so each search empties it from the full precharged level, as a full-match line.
+xmlpre VDD pre mline VSS sg13_lv_nmos w=1u l=0.13u
+xmlemp mline emp VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+cmline mline VSS 40f
+
 * WRITE ENABLE
 * One cell input and wire.
 cwlen wlen VSS 10f
 xiwlen wlenb wlen VDD VSS sg13g2_inv_1
 
-.save i(VCLKI) v(clk) v(rst_n) v(searchq) v(weq) v(pre) v(srst) v(slen) v(start) v(lat) v(wlen) v(open) v(sl) v(xtimer.done) v(VDD) i(VDDT)
+.save i(VCLKI) v(clk) v(rst_n) v(searchq) v(weq) v(pre) v(srst) v(slen) v(start) v(lat) v(wlen) v(open) v(sl) v(xtimer.done) v(emp) v(mline) v(VDD) i(VDDT)
 .tran 5p 36n
 
 .control
@@ -387,6 +397,64 @@ let s3_rf = s3_openh + 0.1e-9
 meas tran s3_re max v(slen) from=$&s3_rf to=31.9n
 meas tran s3_rp min v(pre) from=$&s3_rf to=31.9n
 let retrigger_3 = max(s3_re, vsup - s3_rp)
+* EMPTYING PULSE
+* EMP rises after LAT has fallen through half the supply, and is under an NMOS threshold (0.3 V, below the
+* kit's 0.43 V least threshold) before PRE passes the same level, so the emptying and precharge devices
+* never conduct together. The model line's level where PRE starts to rise is where its precharge starts.
+let vt = 0.3
+meas tran emax_reset max v(emp) from=1n to=10.4n
+meas tran emax_write max v(emp) from=11.5n to=16.5n
+meas tran emax_idle max v(emp) from=31.5n to=36n
+let emp_reset_mv = 1000 * emax_reset
+let emp_write_mv = 1000 * emax_write
+let emp_idle_mv = 1000 * emax_idle
+meas tran s1_empon when v(emp)=$&vt rise=1 td=16.5n
+meas tran s1_empoff when v(emp)=$&vt fall=1 td=16.5n
+meas tran s1_preon when v(pre)=$&vt rise=1 td=16.5n
+meas tran s1_empmax max v(emp) from=16.5n to=21.5n
+meas tran s1_mlpk find v(mline) at=$&s1_latl
+meas tran s1_mlstart find v(mline) at=$&s1_preon
+meas tran s1_mlend find v(mline) at=$&s2_prel
+meas tran s2_empon when v(emp)=$&vt rise=1 td=21.5n
+meas tran s2_empoff when v(emp)=$&vt fall=1 td=21.5n
+meas tran s2_preon when v(pre)=$&vt rise=1 td=21.5n
+meas tran s2_empmax max v(emp) from=21.5n to=26.5n
+meas tran s2_mlpk find v(mline) at=$&s2_latl
+meas tran s2_mlstart find v(mline) at=$&s2_preon
+meas tran s2_mlend find v(mline) at=$&s3_prel
+meas tran s3_empon when v(emp)=$&vt rise=1 td=26.5n
+meas tran s3_empoff when v(emp)=$&vt fall=1 td=26.5n
+meas tran s3_preon when v(pre)=$&vt rise=1 td=26.5n
+meas tran s3_empmax max v(emp) from=26.5n to=31.5n
+meas tran s3_mlpk find v(mline) at=$&s3_latl
+meas tran s3_mlstart find v(mline) at=$&s3_preon
+meas tran e4 when v(clk)=$&vh rise=1 td=31.5n
+let s3_next = e4 + s3_prel - e3
+meas tran s3_mlend find v(mline) at=$&s3_next
+let emp_rise_after_lat_low_ns_1 = 1e9 * (s1_empon - s1_latl)
+let emp_rise_after_lat_low_ns_2 = 1e9 * (s2_empon - s2_latl)
+let emp_rise_after_lat_low_ns_3 = 1e9 * (s3_empon - s3_latl)
+let emp_width_ns_1 = 1e9 * (s1_empoff - s1_empon)
+let emp_width_ns_2 = 1e9 * (s2_empoff - s2_empon)
+let emp_width_ns_3 = 1e9 * (s3_empoff - s3_empon)
+let emp_peak_ratio_1 = s1_empmax / vsup
+let emp_peak_ratio_2 = s2_empmax / vsup
+let emp_peak_ratio_3 = s3_empmax / vsup
+let emp_pre_margin_ns_1 = 1e9 * (s1_preon - s1_empoff)
+let emp_pre_margin_ns_2 = 1e9 * (s2_preon - s2_empoff)
+let emp_pre_margin_ns_3 = 1e9 * (s3_preon - s3_empoff)
+let line_at_lat_low_v_1 = s1_mlpk
+let line_at_lat_low_v_2 = s2_mlpk
+let line_at_lat_low_v_3 = s3_mlpk
+let line_at_pre_rise_v_1 = s1_mlstart
+let line_at_pre_rise_v_2 = s2_mlstart
+let line_at_pre_rise_v_3 = s3_mlstart
+let line_at_next_pre_fall_v_1 = s1_mlend
+let line_at_next_pre_fall_v_2 = s2_mlend
+let line_at_next_pre_fall_v_3 = s3_mlend
+let emp_rise_after_lat_low_ns = min(min(emp_rise_after_lat_low_ns_1, emp_rise_after_lat_low_ns_2), emp_rise_after_lat_low_ns_3)
+let emp_pre_margin_ns = min(min(emp_pre_margin_ns_1, emp_pre_margin_ns_2), emp_pre_margin_ns_3)
+let line_at_pre_rise_v = max(max(line_at_pre_rise_v_1, line_at_pre_rise_v_2), line_at_pre_rise_v_3)
 let precharge_ns_12 = 1e9 * (s2_prel - s1_preh)
 let precharge_ns_23 = 1e9 * (s3_prel - s2_preh)
 let edge_to_open_low_ns = edge_to_open_low_ns_1
@@ -473,5 +541,32 @@ echo "idle_moves_mv = $&idle_moves_mv"
 echo "retrigger_mv = $&retrigger_mv"
 echo "clk_cin_ff = $&clk_cin_ff"
 echo "energy_fj = $&energy_fj"
+echo "emp_reset_mv = $&emp_reset_mv"
+echo "emp_write_mv = $&emp_write_mv"
+echo "emp_idle_mv = $&emp_idle_mv"
+echo "emp_rise_after_lat_low_ns_1 = $&emp_rise_after_lat_low_ns_1"
+echo "emp_rise_after_lat_low_ns_2 = $&emp_rise_after_lat_low_ns_2"
+echo "emp_rise_after_lat_low_ns_3 = $&emp_rise_after_lat_low_ns_3"
+echo "emp_width_ns_1 = $&emp_width_ns_1"
+echo "emp_width_ns_2 = $&emp_width_ns_2"
+echo "emp_width_ns_3 = $&emp_width_ns_3"
+echo "emp_peak_ratio_1 = $&emp_peak_ratio_1"
+echo "emp_peak_ratio_2 = $&emp_peak_ratio_2"
+echo "emp_peak_ratio_3 = $&emp_peak_ratio_3"
+echo "emp_pre_margin_ns_1 = $&emp_pre_margin_ns_1"
+echo "emp_pre_margin_ns_2 = $&emp_pre_margin_ns_2"
+echo "emp_pre_margin_ns_3 = $&emp_pre_margin_ns_3"
+echo "line_at_lat_low_v_1 = $&line_at_lat_low_v_1"
+echo "line_at_lat_low_v_2 = $&line_at_lat_low_v_2"
+echo "line_at_lat_low_v_3 = $&line_at_lat_low_v_3"
+echo "line_at_pre_rise_v_1 = $&line_at_pre_rise_v_1"
+echo "line_at_pre_rise_v_2 = $&line_at_pre_rise_v_2"
+echo "line_at_pre_rise_v_3 = $&line_at_pre_rise_v_3"
+echo "line_at_next_pre_fall_v_1 = $&line_at_next_pre_fall_v_1"
+echo "line_at_next_pre_fall_v_2 = $&line_at_next_pre_fall_v_2"
+echo "line_at_next_pre_fall_v_3 = $&line_at_next_pre_fall_v_3"
+echo "emp_rise_after_lat_low_ns = $&emp_rise_after_lat_low_ns"
+echo "emp_pre_margin_ns = $&emp_pre_margin_ns"
+echo "line_at_pre_rise_v = $&line_at_pre_rise_v"
 .endc
 .end

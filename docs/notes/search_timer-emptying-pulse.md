@@ -45,12 +45,11 @@ full gate drive. The pulse cannot both start after LAT is low and end before PRE
 
 ## What would close it (none is a change to this block alone)
 - A wider emptying device: scaled from the table (not simulated), 40 fF from 0.9 V to 0.3 V in about 60 ps
-  of full pulse needs about 1 um a line,
-  and 32 such gates put about 70 fF on EMP (an estimated 100 fJ a search).
+  of full pulse needs about 1 um a line, and 32 such gates put about 70 fF on EMP (an estimated 100 fJ a
+  search).
 - Measure the crowbar against the line: the precharge device conducts only once PRE is a threshold above the
   emptied line, so a pulse may end as PRE passes about 0.6 V instead of 0.3 V, adding 60 to 80 ps.
-- Empty the lines in the previous cycle's idle time or hold PRE for the pulse: this moves OPEN on the worst
-  logic path and was ruled out.
+- Hold PRE low until the pulse has ended: this moves OPEN on the worst logic path and is ruled out.
 
 Runs: `timer` at tt, ss and ff with each pulse above; the two-device deck at tt, 27 C; ss, -40 C, 1.08 V;
 ss, 27 C; ff, 125 C, 1.32 V.

@@ -198,11 +198,15 @@ xenc15 matchb15 match15 VDD VSS sg13g2_inv_1
 cmatch15 match15 VSS 8f
 
 * MODEL LINE
-* The heaviest line the emptying pulse must clear: 40 fF behind a 1/0.13 um precharge device on PRE and a
-* 0.3/0.13 um emptying device on EMP (the 33rd gate on EMP). It is precharged in reset and nothing else pulls
-* it down, so each search empties it from the full precharged level, as a full-match line.
+* The heaviest line the emptying pulse must clear: 40 fF behind a 1/0.13 um precharge device on PRE and the
+* word's emptying path, 0.6/0.13 um on EMP (the 33rd gate on EMP) in series with 0.6/0.13 um on PRE's own
+* inverter. It is precharged in reset and nothing else pulls it down, so each search empties it from the full
+* precharged level, as a full-match line.
 xmlpre VDD pre mline VSS sg13_lv_nmos w=1u l=0.13u
-xmlemp mline emp VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xmlemp mline emp mlcut VSS sg13_lv_nmos w=0.6u l=0.13u
+xmlcut mlcut mlpreb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xmlinvp mlpreb pre VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xmlinvn mlpreb pre VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 cmline mline VSS 40f
 
 * WRITE ENABLE
@@ -398,9 +402,10 @@ meas tran s3_re max v(slen) from=$&s3_rf to=31.9n
 meas tran s3_rp min v(pre) from=$&s3_rf to=31.9n
 let retrigger_3 = max(s3_re, vsup - s3_rp)
 * EMPTYING PULSE
-* EMP rises after LAT has fallen through half the supply, and is under an NMOS threshold (0.3 V, below the
-* kit's 0.43 V least threshold) before PRE passes the same level, so the emptying and precharge devices
-* never conduct together. The model line's level where PRE starts to rise is where its precharge starts.
+* EMP rises after LAT has fallen through half the supply and stays high until OPEN clears DONE; the line's
+* emptying path is cut by PRE's own inverter, so the line is emptied from EMP's rise until PRE rises. The line
+* must be low where PRE's inverter cuts the path (PRE at half the supply) and precharged again by the next
+* search's PRE fall.
 let vt = 0.3
 meas tran emax_reset max v(emp) from=1n to=10.4n
 meas tran emax_write max v(emp) from=11.5n to=16.5n
@@ -410,39 +415,27 @@ let emp_write_mv = 1000 * emax_write
 let emp_idle_mv = 1000 * emax_idle
 meas tran s1_empon when v(emp)=$&vt rise=1 td=16.5n
 meas tran s1_empoff when v(emp)=$&vt fall=1 td=16.5n
-meas tran s1_preon when v(pre)=$&vt rise=1 td=16.5n
-meas tran s1_empmax max v(emp) from=16.5n to=21.5n
 meas tran s1_mlpk find v(mline) at=$&s1_latl
-meas tran s1_mlstart find v(mline) at=$&s1_preon
+meas tran s1_mlstart find v(mline) at=$&s1_preh
 meas tran s1_mlend find v(mline) at=$&s2_prel
 meas tran s2_empon when v(emp)=$&vt rise=1 td=21.5n
 meas tran s2_empoff when v(emp)=$&vt fall=1 td=21.5n
-meas tran s2_preon when v(pre)=$&vt rise=1 td=21.5n
-meas tran s2_empmax max v(emp) from=21.5n to=26.5n
 meas tran s2_mlpk find v(mline) at=$&s2_latl
-meas tran s2_mlstart find v(mline) at=$&s2_preon
+meas tran s2_mlstart find v(mline) at=$&s2_preh
 meas tran s2_mlend find v(mline) at=$&s3_prel
 meas tran s3_empon when v(emp)=$&vt rise=1 td=26.5n
 meas tran s3_empoff when v(emp)=$&vt fall=1 td=26.5n
-meas tran s3_preon when v(pre)=$&vt rise=1 td=26.5n
-meas tran s3_empmax max v(emp) from=26.5n to=31.5n
 meas tran s3_mlpk find v(mline) at=$&s3_latl
-meas tran s3_mlstart find v(mline) at=$&s3_preon
+meas tran s3_mlstart find v(mline) at=$&s3_preh
 meas tran e4 when v(clk)=$&vh rise=1 td=31.5n
 let s3_next = e4 + s3_prel - e3
 meas tran s3_mlend find v(mline) at=$&s3_next
 let emp_rise_after_lat_low_ns_1 = 1e9 * (s1_empon - s1_latl)
 let emp_rise_after_lat_low_ns_2 = 1e9 * (s2_empon - s2_latl)
 let emp_rise_after_lat_low_ns_3 = 1e9 * (s3_empon - s3_latl)
-let emp_width_ns_1 = 1e9 * (s1_empoff - s1_empon)
-let emp_width_ns_2 = 1e9 * (s2_empoff - s2_empon)
-let emp_width_ns_3 = 1e9 * (s3_empoff - s3_empon)
-let emp_peak_ratio_1 = s1_empmax / vsup
-let emp_peak_ratio_2 = s2_empmax / vsup
-let emp_peak_ratio_3 = s3_empmax / vsup
-let emp_pre_margin_ns_1 = 1e9 * (s1_preon - s1_empoff)
-let emp_pre_margin_ns_2 = 1e9 * (s2_preon - s2_empoff)
-let emp_pre_margin_ns_3 = 1e9 * (s3_preon - s3_empoff)
+let emp_fall_after_open_ns_1 = 1e9 * (s1_empoff - s1_openh)
+let emp_fall_after_open_ns_2 = 1e9 * (s2_empoff - s2_openh)
+let emp_fall_after_open_ns_3 = 1e9 * (s3_empoff - s3_openh)
 let line_at_lat_low_v_1 = s1_mlpk
 let line_at_lat_low_v_2 = s2_mlpk
 let line_at_lat_low_v_3 = s3_mlpk
@@ -453,7 +446,6 @@ let line_at_next_pre_fall_v_1 = s1_mlend
 let line_at_next_pre_fall_v_2 = s2_mlend
 let line_at_next_pre_fall_v_3 = s3_mlend
 let emp_rise_after_lat_low_ns = min(min(emp_rise_after_lat_low_ns_1, emp_rise_after_lat_low_ns_2), emp_rise_after_lat_low_ns_3)
-let emp_pre_margin_ns = min(min(emp_pre_margin_ns_1, emp_pre_margin_ns_2), emp_pre_margin_ns_3)
 let line_at_pre_rise_v = max(max(line_at_pre_rise_v_1, line_at_pre_rise_v_2), line_at_pre_rise_v_3)
 let precharge_ns_12 = 1e9 * (s2_prel - s1_preh)
 let precharge_ns_23 = 1e9 * (s3_prel - s2_preh)
@@ -547,15 +539,9 @@ echo "emp_idle_mv = $&emp_idle_mv"
 echo "emp_rise_after_lat_low_ns_1 = $&emp_rise_after_lat_low_ns_1"
 echo "emp_rise_after_lat_low_ns_2 = $&emp_rise_after_lat_low_ns_2"
 echo "emp_rise_after_lat_low_ns_3 = $&emp_rise_after_lat_low_ns_3"
-echo "emp_width_ns_1 = $&emp_width_ns_1"
-echo "emp_width_ns_2 = $&emp_width_ns_2"
-echo "emp_width_ns_3 = $&emp_width_ns_3"
-echo "emp_peak_ratio_1 = $&emp_peak_ratio_1"
-echo "emp_peak_ratio_2 = $&emp_peak_ratio_2"
-echo "emp_peak_ratio_3 = $&emp_peak_ratio_3"
-echo "emp_pre_margin_ns_1 = $&emp_pre_margin_ns_1"
-echo "emp_pre_margin_ns_2 = $&emp_pre_margin_ns_2"
-echo "emp_pre_margin_ns_3 = $&emp_pre_margin_ns_3"
+echo "emp_fall_after_open_ns_1 = $&emp_fall_after_open_ns_1"
+echo "emp_fall_after_open_ns_2 = $&emp_fall_after_open_ns_2"
+echo "emp_fall_after_open_ns_3 = $&emp_fall_after_open_ns_3"
 echo "line_at_lat_low_v_1 = $&line_at_lat_low_v_1"
 echo "line_at_lat_low_v_2 = $&line_at_lat_low_v_2"
 echo "line_at_lat_low_v_3 = $&line_at_lat_low_v_3"
@@ -566,7 +552,6 @@ echo "line_at_next_pre_fall_v_1 = $&line_at_next_pre_fall_v_1"
 echo "line_at_next_pre_fall_v_2 = $&line_at_next_pre_fall_v_2"
 echo "line_at_next_pre_fall_v_3 = $&line_at_next_pre_fall_v_3"
 echo "emp_rise_after_lat_low_ns = $&emp_rise_after_lat_low_ns"
-echo "emp_pre_margin_ns = $&emp_pre_margin_ns"
 echo "line_at_pre_rise_v = $&line_at_pre_rise_v"
 .endc
 .end

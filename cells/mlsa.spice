@@ -6,7 +6,8 @@ XP3 b1 VSS VSS VDD sg13_lv_pmos w=0.15u l=3u      $ weak bleed, 0.2 uA at tt
 * The bleed only bounds the level over a long idle; EMP sets every line's start. A long NMOS at VDD gives a
 * tenth of its 2 uA only at 100 um; a diode-connected NMOS stack fades to 1 nA at ss, -40 C and lets the line
 * creep to 0.68 V, where this PMOS holds it near 0.62 V.
-XN40 ML EMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ empties ML after each decision
+XN40 ML EMP e1 VSS sg13_lv_nmos w=0.6u l=0.13u    $ empties ML after each decision
+XN42 e1 preb VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ until PRE rises: no crowbar with XN1
 XP4 preb PRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ PRE inverter, light load
 XN4 preb PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XN5 ML preb ML VSS sg13_lv_nmos w=0.3u l=0.13u    $ dummy: cancels PRE feedthrough
@@ -14,7 +15,8 @@ XN5 ML preb ML VSS sg13_lv_nmos w=0.3u l=0.13u    $ dummy: cancels PRE feedthrou
 XN6 VDD PRE ref VSS sg13_lv_nmos w=1u l=0.13u     $ matches XN1
 XN7 ref PRE b2 VSS sg13_lv_nmos w=0.15u l=0.13u   $ matches XN2
 XP8 b2 VSS VSS VDD sg13_lv_pmos w=0.15u l=3u      $ matches XP3
-XN41 ref EMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ matches XN40
+XN41 ref EMP e2 VSS sg13_lv_nmos w=0.6u l=0.13u   $ matches XN40
+XN43 e2 preb VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ matches XN42
 XN9 ref preb ref VSS sg13_lv_nmos w=0.3u l=0.13u  $ matches XN5
 * REFERENCE LINE
 * REF carries about ML's capacitance: both lines are emptied and precharged for the same time, and a lighter
@@ -27,10 +29,12 @@ XP10 sln SLEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
 XN10 sln SLEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XP11 sld sln VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ drives one replica gate
 XN11 sld sln VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* Five compare stacks in series. A single miss empties ML well before LAT, so a half-strength
-* replica would put REF near 0 V; at a fifth of a stack's current into REF's heavier line REF sits near
-* V_pre/2 at LAT. While searching, every gate of the stack is high, as when all five SL gates were switched;
-* only the second device switches, so sld drives one gate. r2 to r9 then rest at VSS.
+* Four compare stacks in series. A single miss empties ML well before LAT, so a half-strength
+* replica would put REF near 0 V; at a quarter of a stack's current into REF's line, as heavy as ML's, REF sits
+* near V_pre/2 at LAT. With five stacks REF stayed high: after an idle at ss, 125 C, where the lines start at
+* 0.69 V, full matches stood 153 mV above REF and decided only as LAT fell (wake bench).
+* While searching, every gate of the stack is high, as when all four SL gates were switched; only the second
+* device switches, so sld drives one gate. r2 to r7 then rest at VSS.
 XR1 ref VDD r1 VSS sg13_lv_nmos w=0.15u l=0.13u  $ data device, gate high
 XR2 r1 sld r2 VSS sg13_lv_nmos w=0.15u l=0.13u   $ SL device
 XR3 r2 VDD r3 VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -38,9 +42,7 @@ XR4 r3 VDD r4 VSS sg13_lv_nmos w=0.15u l=0.13u
 XR5 r4 VDD r5 VSS sg13_lv_nmos w=0.15u l=0.13u
 XR6 r5 VDD r6 VSS sg13_lv_nmos w=0.15u l=0.13u
 XR7 r6 VDD r7 VSS sg13_lv_nmos w=0.15u l=0.13u
-XR8 r7 VDD r8 VSS sg13_lv_nmos w=0.15u l=0.13u
-XR9 r8 VDD r9 VSS sg13_lv_nmos w=0.15u l=0.13u
-XR10 r9 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XR8 r7 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * SENSE AMPLIFIER, STAGE 1
 * PMOS inputs: ML is 0.45 V at ss, under an NMOS threshold. While LAT is high dm and dr charge
 * from 0 V, the side with the lower input faster. A strong tail let both inputs run as free current

@@ -137,23 +137,18 @@ XMDR1P DRB LAT VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMDR2P DRB LD4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * EMPTYING PULSE
-* EMP = ED1 and ED2: ED1 is LAT inverted, ED2 is ED1 inverted by a weak pull-down, so EMP rises once LAT
-* has fallen and falls one slow inverter later, before PRE passes an NMOS threshold. The pulse has its own
-* inverter on LAT and no device or load on LATX, NPRET or PRE, so PRE's return keeps its timing. LAT's rise
-* finds ED2 low and EMP stays low; in reset, idle and writes LAT stays low and ED2 holds EMPB high.
-* OPEN ITEM: the gap is too short for this pulse. EMP reaches 0.3 V only 0.15 ns after LAT's half-supply fall
-* at tt and PRE passes 0.3 V 0.2 ns after it (0.14 ns at ff): EMP peaks at 0.39 V at tt, 0.16 V at ss and
-* 0.59 V at ff, where it still overlaps PRE's rise by 18 ps, so no line is emptied yet.
+* EMP = DONE and LAT low: it rises once LAT has fallen after a decision and falls when OPEN clears DONE. Each
+* word cuts its emptying path with PRE's own inverter, so the lines are emptied from LAT's fall until PRE rises
+* and the pulse needs no timed end. A pulse timed to end before PRE rises emptied no line: PRE starts to rise
+* 0.10 to 0.23 ns after LAT falls. ED1 has its own inverter on LAT, so PRE's return keeps its timing.
 XMF1N ED1 LAT VSS VSS sg13_lv_nmos w=0.3u l=0.13u        $ 1.5 um on LAT's 136 fF, about 1 ps on its fall
 XMF1P ED1 LAT VDD VDD sg13_lv_pmos w=1.2u l=0.13u        $ skewed: ED1 rises while LAT passes half the supply
-XMF2N ED2 ED1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u       $ weak: its fall sets the pulse width
-XMF2P ED2 ED1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ resets ED2 while LAT is high, untimed
 XMF5N EMPB ED1 FM1 VSS sg13_lv_nmos w=2u l=0.13u         $ starts the pulse: EMPB falls into 9 fF
-XMF6N FM1 ED2 VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMF5P EMPB ED1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u       $ hold while LAT is high, untimed
-XMF6P EMPB ED2 VDD VDD sg13_lv_pmos w=2u l=0.13u         $ ends the pulse
-XMF7N EMP EMPB VSS VSS sg13_lv_nmos w=3u l=0.13u         $ EMP falls fast ahead of PRE's rise
-XMF7P EMP EMPB VDD VDD sg13_lv_pmos w=5u l=0.13u         $ 45 fF: 32 emptying gates and 20 fF of wire
+XMF6N FM1 DONE VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMF5P EMPB ED1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u       $ ends the pulse with LAT's rise, untimed
+XMF6P EMPB DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u      $ ends it when OPEN clears DONE, untimed
+XMF7N EMP EMPB VSS VSS sg13_lv_nmos w=1u l=0.13u         $ untimed fall
+XMF7P EMP EMPB VDD VDD sg13_lv_pmos w=5u l=0.13u         $ 60 fF: 32 emptying gates and 20 fF of wire
 
 * DONE LATCH
 * Set by DRB low, cleared while OPEN is high.

@@ -193,3 +193,56 @@ revised plan was then reviewed by reading.
      - low
      - The datasheet gives the output hold and valid times.
      - ``macro`` ``t_hold_ns`` beside ``t_search_ns``
+
+Review of the drawn word
+------------------------
+
+The build with the drawn word was read as netlists, notes and the pending list, the macro was run outside the
+sign-off on a search pattern the project does not hold, and the revision of the word (lines emptied after each
+decision, a weak bleed, the sense amplifier drawn by hand) was reviewed by reading, with its numbers recomputed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With no bleed a long idle breaks the first search: at ss, -40 C the lines creep 46 mV a decade to about
+       0.72 V and a full match reads as a miss; at ff, 125 C the leaking stacks hold ML 60 to 95 mV under REF.
+     - high
+     - Every ML and REF is emptied by EMP after each decision; a weak bleed, equal on ML and REF, bounds the
+       level over any idle.
+     - ``wake`` bench from the operating point with PRE high (``wake_errors`` at ss and ff, -40 and 125 C);
+       ``array`` ``vpre_spread_mv`` (``precharge_spread``); ``macro`` ``idle_ua`` (``idle_current``)
+   * - W2
+     - The first energy table had no reserve on its own floors.
+     - medium
+     - The table carries a floor column; the timer and logic budgets sit at their floors.
+     - ``macro`` ``energy_<block>_pj`` at every corner
+   * - W3
+     - A half-size REF precharge device breaks the six-sigma distance at ss.
+     - high
+     - Both precharge devices stay at 1/0.13 um; REF carries ML's capacitance so that its level follows ML's;
+       the model's guard stays 3 codes at ss until block mismatch runs show less.
+     - ``model`` ``s3_sigma_mv``, ``s3_distance_sigma`` and ``guard`` at every corner; ``idle`` bench
+       ``ml_ref_clocked_mv``
+   * - W4
+     - An emptying pulse ahead of PRE moves OPEN onto the write-after-search path, which has 15 ps of slack.
+     - high
+     - EMP is a pulse from LAT's fall that ends before PRE rises; PRE's return path is unchanged.
+     - ``timer`` bench: EMP's rise after LAT and its margin to PRE; ``flow`` setup slack
+   * - W5
+     - The sense amplifier's budget took 0.4 ns from LAT to MATCH at ss; the schematic takes 0.77 to 0.83 ns.
+     - high
+     - The present amplifier is kept and drawn by hand in one row of the cells' height; the search-time
+       budget takes its measured delay.
+     - ``array`` on the extracted word (``word_errors``, ``word_margin``); ``macro`` ``t_search_ns``
+   * - W6
+     - SRST's self-timed pulse dips a set MATCH only to 0.47 V at ss, -40 C, and the hold device restores it.
+     - medium
+     - MATCH is cleared while SLEN is high and LAT low, with the hold device cut while searching.
+     - ``macro`` ``clear_errors`` (``match_clear``) at every corner

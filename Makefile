@@ -51,7 +51,7 @@ png: build/layout/cam_word.gds
 # BENCH STIMULI AND THE MACRO'S SPLIT-SUPPLY COPY: generated, committed
 stimulus:
 	cd benches && for bench in macro array replica; do python3 pattern.py $$bench.pattern $$bench $${bench}_stimulus.inc; done
-	cd benches && python3 pattern.py wake.pattern array wake_stimulus.inc
+	cd benches && python3 pattern.py wake.pattern array wake_stimulus.inc && python3 pattern.py late_write.pattern macro late_write_stimulus.inc
 	cd benches && python3 pattern.py array.pattern array array_drawn_stimulus.inc flat && python3 drawn_word.py word.sp word_drawn.sp
 	python3 benches/split.py benches/macro_split.inc
 

@@ -11,8 +11,10 @@ BENCHES = Path(__file__).resolve().parent
 
 
 def figures(kind, folder, vdd):
-    # The wake run is an array run from another pattern, so its stimulus writes array.dat.
-    waves = measure.read_waveforms(Path(folder) / f"{'array' if kind == 'wake' else kind}.dat")
+    # The wake and late-write runs are array and macro runs from other patterns, whose stimuli write array.dat
+    # and macro.dat.
+    data = {"wake": "array", "late_write": "macro"}.get(kind, kind)
+    waves = measure.read_waveforms(Path(folder) / f"{data}.dat")
     run = pattern.load(BENCHES / f"{kind}.pattern")
     if kind in ("array", "wake"):
         return measure.array_figures(waves, run, vdd), []
@@ -20,8 +22,8 @@ def figures(kind, folder, vdd):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("array", "wake", "macro"):
-        print("usage: post.py array|wake|macro  (reads $SIGNOFF_DIR and $SIGNOFF_VDD)", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("array", "wake", "macro", "late_write"):
+        print("usage: post.py array|wake|macro|late_write  (reads $SIGNOFF_DIR and $SIGNOFF_VDD)", file=sys.stderr)
         return 2
     try:
         folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])

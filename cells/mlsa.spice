@@ -9,7 +9,7 @@ XP3 b1 VSS VSS VDD sg13_lv_pmos w=0.15u l=3u      $ weak bleed, 0.2 uA at tt
 XN40 ML EMP e1 VSS sg13_lv_nmos w=0.6u l=0.13u    $ empties ML after each decision
 XN42 e1 preb VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ until PRE rises: no crowbar with XN1
 XP4 preb PRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ PRE inverter, light load
-XN4 preb PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XN4 preb PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u    $ cuts the emptying paths fast as PRE rises
 XN5 ML preb ML VSS sg13_lv_nmos w=0.3u l=0.13u    $ dummy: cancels PRE feedthrough
 * REFERENCE PRECHARGE
 XN6 VDD PRE ref VSS sg13_lv_nmos w=1u l=0.13u     $ matches XN1

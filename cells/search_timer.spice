@@ -162,15 +162,23 @@ XMN3P DONEB DONE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMN4P DONEB OPENX VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * WRITE PULSE
-* WLEN = WEQ and OPEN seen low and not WDONE. WDONE is latched from WLEN delayed by five long-channel
-* inverters (WDS drops with WLEN), so WLEN is a self-timed pulse that starts only after the latches closed.
+* WLEN = WEQ and OPEN seen low and OPEN seen low a while and not WDONE. WDONE is latched from WLEN delayed by
+* five long-channel inverters (WDS drops with WLEN), so WLEN is a self-timed pulse that starts only after the
+* latches closed. ODL holds WLEN's start back so that an address let through when OPEN reopened late, after a
+* search at code 7, reaches the wordline gates first; OPENX alone ends WLEN's window at once when OPEN reopens.
 XMV0N OPENX OPEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMV0P OPENX OPEN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMV6N OD1 OPENX VSS VSS sg13_lv_nmos w=0.3u l=0.5u       $ long channel: 0.6 ns at the slow Liberty
+XMV6P OD1 OPENX VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMV7N ODL OD1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMV7P ODL OD1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 XMV1N WLENB WEQ VM1 VSS sg13_lv_nmos w=1u l=0.13u
 XMV2N VM1 OPENX VM2 VSS sg13_lv_nmos w=1u l=0.13u
-XMV3N VM2 NWDONE VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMV8N VM2 ODL VM3 VSS sg13_lv_nmos w=1u l=0.13u
+XMV3N VM3 NWDONE VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMV1P WLENB WEQ VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMV2P WLENB OPENX VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMV8P WLENB ODL VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMV3P WLENB NWDONE VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMV4N WLEN WLENB VSS VSS sg13_lv_nmos w=1u l=0.13u       $ one cell input and 10 fF
 XMV4P WLEN WLENB VDD VDD sg13_lv_pmos w=2u l=0.13u

@@ -233,8 +233,9 @@ decision, a weak bleed, the sense amplifier drawn by hand) was reviewed by readi
    * - W4
      - An emptying pulse ahead of PRE moves OPEN onto the write-after-search path, which has 15 ps of slack.
      - high
-     - EMP is a pulse from LAT's fall that ends before PRE rises; PRE's return path is unchanged.
-     - ``timer`` bench: EMP's rise after LAT and its margin to PRE; ``flow`` setup slack
+     - EMP rises after LAT's fall with no timed end, and each word cuts its emptying path with PRE's own
+       inverter; PRE's return path is unchanged. WLEN's start is held back so that the path has its slack.
+     - ``timer`` bench: EMP's rise after LAT and the emptied line; ``flow`` setup slack; ``late_write`` at ss
    * - W5
      - The sense amplifier's budget took 0.4 ns from LAT to MATCH at ss; the schematic takes 0.77 to 0.83 ns.
      - high

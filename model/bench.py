@@ -500,7 +500,7 @@ def model_bench(folder, header, netlist, vdd, temp):
     ports, devices = subcircuit(cells, "mlsa")
     gate, drains = replica_gate(ports, devices), latch_inputs(ports, devices)
     loads = (wire_loads((ROOT / "cells" / "nascam_core.spice").read_text()) | wire_loads((ROOT / "cells" / "cam_word.spice").read_text())
-             | wire_loads((ROOT / "benches" / "array.sp").read_text()))
+             | wire_loads((ROOT / "benches" / "array_core.inc").read_text()))
     replica_run = pattern.load(ROOT / "benches" / "replica.pattern")
     search = Search(replica_run)
 

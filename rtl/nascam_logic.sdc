@@ -3,7 +3,8 @@
 
 # TIMER EDGES
 # From the timer bench at the conditions of each kit Liberty corner (slow: ss, 1.08 V, 125 C; fast: ff,
-# 1.32 V, -40 C), as the record of the block benches at the crossings gives them, to 10 ps. A session
+# 1.32 V, -40 C), run with --at temp= on the timer of this build, to 10 ps, early edges rounded down and late
+# ones up. A timer change that moves an edge must carry it here. A session
 # that sets nascam_corner times that corner with its own edges; one that loads both corners, as the flow does
 # while it repairs, takes the envelope of the two.
 #   open_fall   OPEN falls and closes the capture latches, after an edge that starts an operation
@@ -13,8 +14,8 @@
 #   slen_rise   SLEN rises in a search and the searchline drivers take KEYQ
 #   match_clear SRST first clears MATCH in a search
 set edges {
-  slow {open_fall {0.11 0.12} open_rise {2.32 3.76} wlen_rise 0.41 slen_rise 0.53 match_clear 0.15}
-  fast {open_fall {0.04 0.06} open_rise {0.97 1.58} wlen_rise 0.17 slen_rise 0.23 match_clear 0.06}
+  slow {open_fall {0.11 0.12} open_rise {2.77 4.19} wlen_rise 0.92 slen_rise 0.56 match_clear 0.15}
+  fast {open_fall {0.04 0.06} open_rise {1.19 1.76} wlen_rise 0.39 slen_rise 0.24 match_clear 0.06}
 }
 set timed [expr {[info exists nascam_corner] ? [list $nascam_corner] : [dict keys $edges]}]
 

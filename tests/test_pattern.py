@@ -49,7 +49,8 @@ def test_malformed_pattern_fails(name, words):
         pattern.load(CASES / name)
 
 
-@pytest.mark.parametrize("bench,flavour", [("macro", "macro"), ("array", "array"), ("replica", "replica"), ("wake", "array")])
+@pytest.mark.parametrize("bench,flavour", [("macro", "macro"), ("array", "array"), ("replica", "replica"), ("wake", "array"),
+                                           ("late_write", "macro")])
 def test_committed_stimulus_is_current(bench, flavour, tmp_path):
     source = ROOT / "benches" / f"{bench}.pattern"
     out = tmp_path / "stimulus.inc"

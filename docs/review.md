@@ -1,7 +1,7 @@
 # Review table
 
 One row for each finding of the design review of the plan (R1 to R13), of its second review (S1 to S3) and of
-the review of the first build (V1 to V10), as `doc/design_review.rst` keeps them. Each row names what covers the
+the review of the first build (V1 to V10) and of the drawn word (W1 to W6), as `doc/design_review.rst` keeps them. Each row names what covers the
 finding and its state at this commit. A figure named here is printed by the named bench in every run of
 `signoff run signoff/nascam.toml` (or of `signoff/cam_word.toml` where named); the values of the last run are in
 the README's results table, the datasheet and that run's `spec/values.csv`. The macro's figures are from the
@@ -33,5 +33,11 @@ schematic, with estimated wire loads; the drawn word's from its extracted netlis
 | V6 budget lines under their floors | `macro` split as V1; the floors in `docs/notes/energy-second-cut.md` | as V1 |
 | V7 verification budget | the README's ledger | measured over both configurations in the last run |
 | V8 matching devices shrunk for energy | the ML and REF precharge pair and the latch input pair keep their sizes; `search_errors` over 30 samples at ss and ff; the `word` bench with 30 samples at ss, recorded in `docs/notes/mlsa-energy-cut.md` | fixed: the pair kept its sizes; with the stage-1 clamp (docs/notes/mlsa-stage1-clamp.md) none of the 60 samples of `search_errors` errs in the last run |
-| V9 weak or windowed bleed | `array`: `vpre_spread_mv` at every corner; `idle` bench at ff | fixed: the bleed conducts through the precharge; a windowed bleed was tried and taken out |
+| V9 weak or windowed bleed | `array`: `vpre_spread_mv` at every corner (row `precharge_spread`); `wake` bench (row `wake_errors`) | fixed by another way (W1): every line is emptied after its decision, so the weak bleed only bounds the level over an idle |
 | V10 HIT falls between two hits | `macro`: `t_hold_ns` beside `t_search_ns`; datasheet timing | documented: outputs may move from the hold time to the search time |
+| W1 a long idle breaks the first search | `wake` bench from the operating point with PRE high at ss and ff, -40 and 125 C: `errors` (row `wake_errors`), `dist_full_mv`, `dist_miss_mv`; `array`: `vpre_spread_mv` (row `precharge_spread`); `macro`: `idle_ua` (row `idle_current`) | fixed on the schematic where the three rows are met in the last run: lines emptied by EMP after each decision, PMOS bleeds of about 0.2 uA, REF as heavy as ML with a four-stack replica |
+| W2 no reserve on the energy floors | `macro`: `energy_pj` and `energy_<block>_pj` at every corner | open: the energy row is not met (pending) |
+| W3 half-size REF precharge device | both precharge devices stay at 1/0.13 um; `model`: `sigma_precharge_mv`, `s3_distance_sigma`, `guard` at every corner; `idle` bench: `ml_ref_clocked_mv` | devices kept; S3 as its row above |
+| W4 emptying pulse on the worst logic path | `timer` bench: `emp_rise_after_lat_low_ns`, `line_at_pre_rise_v`, PRE and OPEN edges; `flow`: `setup_slack_slow_ns` with the SDC's edges from this build; `late_write` bench at ss (row `late_write_errors`) | EMP starts after LAT falls and each word's path is cut by PRE's inverter; WLEN's start is held back for the write after a search at code 7 (docs/notes/logic-timer-edges-after-clamp.md) |
+| W5 stale sense-amplifier budget | `array` on the extracted word (`word_errors`, `word_margin`); `macro`: `t_search_ns` | the present amplifier is kept; its drawing is pending with the drawn word |
+| W6 SRST does not clear MATCH at ss | `macro`: `clear_errors` and `match_clear_mv` when LAT rises, every corner (row `match_clear`) | fixed where the row is met in the last run: MATCH is cleared while SLEN is high and LAT low, with the hold cut while searching |

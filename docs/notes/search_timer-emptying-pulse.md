@@ -53,3 +53,11 @@ full gate drive. The pulse cannot both start after LAT is low and end before PRE
 
 Runs: `timer` at tt, ss and ff with each pulse above; the two-device deck at tt, 27 C; ss, -40 C, 1.08 V;
 ss, 27 C; ff, 125 C, 1.32 V.
+
+## Fix
+The pulse no longer has a timed end. EMP = DONE and LAT low rises once LAT has fallen after a decision and
+falls when OPEN clears DONE, and each word cuts its emptying path with a second 0.6/0.13 um device on PRE's own
+inverter, in series with the one on EMP. A line is then emptied from EMP's rise until PRE passes that inverter's
+threshold, about half the supply, where the precharge device, a threshold above a line near 0.2 V, has not yet
+turned on. The array bench gave a spread of precharge levels between histories of 0.03 mV at tt, 0.09 mV at ss
+and 0.09 mV at ff (18.8 mV at tt with the pulse above), with no error.

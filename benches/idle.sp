@@ -3,6 +3,8 @@ nascam idle bench: one word written, two clocked searches, 240 ns of idle with P
 .include $ROOT/cells/cam_word.spice
 .param tlat={vdd < 1.1 ? 1.6n : 1.0n}
 .param tsl=0.15n
+* LAT stays high as long as the timer holds it: its decision replica, 1.07 ns at ss
+.param tlath={vdd < 1.1 ? 1.1n : 0.6n}
 * Searches 2 and 3 start at 250 and 255 ns; PRE stays high from the end of search 1 until then.
 
 * SUPPLIES
@@ -12,23 +14,23 @@ v_drv vdrv 0 {vdd}
 
 * STIMULUS
 * Edges: PRE falls at E+0.1 ns, SRST pulses E+0.1 to E+0.3 ns, SLEN rises at E+0.3 ns, SL follows SLEN by tsl
-* plus a buffer; LAT rises at E+tlat; SLEN falls at LAT+0.4 ns, LAT at LAT+0.45 ns, EMP pulses
-* LAT+0.5 to LAT+0.65 ns, PRE rises at LAT+0.75 ns.
-v_pre in_pre 0 pwl(0 {vdd} {2.5n+0.1n} {vdd} {2.5n+0.1n+50p} {0} {2.5n+tlat+0.75n} {0} {2.5n+tlat+0.75n+50p} {vdd} {7.5n+0.1n} {vdd} {7.5n+0.1n+50p} {0} {7.5n+tlat+0.75n} {0} {7.5n+tlat+0.75n+50p} {vdd} {250n+0.1n} {vdd} {250n+0.1n+50p} {0} {250n+tlat+0.75n} {0} {250n+tlat+0.75n+50p} {vdd} {255n+0.1n} {vdd} {255n+0.1n+50p} {0} {255n+tlat+0.75n} {0} {255n+tlat+0.75n+50p} {vdd})
+* plus a buffer; LAT rises at E+tlat and stays high tlath; SLEN falls 0.05 ns before LAT, EMP is high from
+* 0.05 to 0.6 ns after LAT falls, and PRE rises 0.3 ns after LAT falls, as the timer orders them.
+v_pre in_pre 0 pwl(0 {vdd} {2.5n+0.1n} {vdd} {2.5n+0.1n+50p} {0} {2.5n+tlat+tlath+0.3n} {0} {2.5n+tlat+tlath+0.3n+50p} {vdd} {7.5n+0.1n} {vdd} {7.5n+0.1n+50p} {0} {7.5n+tlat+tlath+0.3n} {0} {7.5n+tlat+tlath+0.3n+50p} {vdd} {250n+0.1n} {vdd} {250n+0.1n+50p} {0} {250n+tlat+tlath+0.3n} {0} {250n+tlat+tlath+0.3n+50p} {vdd} {255n+0.1n} {vdd} {255n+0.1n+50p} {0} {255n+tlat+tlath+0.3n} {0} {255n+tlat+tlath+0.3n+50p} {vdd})
 v_srst in_srst 0 pwl(0 {vdd} {0.3n} {vdd} {0.3n+50p} {0} {2.5n+0.1n} {0} {2.5n+0.1n+50p} {vdd} {2.5n+0.3n} {vdd} {2.5n+0.3n+50p} {0} {7.5n+0.1n} {0} {7.5n+0.1n+50p} {vdd} {7.5n+0.3n} {vdd} {7.5n+0.3n+50p} {0} {250n+0.1n} {0} {250n+0.1n+50p} {vdd} {250n+0.3n} {vdd} {250n+0.3n+50p} {0} {255n+0.1n} {0} {255n+0.1n+50p} {vdd} {255n+0.3n} {vdd} {255n+0.3n+50p} {0})
-v_slen in_slen 0 pwl(0 {0} {2.5n+0.3n} {0} {2.5n+0.3n+50p} {vdd} {2.5n+tlat+0.4n} {vdd} {2.5n+tlat+0.4n+50p} {0} {7.5n+0.3n} {0} {7.5n+0.3n+50p} {vdd} {7.5n+tlat+0.4n} {vdd} {7.5n+tlat+0.4n+50p} {0} {250n+0.3n} {0} {250n+0.3n+50p} {vdd} {250n+tlat+0.4n} {vdd} {250n+tlat+0.4n+50p} {0} {255n+0.3n} {0} {255n+0.3n+50p} {vdd} {255n+tlat+0.4n} {vdd} {255n+tlat+0.4n+50p} {0})
-v_lat in_lat 0 pwl(0 {0} {2.5n+tlat-0.05n} {0} {2.5n+tlat-0.05n+50p} {vdd} {2.5n+tlat+0.45n} {vdd} {2.5n+tlat+0.45n+50p} {0} {7.5n+tlat-0.05n} {0} {7.5n+tlat-0.05n+50p} {vdd} {7.5n+tlat+0.45n} {vdd} {7.5n+tlat+0.45n+50p} {0} {250n+tlat-0.05n} {0} {250n+tlat-0.05n+50p} {vdd} {250n+tlat+0.45n} {vdd} {250n+tlat+0.45n+50p} {0} {255n+tlat-0.05n} {0} {255n+tlat-0.05n+50p} {vdd} {255n+tlat+0.45n} {vdd} {255n+tlat+0.45n+50p} {0})
-v_emp in_emp 0 pwl(0 {0} {2.5n+tlat+0.5n} {0} {2.5n+tlat+0.5n+50p} {vdd} {2.5n+tlat+0.65n} {vdd} {2.5n+tlat+0.65n+50p} {0} {7.5n+tlat+0.5n} {0} {7.5n+tlat+0.5n+50p} {vdd} {7.5n+tlat+0.65n} {vdd} {7.5n+tlat+0.65n+50p} {0} {250n+tlat+0.5n} {0} {250n+tlat+0.5n+50p} {vdd} {250n+tlat+0.65n} {vdd} {250n+tlat+0.65n+50p} {0} {255n+tlat+0.5n} {0} {255n+tlat+0.5n+50p} {vdd} {255n+tlat+0.65n} {vdd} {255n+tlat+0.65n+50p} {0})
+v_slen in_slen 0 pwl(0 {0} {2.5n+0.3n} {0} {2.5n+0.3n+50p} {vdd} {2.5n+tlat+tlath-0.05n} {vdd} {2.5n+tlat+tlath-0.05n+50p} {0} {7.5n+0.3n} {0} {7.5n+0.3n+50p} {vdd} {7.5n+tlat+tlath-0.05n} {vdd} {7.5n+tlat+tlath-0.05n+50p} {0} {250n+0.3n} {0} {250n+0.3n+50p} {vdd} {250n+tlat+tlath-0.05n} {vdd} {250n+tlat+tlath-0.05n+50p} {0} {255n+0.3n} {0} {255n+0.3n+50p} {vdd} {255n+tlat+tlath-0.05n} {vdd} {255n+tlat+tlath-0.05n+50p} {0})
+v_lat in_lat 0 pwl(0 {0} {2.5n+tlat-0.05n} {0} {2.5n+tlat-0.05n+50p} {vdd} {2.5n+tlat+tlath} {vdd} {2.5n+tlat+tlath+50p} {0} {7.5n+tlat-0.05n} {0} {7.5n+tlat-0.05n+50p} {vdd} {7.5n+tlat+tlath} {vdd} {7.5n+tlat+tlath+50p} {0} {250n+tlat-0.05n} {0} {250n+tlat-0.05n+50p} {vdd} {250n+tlat+tlath} {vdd} {250n+tlat+tlath+50p} {0} {255n+tlat-0.05n} {0} {255n+tlat-0.05n+50p} {vdd} {255n+tlat+tlath} {vdd} {255n+tlat+tlath+50p} {0})
+v_emp in_emp 0 pwl(0 {0} {2.5n+tlat+tlath+0.05n} {0} {2.5n+tlat+tlath+0.05n+50p} {vdd} {2.5n+tlat+tlath+0.6n} {vdd} {2.5n+tlat+tlath+0.6n+50p} {0} {7.5n+tlat+tlath+0.05n} {0} {7.5n+tlat+tlath+0.05n+50p} {vdd} {7.5n+tlat+tlath+0.6n} {vdd} {7.5n+tlat+tlath+0.6n+50p} {0} {250n+tlat+tlath+0.05n} {0} {250n+tlat+tlath+0.05n+50p} {vdd} {250n+tlat+tlath+0.6n} {vdd} {250n+tlat+tlath+0.6n+50p} {0} {255n+tlat+tlath+0.05n} {0} {255n+tlat+tlath+0.05n+50p} {vdd} {255n+tlat+tlath+0.6n} {vdd} {255n+tlat+tlath+0.6n+50p} {0})
 * Write: WL high 0.5 to 1.3 ns. in_bl1 drives the bitlines of bits written 1, in_bl0 the others;
 * at 1.6 ns every bitline toggles with WL low.
 v_wl in_wl 0 pwl(0 {0} {0.5n} {0} {0.5n+50p} {vdd} {1.3n} {vdd} {1.3n+50p} {0})
 v_bl1 in_bl1 0 pwl(0 {0} {0.2n} {0} {0.2n+50p} {vdd} {1.6n} {vdd} {1.6n+50p} {0})
 v_bl0 in_bl0 0 pwl(0 {vdd} {0.2n} {vdd} {0.2n+50p} {0} {1.6n} {0} {1.6n+50p} {vdd})
 * Searchlines: in_sl_ABCD is high during searches 0 to 3 where its digit is 1.
-v_sl_0010 in_sl_0010 0 pwl(0 {0} {250n+0.3n+tsl} {0} {250n+0.3n+tsl+50p} {vdd} {250n+tlat+0.4n+tsl} {vdd} {250n+tlat+0.4n+tsl+50p} {0})
-v_sl_0111 in_sl_0111 0 pwl(0 {0} {7.5n+0.3n+tsl} {0} {7.5n+0.3n+tsl+50p} {vdd} {7.5n+tlat+0.4n+tsl} {vdd} {7.5n+tlat+0.4n+tsl+50p} {0} {250n+0.3n+tsl} {0} {250n+0.3n+tsl+50p} {vdd} {250n+tlat+0.4n+tsl} {vdd} {250n+tlat+0.4n+tsl+50p} {0} {255n+0.3n+tsl} {0} {255n+0.3n+tsl+50p} {vdd} {255n+tlat+0.4n+tsl} {vdd} {255n+tlat+0.4n+tsl+50p} {0})
-v_sl_1000 in_sl_1000 0 pwl(0 {0} {2.5n+0.3n+tsl} {0} {2.5n+0.3n+tsl+50p} {vdd} {2.5n+tlat+0.4n+tsl} {vdd} {2.5n+tlat+0.4n+tsl+50p} {0})
-v_sl_1101 in_sl_1101 0 pwl(0 {0} {2.5n+0.3n+tsl} {0} {2.5n+0.3n+tsl+50p} {vdd} {2.5n+tlat+0.4n+tsl} {vdd} {2.5n+tlat+0.4n+tsl+50p} {0} {7.5n+0.3n+tsl} {0} {7.5n+0.3n+tsl+50p} {vdd} {7.5n+tlat+0.4n+tsl} {vdd} {7.5n+tlat+0.4n+tsl+50p} {0} {255n+0.3n+tsl} {0} {255n+0.3n+tsl+50p} {vdd} {255n+tlat+0.4n+tsl} {vdd} {255n+tlat+0.4n+tsl+50p} {0})
+v_sl_0010 in_sl_0010 0 pwl(0 {0} {250n+0.3n+tsl} {0} {250n+0.3n+tsl+50p} {vdd} {250n+tlat+tlath-0.05n+tsl} {vdd} {250n+tlat+tlath-0.05n+tsl+50p} {0})
+v_sl_0111 in_sl_0111 0 pwl(0 {0} {7.5n+0.3n+tsl} {0} {7.5n+0.3n+tsl+50p} {vdd} {7.5n+tlat+tlath-0.05n+tsl} {vdd} {7.5n+tlat+tlath-0.05n+tsl+50p} {0} {250n+0.3n+tsl} {0} {250n+0.3n+tsl+50p} {vdd} {250n+tlat+tlath-0.05n+tsl} {vdd} {250n+tlat+tlath-0.05n+tsl+50p} {0} {255n+0.3n+tsl} {0} {255n+0.3n+tsl+50p} {vdd} {255n+tlat+tlath-0.05n+tsl} {vdd} {255n+tlat+tlath-0.05n+tsl+50p} {0})
+v_sl_1000 in_sl_1000 0 pwl(0 {0} {2.5n+0.3n+tsl} {0} {2.5n+0.3n+tsl+50p} {vdd} {2.5n+tlat+tlath-0.05n+tsl} {vdd} {2.5n+tlat+tlath-0.05n+tsl+50p} {0})
+v_sl_1101 in_sl_1101 0 pwl(0 {0} {2.5n+0.3n+tsl} {0} {2.5n+0.3n+tsl+50p} {vdd} {2.5n+tlat+tlath-0.05n+tsl} {vdd} {2.5n+tlat+tlath-0.05n+tsl+50p} {0} {7.5n+0.3n+tsl} {0} {7.5n+0.3n+tsl+50p} {vdd} {7.5n+tlat+tlath-0.05n+tsl} {vdd} {7.5n+tlat+tlath-0.05n+tsl+50p} {0} {255n+0.3n+tsl} {0} {255n+0.3n+tsl+50p} {vdd} {255n+tlat+tlath-0.05n+tsl} {vdd} {255n+tlat+tlath-0.05n+tsl+50p} {0})
 
 * INPUT BUFFERS
 xb_pre pre in_pre vdrv 0 sg13g2_buf_2
@@ -203,74 +205,74 @@ xw bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 bl
 .save v(xw.ml) v(xw.xsa.ref) v(match) v(lat) v(pre) v(srst) v(slen) v(wl) v(sl15) v(slb15) v(xw.xc0.q) v(xw.xc1.q) v(xw.xc2.q) v(xw.xc3.q) v(xw.xc4.q) v(xw.xc5.q) v(xw.xc6.q) v(xw.xc7.q) v(xw.xc8.q) v(xw.xc9.q) v(xw.xc10.q) v(xw.xc11.q) v(xw.xc12.q) v(xw.xc13.q) v(xw.xc14.q) v(xw.xc15.q) v(vdd) i(v_vdd)
 
 .control
-tran 20p 257.4n
+tran 20p 258.9n
 let vddv = v(vdd)[1]
 let vhalf = vddv/2
 * WRITE: both values over their complement; held with WL low while the bitlines toggle, and to the end
 let write_errors = 0
 meas tran qa0 find v(xw.xc0.q) at=2.3n > /dev/null
 let write_errors = write_errors + (qa0 gt vhalf)
-meas tran qz0 find v(xw.xc0.q) at=257.4n > /dev/null
+meas tran qz0 find v(xw.xc0.q) at=258.9n > /dev/null
 let write_errors = write_errors + (qz0 gt vhalf)
 meas tran qa1 find v(xw.xc1.q) at=2.3n > /dev/null
 let write_errors = write_errors + (qa1 lt vhalf)
-meas tran qz1 find v(xw.xc1.q) at=257.4n > /dev/null
+meas tran qz1 find v(xw.xc1.q) at=258.9n > /dev/null
 let write_errors = write_errors + (qz1 lt vhalf)
 meas tran qa2 find v(xw.xc2.q) at=2.3n > /dev/null
 let write_errors = write_errors + (qa2 gt vhalf)
-meas tran qz2 find v(xw.xc2.q) at=257.4n > /dev/null
+meas tran qz2 find v(xw.xc2.q) at=258.9n > /dev/null
 let write_errors = write_errors + (qz2 gt vhalf)
 meas tran qa3 find v(xw.xc3.q) at=2.3n > /dev/null
 let write_errors = write_errors + (qa3 lt vhalf)
-meas tran qz3 find v(xw.xc3.q) at=257.4n > /dev/null
+meas tran qz3 find v(xw.xc3.q) at=258.9n > /dev/null
 let write_errors = write_errors + (qz3 lt vhalf)
 meas tran qa4 find v(xw.xc4.q) at=2.3n > /dev/null
 let write_errors = write_errors + (qa4 gt vhalf)
-meas tran qz4 find v(xw.xc4.q) at=257.4n > /dev/null
+meas tran qz4 find v(xw.xc4.q) at=258.9n > /dev/null
 let write_errors = write_errors + (qz4 gt vhalf)
 meas tran qa5 find v(xw.xc5.q) at=2.3n > /dev/null
 let write_errors = write_errors + (qa5 lt vhalf)
-meas tran qz5 find v(xw.xc5.q) at=257.4n > /dev/null
+meas tran qz5 find v(xw.xc5.q) at=258.9n > /dev/null
 let write_errors = write_errors + (qz5 lt vhalf)
 meas tran qa6 find v(xw.xc6.q) at=2.3n > /dev/null
 let write_errors = write_errors + (qa6 gt vhalf)
-meas tran qz6 find v(xw.xc6.q) at=257.4n > /dev/null
+meas tran qz6 find v(xw.xc6.q) at=258.9n > /dev/null
 let write_errors = write_errors + (qz6 gt vhalf)
 meas tran qa7 find v(xw.xc7.q) at=2.3n > /dev/null
 let write_errors = write_errors + (qa7 lt vhalf)
-meas tran qz7 find v(xw.xc7.q) at=257.4n > /dev/null
+meas tran qz7 find v(xw.xc7.q) at=258.9n > /dev/null
 let write_errors = write_errors + (qz7 lt vhalf)
 meas tran qa8 find v(xw.xc8.q) at=2.3n > /dev/null
 let write_errors = write_errors + (qa8 gt vhalf)
-meas tran qz8 find v(xw.xc8.q) at=257.4n > /dev/null
+meas tran qz8 find v(xw.xc8.q) at=258.9n > /dev/null
 let write_errors = write_errors + (qz8 gt vhalf)
 meas tran qa9 find v(xw.xc9.q) at=2.3n > /dev/null
 let write_errors = write_errors + (qa9 lt vhalf)
-meas tran qz9 find v(xw.xc9.q) at=257.4n > /dev/null
+meas tran qz9 find v(xw.xc9.q) at=258.9n > /dev/null
 let write_errors = write_errors + (qz9 lt vhalf)
 meas tran qa10 find v(xw.xc10.q) at=2.3n > /dev/null
 let write_errors = write_errors + (qa10 gt vhalf)
-meas tran qz10 find v(xw.xc10.q) at=257.4n > /dev/null
+meas tran qz10 find v(xw.xc10.q) at=258.9n > /dev/null
 let write_errors = write_errors + (qz10 gt vhalf)
 meas tran qa11 find v(xw.xc11.q) at=2.3n > /dev/null
 let write_errors = write_errors + (qa11 lt vhalf)
-meas tran qz11 find v(xw.xc11.q) at=257.4n > /dev/null
+meas tran qz11 find v(xw.xc11.q) at=258.9n > /dev/null
 let write_errors = write_errors + (qz11 lt vhalf)
 meas tran qa12 find v(xw.xc12.q) at=2.3n > /dev/null
 let write_errors = write_errors + (qa12 gt vhalf)
-meas tran qz12 find v(xw.xc12.q) at=257.4n > /dev/null
+meas tran qz12 find v(xw.xc12.q) at=258.9n > /dev/null
 let write_errors = write_errors + (qz12 gt vhalf)
 meas tran qa13 find v(xw.xc13.q) at=2.3n > /dev/null
 let write_errors = write_errors + (qa13 lt vhalf)
-meas tran qz13 find v(xw.xc13.q) at=257.4n > /dev/null
+meas tran qz13 find v(xw.xc13.q) at=258.9n > /dev/null
 let write_errors = write_errors + (qz13 lt vhalf)
 meas tran qa14 find v(xw.xc14.q) at=2.3n > /dev/null
 let write_errors = write_errors + (qa14 gt vhalf)
-meas tran qz14 find v(xw.xc14.q) at=257.4n > /dev/null
+meas tran qz14 find v(xw.xc14.q) at=258.9n > /dev/null
 let write_errors = write_errors + (qz14 gt vhalf)
 meas tran qa15 find v(xw.xc15.q) at=2.3n > /dev/null
 let write_errors = write_errors + (qa15 lt vhalf)
-meas tran qz15 find v(xw.xc15.q) at=257.4n > /dev/null
+meas tran qz15 find v(xw.xc15.q) at=258.9n > /dev/null
 let write_errors = write_errors + (qz15 lt vhalf)
 * SEARCHES: 0 all bits miss, 1 bit 15 misses, 2 full match, 3 bit 15 misses
 let search_errors = 0
@@ -278,7 +280,8 @@ meas tran tl0 when v(lat)=$&vhalf rise=1 > /dev/null
 meas tran vp0 find v(xw.ml) at=2.60n > /dev/null
 meas tran ml0 find v(xw.ml) at=$&tl0 > /dev/null
 meas tran rf0 find v(xw.xsa.ref) at=$&tl0 > /dev/null
-let tv0 = tl0 + 0.35e-9
+meas tran tf0 when v(lat)=$&vhalf fall=1 > /dev/null
+let tv0 = tf0 - 0.05e-9
 meas tran mv0 find v(match) at=$&tv0 > /dev/null
 meas tran mh0 find v(match) at=7.40n > /dev/null
 let search_errors = search_errors + (mv0 gt vhalf) + (mh0 gt vhalf)
@@ -286,7 +289,8 @@ meas tran tl1 when v(lat)=$&vhalf rise=2 > /dev/null
 meas tran vp1 find v(xw.ml) at=7.60n > /dev/null
 meas tran ml1 find v(xw.ml) at=$&tl1 > /dev/null
 meas tran rf1 find v(xw.xsa.ref) at=$&tl1 > /dev/null
-let tv1 = tl1 + 0.35e-9
+meas tran tf1 when v(lat)=$&vhalf fall=2 > /dev/null
+let tv1 = tf1 - 0.05e-9
 meas tran mv1 find v(match) at=$&tv1 > /dev/null
 meas tran mh1 find v(match) at=249.90n > /dev/null
 let search_errors = search_errors + (mv1 gt vhalf) + (mh1 gt vhalf)
@@ -294,7 +298,8 @@ meas tran tl2 when v(lat)=$&vhalf rise=3 > /dev/null
 meas tran vp2 find v(xw.ml) at=250.1n > /dev/null
 meas tran ml2 find v(xw.ml) at=$&tl2 > /dev/null
 meas tran rf2 find v(xw.xsa.ref) at=$&tl2 > /dev/null
-let tv2 = tl2 + 0.35e-9
+meas tran tf2 when v(lat)=$&vhalf fall=3 > /dev/null
+let tv2 = tf2 - 0.05e-9
 meas tran mv2 find v(match) at=$&tv2 > /dev/null
 meas tran mh2 find v(match) at=254.90n > /dev/null
 let search_errors = search_errors + (mv2 lt vhalf) + (mh2 lt vhalf)
@@ -302,9 +307,10 @@ meas tran tl3 when v(lat)=$&vhalf rise=4 > /dev/null
 meas tran vp3 find v(xw.ml) at=255.1n > /dev/null
 meas tran ml3 find v(xw.ml) at=$&tl3 > /dev/null
 meas tran rf3 find v(xw.xsa.ref) at=$&tl3 > /dev/null
-let tv3 = tl3 + 0.35e-9
+meas tran tf3 when v(lat)=$&vhalf fall=4 > /dev/null
+let tv3 = tf3 - 0.05e-9
 meas tran mv3 find v(match) at=$&tv3 > /dev/null
-meas tran mh3 find v(match) at=257.40n > /dev/null
+meas tran mh3 find v(match) at=258.9n > /dev/null
 let search_errors = search_errors + (mv3 gt vhalf) + (mh3 gt vhalf)
 meas tran tm2 when v(match)=$&vhalf rise=1 from=250n > /dev/null
 * LEVELS at the end of the idle (PRE falls at 250.1 ns) and after two clocked cycles

@@ -6,10 +6,11 @@ matching word (ADDR) and a hit flag (HIT). It serves as a tag lookup beside a pr
 accelerator, and is specified to answer within 4 ns at 3 pJ or less a search.
 
 The energy is set by a reduced-swing matchline. An NMOS precharge device lifts each matchline only to about
-VDD - VTHN (about 0.45 V at the slow corner, 1.08 V and -40 C) instead of the rail, and a weak bleed that
-conducts while PRE is high settles that level whatever the line's history. Each line is compared with a
-reference line of its own, precharged the same way and pulled down by a replica of seven compare stacks in
-series, by a double-tail latch fired by LAT. LAT comes from a current-starved delay line with a 3-bit trim code
+VDD - VTHN (about 0.5 V at the slow corner, 1.08 V and -40 C) instead of the rail. After every decision the
+timer's EMP pulse empties each matchline and reference line, so every line starts its precharge from low
+whatever its history, and a weak bleed of about 0.2 uA a line bounds the level while the clock is stopped.
+Each line is compared with a reference line of its own, as heavy as the matchline, precharged the same way and
+pulled down by a replica of four compare stacks in series, by a double-tail latch fired by LAT. LAT comes from a current-starved delay line with a 3-bit trim code
 and a regenerating output stage. The cells are NOR-type 10T SRAM CAM cells, the searchlines are driven by
 complementary inverter chains, and a hand-written timer orders each cycle from the clock's rising edge. The
 capture latches, write decoder, bitline drivers and the 16-to-4 priority encoder are SystemVerilog, synthesised
@@ -198,10 +199,13 @@ RTL or the synthesis script.
 
 The figures of both benches stand in the results table above, from the last sign-off run. The worst setup
 path at the slow corner is a write after a search at trim code 7: OPEN reopens the write latches late in the
-cycle, and the new address must reach the wordline gates before WLEN rises after the next edge (the SDC's
-comments give the timer edges it assumes, measured with the timer bench). The kit has no Liberty at the
-macro's slow corner (ss, 1.08 V, -40 C), where the timer reopens OPEN later still, so that path is not timed
-there; `signoff/pending` lists it. The planted fault `encoder_y0_term` must make the logic bench fail.
+cycle, and the new address must reach the wordline gates before WLEN rises after the next edge. The timer
+holds WLEN's start back for it, and the SDC's comments give the timer edges it assumes, measured with the
+timer bench on this build (`docs/notes/logic-timer-edges-after-clamp.md`). The kit has no Liberty at the
+macro's slow corner (ss, 1.08 V, -40 C), where that path cannot be timed, so the `late_write` bench simulates
+it there at transistor level: word 3 written, searched at code 7, then word 4 written and searched, with both
+words' stored bits checked (row `late_write_errors`). The planted fault `encoder_y0_term` must make the logic
+bench fail.
 
 ## Tools
 

@@ -1,15 +1,11 @@
-import math
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parent.parent
-
 # LAYERS (IHP SG13G2)
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
 # WORD (nm)
@@ -19,11 +15,6 @@ CELL_PITCH = 3040
 CELL_HEIGHT = 3800
 TAP_WIDTH = 1000
 CELL_LEFT = -255                # the cell's left edge from its BL contact
-MATCHED = (("XN1", "XN6"), ("XP22", "XP23"), ("XN24", "XN25"), ("XP24", "XP25"))
-# Drawn as pairs too where the netlist has them: the other devices that load dm and dr (reset, tail, kick
-# dummies) or om and orr (release, output gates) alike.
-SIDES = (("XN21", "XN22"), ("XP26", "XP27"), ("XN29", "XN28"), ("XP36", "XP37"), ("XN32", "XN30"), ("XP32", "XP30"))
-PORTS = ("ML", "PRE", "SRST", "LAT", "SLEN", "MATCH", "VDD", "VSS")
 
 # HORIZONTAL LINES OF THE WORD: y of centres
 # ML runs over the cells' matchline vias, so that no Metal2 riser of ML runs beside a searchline. WL runs well
@@ -34,17 +25,21 @@ SL_LOW, SLB_LOW, JOG_TOP = 620, 1910, 1050  # searchline columns beside the comp
 VDD_RAIL = (3390, 3670)         # Metal1
 NWELL_BAND = (2620, 3540)
 
-# SENSE AMPLIFIER (nm)
-FINGER = 1000                   # widest finger
-RAIL = 200                      # Metal1 VSS rail at the bottom and VDD rail at the top
-ROW_Y = 400                     # bottom of the device row
-TRACK = 410                     # Metal2 track pitch
-STUB = 400                      # least pitch of the Metal1 stubs
-TIE_SPAN = 9000                 # a tie before the next unit once the last is this far back (LU.a, LU.b: 20 um)
-PAD_SPACE = 180                 # gate pad to gate pad in a stack
-SEED = 1                        # of the placement search
-MOVES = 50000
-HEAT = 20000
+# SENSE AMPLIFIER ROWS (nm, y from the word's bottom)
+VSS_RAIL = (50, 260)            # Metal1, under the NMOS
+N_TOP = 1090                    # NMOS hang from here
+P_BOTTOM = 2210                 # PMOS stand on here
+P_TOP = 3210                    # the bleeds' long PMOS hang from here, over the short PMOS
+# Heights of the horizontal wires: the NMOS columns reach N1 and N2, the gate contacts sit at NG and PG, the PMOS
+# columns reach P1 and P2; LOW and HIGH run over the rails.
+LOW, N1, N2, NG, PG, P1, P2, HIGH = 150, 560, 970, 1405, 1895, 2345, 2755, 3530
+BUS = 3100                      # Metal1 under the VDD rail joining PMOS columns of one net
+PRE_PAD, VDD_PAD = 9655, 2625   # x of the contacts on the PRE and VDD bars
+# Poly joining gates of one net: (y low, y high, x and y of its contact)
+BARS = {"PRE": (1745, 1875, PRE_PAD, PG), "VDD": (1255, 1555, VDD_PAD, NG), "ML": (1745, 1875, 15640, PG),
+        "ref": (1745, 1875, 17200, PG)}
+SA_X = 1000                     # the amplifier's x = 0 from the cells' right edge
+SA_END = 27980                  # the n-well's right edge
 
 
 class Drawing:
@@ -81,35 +76,6 @@ class Drawing:
         self.box(VIA2, x - 95, y - 95, x + 95, y + 95)
         self.landing(METAL2, x, y, below, 5)
         self.landing(METAL3, x, y, above, 5)
-
-
-# NETLIST
-def subcircuit(path, name):
-    """{device name: (drain, gate, source, body, model, w nm, l nm, section)} of .subckt name, in file order.
-    A section is the capitalised comment line above a group of devices, such as '* ML PRECHARGE'."""
-    lines, inside, devices, section = [], False, {}, ""
-    for raw in path.read_text().splitlines():
-        line = raw.split("$")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line:
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if words[0] == "*":
-            title = line[1:].strip()
-            section = title if title and title == title.upper() and re.search("[A-Z]", title) else section
-        elif words[0].lower() == ".subckt":
-            inside = words[1] == name
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "Xx":
-            values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-            size = {key: round(float(re.sub(r"u$", "", values[key])) * 1000) for key in ("w", "l")}
-            devices[words[0]] = (*words[1:6], size["w"], size["l"], section)
-    if not devices:
-        sys.exit(f"cam_word.py: {path} has no transistors in .subckt {name}")
-    return devices
 
 
 # CAM CELL
@@ -228,440 +194,323 @@ def tap(layout):
     return t
 
 
-# SENSE AMPLIFIER DEVICES
-class Sketch:
-    """A Drawing that keeps nothing: for sizing units while the placement is searched."""
-    def box(self, *args):
-        pass
+STRIPS = (
+    ("n", ((0, "ref"), ("XR1", 285, 150, 130, "VDD", "pg"), (482, None), ("XR2", 680, 150, 130, "sld", "ng"),
+        (877, None), ("XR3", 1075, 150, 130, "VDD", "bar"), (1230, None), ("XR4", 1385, 150, 130, "VDD", "bar"),
+        (1540, None), ("XR5", 1695, 150, 130, "VDD", "bar"), (1850, None), ("XR6", 2005, 150, 130, "VDD", "bar"),
+        (2160, None), ("XR7", 2315, 150, 130, "VDD", "bar"), (2470, None), ("XR8", 2625, 150, 130, "VDD", "bar"),
+        (2780, None), ("XR9", 2935, 150, 130, "VDD", "bar"), (3090, None), ("XR10", 3245, 150, 130, "VDD", "bar"),
+        (3400, None), ("XR11", 3555, 150, 130, "VDD", "bar"), (3710, None), ("XR12", 3865, 150, 130, "VDD", "bar"),
+        (4020, None), ("XR13", 4175, 150, 130, "VDD", "bar"), (4330, None), ("XR14", 4485, 150, 130, "VDD", "bar"),
+        (4770, "VSS"))),
+    ("n", ((5280, "sld"), ("XN11", 5565, 150, 130, "sln", "pg"), (5850, "VSS"),
+        ("XN10", 6135, 150, 130, "SLEN", "ng"), (6420, "sln"))),
+    ("p", ((5280, "sld"), ("XP11", 5565, 300, 130, "sln", ""), (5850, "VDD"), ("XP10", 6135, 300, 130, "SLEN", ""),
+        (6420, "sln"))),
+    ("n", ((6930, "b1"), ("XN2", 7215, 150, 130, "PRE", "bar"), (7500, "ML"),
+        ("XN5", 7760, 300, 130, "preb", "ng"), (8045, "ML"), ("XN1a", 8305, 500, 130, "PRE", "bar"), (8565, "VDD"),
+        ("XN6a", 8825, 500, 130, "PRE", "bar"), (9085, "ref"), ("XN9", 9370, 300, 130, "preb", "ng"),
+        (9655, "ref"), ("XN6b", 9915, 500, 130, "PRE", "bar"), (10175, "VDD"),
+        ("XN1b", 10435, 500, 130, "PRE", "bar"), (10695, "ML"))),
+    ("n", ((11205, "b2"), ("XN7", 11490, 150, 130, "PRE", "bar"), (11775, "ref"),
+        ("XN41", 12035, 300, 130, "EMP", "ng"), (12295, "VSS"))),
+    ("n", ((12805, "ML"), ("XN40", 13065, 300, 130, "EMP", "ng"), (13325, "VSS"),
+        ("XN4", 13610, 150, 130, "PRE", "bar"), (13895, "preb"))),
+    ("p", ((11775, "VDD"), ("XP4", 12035, 300, 130, "PRE", "bar"), (12295, "preb"))),
+    ("n", ((14505, "latb"), ("XN20", 14765, 1000, 130, "LAT", "ng"), (15025, "VSS"))),
+    ("n", ((15715, "VSS"), ("XN21", 16000, 150, 130, "latb", "ng"), (16285, "dm"), ("XN26", 16545, 500, 130, "dr", "ng"),
+        (17095, "VSS"), ("XN22", 17380, 150, 130, "latb", "ng"), (17665, "dr"), ("XN27", 17925, 500, 130, "dm", "ng"),
+        (18925, "VSS"), ("XN29", 19185, 600, 130, "dm", ""), (19445, "u2"), ("XN23a", 19730, 500, 130, "LAT", "ng"),
+        (19990, "u"))),
+    ("n", ((20560, "VSS"), ("XN28", 20820, 600, 130, "dr", ""), (21080, "u2"), ("XN23b", 21365, 500, 130, "LAT", "ng"),
+        (21625, "u"), ("XN25", 21910, 500, 130, "om", ""), (22170, "orr"))),
+    ("n", ((22680, "u"), ("XN24", 22940, 500, 130, "orr", "ng"), (23200, "om"))),
+    ("p", ((14505, "latb"), ("XP20", 14765, 600, 130, "LAT", ""), (15025, "VDD"))),
+    ("p", ((15595, "t"), ("XP22a", 15940, 1000, 300, "ML", "bar"),
+        (16285, "dm"), ("XP22b", 16630, 1000, 300, "ML", "bar"), (16975, "t"),
+        ("XP23a", 17320, 1000, 300, "ref", "bar"), (17665, "dr"), ("XP23b", 18010, 1000, 300, "ref", "bar"),
+        (18355, "t"), ("XP21", 18640, 500, 130, "latb", "pg"), (18925, "VDD"), ("XP26", 19185, 1000, 130, "dm", "pg"),
+        (19445, "om"), ("XP37", 19730, 500, 130, "dr", "pg"), (19990, "om"), ("XP24", 20275, 300, 130, "orr", "pg"),
+        (20560, "VDD"), ("XP27", 20820, 1000, 130, "dr", "pg"), (21080, "orr"),
+        ("XP36", 21365, 500, 130, "dm", "pg"), (21625, "orr"), ("XP25", 21910, 300, 130, "om", "pg"),
+        (22195, "VDD"))),
+    ("p", ((23710, "VDD"), ("XP32", 23970, 1000, 130, "om", ""), (24230, "b"), ("XP33", 24515, 300, 130, "MATCH", "pg"),
+        (24800, "VDD"), ("XP30", 25570, 1000, 130, "orr", ""), (25830, "MATCH"), ("XP31", 26115, 150, 130, "b", ""),
+        (26310, None), ("XP38", 26660, 300, 130, "SRST", ""), (26920, "VDD"))),
+    ("n", ((23710, "VSS"), ("XN32", 23970, 500, 130, "om", "ng"), (24265, None), ("XN34", 24515, 300, 130, "MATCH", ""),
+        (24800, "b"))),
+    ("n", ((25310, "VSS"), ("XN30", 25570, 500, 130, "orr", "ng"), (25865, None), ("XN31", 26115, 300, 130, "b", "ng"),
+        (26400, "MATCH"), ("XN33", 26660, 600, 130, "SRST", "ng"), (26920, "VSS"))),
+    ("t", ((6280, "b1"), ("XP3", 8000, 150, 3000, "VSS", "p2"), (9720, "VSS"))),
+    ("t", ((10555, "b2"), ("XP8", 12275, 150, 3000, "VSS", "p2"), (13995, "VSS"))),
+)
 
-    def contact(self, *args):
-        pass
+PAD_SHIFT = {"XN11": 125, "XN10": -130, "XP3": 1250, "XP8": 1250, "XN20": 155, "XN21": -130, "XN26": 155,
+             "XN22": -130, "XN27": 205, "XN24": -160, "XN32": -240, "XP33": 215}  # contacts moved off their gate
+COLUMN_TOP = {(16285, "p"): 2850, (17665, "p"): 2850}   # contacts kept under the Metal1 bus over them
+SUBSTRATE_TIES = (1500, 27520)
+WELL_TIES = (1500, 27570)
 
-
-def strip(s, x0, w, ends, gates, shared=False):
-    """One activ strip from x0, contacted at its two ends (nets ends), with gates [(l, net)] in series and the nets
-    between them uncontacted; shared: the left contacts are the last strip's. Returns the next free x and the stubs
-    [(x, y low, y high, net)]."""
-    top = max(w, 300)
-    count = max(1, (top - 140 + 180) // 340)
-    first = ROW_Y + (top - (count * 340 - 180)) // 2
-    last = first + 340 * (count - 1) + 160
-    xs = x0 + 150
-    centres, previous = [], None
-    for l, _ in gates:
-        if previous is None:
-            xg = xs + max(220, STUB - l // 2) + l // 2
-        else:
-            xg = max(previous[0] + max(150, previous[1] // 2) + PAD_SPACE + max(150, l // 2), previous[0] + STUB)
-        centres.append(xg)
-        previous = (xg, l)
-    left = centres[0] - gates[0][0] // 2
-    right = centres[-1] - gates[-1][0] // 2 + gates[-1][0]
-    xd = right + max(220, STUB - gates[-1][0] // 2)
-    end = xd + 150
-    s.box(ACTIV, x0, ROW_Y, end, ROW_Y + w)
-    if w < 300:
-        s.box(ACTIV, x0, ROW_Y, left - 70, ROW_Y + 300)
-        s.box(ACTIV, right + 70, ROW_Y, end, ROW_Y + 300)
-    stubs = []
-    for x, net in ((xs, ends[0]), (xd, ends[1])):
-        for k in range(0 if shared and x == xs else count):
-            s.contact(x, first + 80 + 340 * k)
-        stubs.append((x, first - 50, last + 50, net))
-    for xg, (l, net) in zip(centres, gates):
-        gl = xg - l // 2
-        s.box(GATPOLY, gl, ROW_Y - 180, gl + l, ROW_Y + top + 70)
-        half = max(150, l // 2)
-        s.box(GATPOLY, xg - half, ROW_Y + top + 70, xg + half, ROW_Y + top + 370)
-        s.contact(xg, ROW_Y + top + 220)
-        stubs.append((xg, ROW_Y + top + 90, ROW_Y + top + 350, net))
-    return end + 210, stubs, (x0, end)
-
-
-def well_tie(s, x0, net):
-    """Substrate tie (VSS) or n-well tie (VDD): 300 x 500 of activ, one contact."""
-    x = x0 + 150
-    s.box(ACTIV, x0, ROW_Y, x0 + 300, ROW_Y + 500)
-    if net == "VSS":
-        s.box(PSD, x0 - 100, ROW_Y - 100, x0 + 400, ROW_Y + 600)
-    s.contact(x, ROW_Y + 250)
-    return x0 + 300, [(x, ROW_Y + 120, ROW_Y + 380, net)]
-
-
-def units(devices):
-    """Placement units: each matched pair side by side in the same orientation, each series stack (devices of one
-    kind and one finger, joined by a net that is nothing but their shared diffusion) as one strip, and each other
-    device alone. A unit is (kind, [device names]) with a stack's devices in series order."""
-    for pair in MATCHED:
-        missing = [name for name in pair if name not in devices]
-        if missing:
-            sys.exit(f"cam_word.py: the matched pair {'/'.join(pair)} needs {', '.join(missing)}, "
-                     f"which cells/mlsa.spice no longer has; name the new pair in MATCHED")
-    pairs = MATCHED + tuple(pair for pair in SIDES if all(name in devices for name in pair))
-    paired = {name for pair in pairs for name in pair}
-    uses = {}
-    for name, device in devices.items():
-        for k, net in enumerate(device[:3]):
-            uses.setdefault(net, []).append((name, k))
-    links = {}
-    for net, found in uses.items():
-        if net in PORTS or len(found) != 2 or any(k == 1 for _, k in found):
-            continue
-        (a, _), (b, _) = found
-        da, db_ = devices[a], devices[b]
-        if a in paired or b in paired or da[4] != db_[4] or da[5] != db_[5] or da[5] > FINGER:
-            continue
-        if max(da[6], db_[6]) >= LONG:
-            continue
-        links.setdefault(a, []).append((b, net))
-        links.setdefault(b, []).append((a, net))
-    found, seen = [], set()
-    for name in devices:
-        if name in seen or name in paired and name != next(p for p in pairs if name in p)[0]:
-            continue
-        kind = "pmos" if "pmos" in devices[name][4] else "nmos"
-        if name in paired:
-            pair = next(p for p in pairs if name in p)
-            found.append((kind, list(pair)))
-            seen |= set(pair)
-            continue
-        chain = [name]
-        while True:
-            ahead = [b for b, _ in links.get(chain[-1], []) if b not in chain]
-            if not ahead:
-                break
-            chain.append(ahead[0])
-        while True:
-            behind = [b for b, _ in links.get(chain[0], []) if b not in chain]
-            if not behind:
-                break
-            chain.insert(0, behind[0])
-        seen |= set(chain)
-        found.append((kind, chain))
-    return found
-
-
-def lay(s, state, w, ends, gates):
-    """A strip at the row's free x, or sharing the last strip's end contact where that end is on the same net."""
-    shared = state["net"] == ends[0]
-    x0 = state["contact"] - 150 if shared else state["x"]
-    x, stubs, span = strip(s, x0, w, ends, gates, shared)
-    state.update(x=x, contact=x - 360, net=ends[1])
-    return stubs, span
-
-
-def draw_unit(s, state, devices, unit, flip):
-    """A unit at the row's free x; flip reverses a stack or exchanges source and drain. The fingers of a device
-    alternate so that neighbours share their diffusion. Returns stubs and activ spans."""
-    kind, names = unit
-    stubs, spans = [], []
-    if len(names) > 1 and not any(set(names) == set(pair) for pair in MATCHED + SIDES):
-        chain = names[::-1] if flip else names
-        first, second = devices[chain[0]], devices[chain[1]]
-        outer = [net for net in first[0:3:2] if net not in second[0:3:2]][0]
-        nets, gates = [outer], []
-        for name in chain:
-            device = devices[name]
-            inner = device[2] if device[0] == nets[-1] else device[0]
-            gates.append((device[6], device[1]))
-            nets.append(inner)
-        found, span = lay(s, state, devices[chain[0]][5], (nets[0], nets[-1]), gates)
-        return found, [span]
-    for name in names:
-        drain, gate, source, _, _, w, l, _ = devices[name]
-        fingers = max(1, math.ceil(w / FINGER))
-        w = w // fingers
-        if w * fingers != devices[name][5] or w % 5:
-            sys.exit(f"cam_word.py: {name} of w={devices[name][5]} nm does not split into {fingers} fingers "
-                     f"on the 5 nm grid")
-        for k in range(fingers):
-            found, span = lay(s, state, w, (drain, source) if flip != (k % 2 == 1) else (source, drain), [(l, gate)])
-            stubs += found
-            spans.append(span)
-    return stubs, spans
+# SENSE AMPLIFIER WIRING (x from the amplifier's origin)
+# A wire is (net, metal, points): a path of Metal1 (0.16 um), Metal2 or Metal3 (0.2 um) through the points.
+# A via is (net, 1 or 2, x, y); a Via1 on a diffusion column stretches the column's Metal1 to it.
+WIRES = (
+    # the lines: ML on N1 from the junction, REF on N2
+    ("ML", 3, ((-650, 200), (-650, N1))), ("ML", 2, ((-650, N1), (14000, N1))),
+    ("ref", 3, ((-250, 1050), (-250, N2))), ("ref", 2, ((-250, N2), (11775, N2))),
+    # the replica's gates at VDD, the SLEN inverters
+    ("VDD", 1, ((285, PG), (285, 3500))), ("VDD", 1, ((VDD_PAD, NG), (VDD_PAD, 3500))),
+    ("sld", 2, ((680, NG), (5280, NG))), ("sld", 1, ((5280, 1000), (5280, 2400))),
+    ("sln", 2, ((5690, PG), (6420, PG))), ("sln", 1, ((6420, 1000), (6420, 2400))),
+    ("SLEN", 2, ((5850, NG), (6300, NG))),
+    # the line devices and the bleeds
+    ("b1", 1, ((6930, 1000), (6930, 2780), (6280, 2780), (6280, 3100))),
+    ("b2", 1, ((11205, 1000), (11205, 2780), (10555, 2780), (10555, 3100))),
+    ("VDD", 1, ((8565, 1000), (8565, 3500))), ("VDD", 1, ((10175, 1000), (10175, 3500))),
+    ("preb", 2, ((7760, NG), (9370, NG))), ("preb", 3, ((9250, NG), (9250, P1)), 2),
+    ("preb", 2, ((9250, P1), (13895, P1))), ("preb", 1, ((13895, 1000), (13895, P1))),
+    ("EMP", 2, ((12035, NG), (13065, NG))),
+    ("PRE", 2, ((PRE_PAD, PG), (10085, PG))),
+    ("VSS", 1, ((9250, P2), (9720, P2), (9720, 3000))), ("VSS", 1, ((13525, P2), (13995, P2), (13995, 3000))),
+    ("VSS", 2, ((9250, P2), (13525, P2))), ("VSS", 3, ((12295, P2), (12295, N2)), 2), ("VSS", 2, ((12295, N2), (12725, N2))),
+    # the amplifier: input pair, stage 1 and the LAT inverter
+    ("ML", 2, ((14000, N1), (15640, N1))), ("ML", 3, ((15640, N1), (15640, PG)), 2), ("ML", 2, ((15640, PG), (15640, P1)), 2),
+    ("ref", 3, ((11775, N2), (11775, HIGH)), 2), ("ref", 2, ((11775, HIGH), (17200, HIGH))),
+    ("ref", 3, ((17200, HIGH), (17200, P1)), 2), ("ref", 2, ((17200, PG), (17200, P1)), 2),
+    ("t", 1, ((15595, BUS + 30), (18355, BUS + 30))),
+    ("LAT", 2, ((14920, NG), (14920, P1)), 2), ("LAT", 2, ((14920, LOW), (19490, LOW))), ("LAT", 3, ((19490, LOW), (19490, NG)), 2),
+    ("LAT", 2, ((19490, NG), (21365, NG))),
+    ("latb", 1, ((14505, 900), (14505, 2400))), ("latb", 2, ((14505, N2), (18640, N2))),
+    ("latb", 2, ((15870, NG), (15870, N2)), 2), ("latb", 2, ((17250, NG), (17250, N2)), 2),
+    ("latb", 2, ((18640, PG), (18640, N2)), 2),
+    ("dm", 1, ((16285, 1000), (16285, 2400))), ("dm", 2, ((16285, P2), (18130, P2))), ("dm", 2, ((18130, NG), (18130, P2)), 2),
+    ("dm", 3, ((18130, PG), (21365, PG))), ("dm", 2, ((19185, PG), (19185, P1)), 2), ("dm", 2, ((21365, PG), (21365, P1)), 2),
+    ("dr", 1, ((17665, 1000), (17665, 2400))), ("dr", 2, ((16700, N1), (17665, N1))),
+    ("dr", 2, ((16700, NG), (16700, P1)), 2), ("dr", 3, ((16700, P1), (16700, N1)), 2),
+    ("dr", 3, ((17665, N1), (17665, P1), (20820, P1))), ("dr", 2, ((19730, PG), (19730, P1)), 2),
+    ("dr", 2, ((20820, PG), (20820, P1)), 2),
+    # the amplifier: stage 2, its outputs to the output latch (Metal2 up, Metal3 along)
+    ("u2", 2, ((19445, N2), (21080, N2))), ("u", 2, ((19990, N1), (22680, N1))),
+    ("om", 1, ((19270, BUS), (19990, BUS), (19990, 2500))), ("om", 2, ((19300, BUS), (19730, BUS))), ("om", 3, ((19600, BUS), (23730, BUS))),
+    ("om", 2, ((21910, PG), (21910, BUS)), 2), ("om", 1, ((23200, 1000), (23200, P1))), ("om", 2, ((23200, BUS), (23200, P1)), 1),
+    ("om", 2, ((23730, NG), (23730, BUS)), 2),
+    ("orr", 1, ((21080, BUS), (21625, BUS), (21625, 2500))), ("orr", 2, ((20920, BUS), (21350, BUS))), ("orr", 2, ((21000, BUS), (21000, HIGH)), 2),
+    ("orr", 3, ((20275, HIGH), (25570, HIGH))), ("orr", 2, ((20275, PG), (20275, HIGH)), 2),
+    ("orr", 2, ((22170, N2), (22780, N2))), ("orr", 2, ((22600, N2), (22600, HIGH)), 2),
+    ("orr", 3, ((25570, HIGH), (25570, NG)), 2), ("orr", 2, ((25570, NG), (25570, PG)), 2),
+    # the output latch
+    ("b", 2, ((24230, P2), (24230, HIGH)), 2), ("b", 3, ((24230, P2), (24230, N2)), 2), ("b", 2, ((24230, N2), (26115, N2))),
+    ("b", 2, ((26115, NG), (26115, N2)), 2),
+    ("MATCH", 2, ((24730, PG), (24730, P2)), 2), ("MATCH", 2, ((24730, P2), (26400, P2))), ("MATCH", 3, ((26400, P2), (26400, N1)), 2),
+    ("MATCH", 2, ((26400, N1), (26830, N1))),
+    ("SRST", 2, ((26660, NG), (27090, NG))),
+)
+VIAS = (
+    ("ML", 2, -650, N1, "upright"), ("ML", 1, 7500, N1), ("ML", 1, 8045, N1), ("ML", 1, 10695, N1), ("ML", 1, 12805, N1),
+    ("ref", 2, -250, N2), ("ref", 1, 0, N2), ("ref", 1, 9085, N2), ("ref", 1, 9655, N2), ("ref", 1, 11775, N2),
+    ("sld", 1, 680, NG), ("sld", 1, 5280, NG),
+    ("sln", 1, 5690, PG), ("sln", 1, 6420, PG),
+    ("SLEN", 1, 6005, NG), ("SLEN", 2, 5850, NG),
+    ("preb", 1, 7760, NG), ("preb", 1, 9370, NG), ("preb", 2, 9250, NG), ("preb", 2, 9250, P1),
+    ("preb", 1, 12295, P1), ("preb", 1, 13895, P1),
+    ("EMP", 1, 12035, NG), ("EMP", 1, 13065, NG), ("EMP", 2, 12805, NG),
+    ("PRE", 1, PRE_PAD, PG), ("PRE", 2, 10085, PG),
+    ("VSS", 1, 9250, P2), ("VSS", 1, 13525, P2), ("VSS", 2, 12295, P2), ("VSS", 2, 12295, N2), ("VSS", 1, 12295, N2),
+    ("ML", 2, 15640, N1), ("ML", 2, 15640, PG), ("ML", 1, 15640, PG),
+    ("ref", 2, 11775, N2), ("ref", 2, 11775, HIGH), ("ref", 2, 17200, HIGH), ("ref", 2, 17200, P1), ("ref", 1, 17200, PG),
+    ("LAT", 1, 14920, NG), ("LAT", 2, 14920, P1), ("LAT", 2, 14920, LOW), ("LAT", 2, 19490, LOW), ("LAT", 2, 19490, NG),
+    ("LAT", 1, 19730, NG), ("LAT", 1, 21365, NG),
+    ("latb", 1, 14505, N2), ("latb", 1, 15870, NG), ("latb", 1, 17250, NG), ("latb", 1, 18640, PG),
+    ("dm", 1, 16285, P2), ("dm", 1, 18130, NG), ("dm", 2, 18130, PG), ("dm", 1, 19185, PG), ("dm", 2, 19185, PG),
+    ("dm", 1, 21365, PG), ("dm", 2, 21365, PG),
+    ("dr", 1, 17665, N1), ("dr", 1, 16700, NG), ("dr", 2, 16700, P1), ("dr", 2, 16700, N1), ("dr", 2, 17665, N1),
+    ("dr", 1, 19730, PG), ("dr", 2, 19730, P1), ("dr", 1, 20820, PG), ("dr", 2, 20820, P1),
+    ("u2", 1, 19445, N2), ("u2", 1, 21080, N2), ("u", 1, 19990, N1), ("u", 1, 21625, N1), ("u", 1, 22680, N1),
+    ("om", 1, 19445, BUS), ("om", 2, 19600, BUS), ("om", 1, 21910, PG), ("om", 2, 21910, BUS), ("om", 1, 23200, P1),
+    ("om", 2, 23200, BUS), ("om", 1, 23730, NG), ("om", 2, 23730, BUS),
+    ("orr", 1, 21080, BUS), ("orr", 2, 21000, HIGH), ("orr", 1, 20275, PG), ("orr", 2, 20275, HIGH), ("orr", 1, 22170, N2),
+    ("orr", 1, 22780, NG), ("orr", 2, 22600, HIGH), ("orr", 2, 25570, NG), ("orr", 1, 25570, NG),
+    ("b", 1, 24230, P2), ("b", 2, 24230, P2), ("b", 2, 24230, N2), ("b", 1, 24800, N2), ("b", 1, 26115, NG),
+    ("MATCH", 1, 24730, PG), ("MATCH", 1, 25830, P2), ("MATCH", 2, 26400, P2), ("MATCH", 2, 26400, N1), ("MATCH", 1, 26400, N1),
+    ("SRST", 1, 26660, NG), ("SRST", 2, 26950, NG),
+)
+# Control lines: Metal3 across the word's height
+CONTROLS = (("SLEN", 5850), ("PRE", 10085), ("EMP", 12805), ("LAT", 14920), ("SRST", 26950))
+MATCH_PIN = (25200, P2)
 
 
-def row(s, devices, chosen, flips, x_start):
-    """The units in the order chosen, with a tie at each change of kind and after eight units, and an n-well over
-    each run of PMOS. Returns stubs, PMOS activ spans, wells and the row's end."""
-    stubs, pmos, wells = [], [], []
-    state = {"x": x_start, "contact": None, "net": None}
-    previous, since_tie, well_left = None, 0, 0
-
-    last_tie = [x_start]
-
-    def tie(kind, before, after):
-        state["x"] += before - 210
-        x, found = well_tie(s, state["x"], kind)
-        last_tie[0] = x
-        stubs.extend(found)
-        state.update(x=x + after, net=None)
-        return x
-
-    for unit, flip in zip(chosen, flips):
-        kind = "VDD" if unit[0] == "pmos" else "VSS"
-        if kind != previous:
-            if previous == "VSS":
-                state["x"] += 650 - 210
-                well_left = state["x"] - 300
-                state["net"] = None
-            elif previous is None and kind == "VDD":
-                well_left = state["x"] - 300
-            elif previous == "VDD":
-                x = tie("VDD", 400, 650)
-                wells.append((well_left, x + 300))
-            tie(kind, 210, 400)
-            since_tie = 0
-        elif since_tie >= 8 or state["x"] - last_tie[0] > TIE_SPAN:
-            tie(kind, 400, 400)
-            since_tie = 0
-        found, spans = draw_unit(s, state, devices, unit, flip)
-        stubs += found
-        if kind == "VDD":
-            pmos += spans
-        since_tie += 1
-        previous = kind
-    if previous == "VDD":
-        x = tie("VDD", 400, 210)
-        wells.append((well_left, x + 300))
-    else:
-        tie("VSS", 400, 210)
-    return stubs, pmos, wells, state["x"] + 190
+def diffusion(row, w):
+    """y of the diffusion of a device of width w in its row: NMOS hang from N_TOP, PMOS stand on P_BOTTOM,
+    the bleeds hang from P_TOP."""
+    return {"n": (N_TOP - w, N_TOP), "p": (P_BOTTOM, P_BOTTOM + w), "t": (P_TOP - w, P_TOP)}[row]
 
 
-def spans_of(stubs, joins, end):
-    spans = {}
-    for sx, _, _, net in stubs:
-        if net in ("VDD", "VSS"):
-            continue
-        low, high = spans.get(net, (sx, sx))
-        spans[net] = (min(low, sx), max(high, sx))
-    for net, jx in joins.items():
-        if net in spans:
-            spans[net] = (min(spans[net][0], jx), spans[net][1])
-    spans["MATCH"] = (spans["MATCH"][0], end)
-    spans = {net: (low, max(high, low + 420)) for net, (low, high) in spans.items()}
-    # Each stage's two outputs get tracks of one length: the shorter runs on to the longer one's length.
-    for first, second in PAIRED_NETS:
-        length = max(spans[first][1] - spans[first][0], spans[second][1] - spans[second][0])
-        for net in (first, second):
-            spans[net] = (spans[net][0], spans[net][0] + length)
-    return spans
+class Amplifier(Drawing):
+    """A Drawing that remembers each metal box's net, to check the wiring's spacing before DRC does."""
+    def __init__(self, layout, name):
+        super().__init__(layout, name)
+        self.nets = {METAL1: [], METAL2: [], METAL3: [], METAL4: []}
 
+    def wire(self, layer, net, x1, y1, x2, y2):
+        self.box(layer, x1, y1, x2, y2)
+        self.nets[layer].append((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), net))
 
-def tracks(spans, joins):
-    """Tracks of Metal2: ML on the first, the VSS shield on the second as far as ML and REF run together, REF on
-    the third and a VDD shield over it on the fourth, so that no signal runs beside either line; every other
-    net on the first track where it fits, by its left end. Returns ({net: track}, spans)."""
-    spans = dict(spans)
-    spans["VSS"] = (joins["VSS"], min(spans["ML"][1], spans["ref"][1]))
-    spans["VDD"] = (joins["VDD"] + 220, spans["ref"][1])
-    occupied = [[spans["ML"]], [spans["VSS"]], [spans["ref"]], [spans["VDD"]]]
-    assigned = {"ML": 0, "VSS": 1, "ref": 2, "VDD": 3}
-    def apart(low, high, other_low, other_high):
-        return low - 150 >= other_high + 150 + 210 or high + 150 + 210 <= other_low - 150
-
-    def fits(net, k, low, high):
-        if k >= len(occupied):
-            return True
-        if not all(apart(low, high, *other) for other in occupied[k]):
-            return False
-        for other, row in assigned.items():
-            if (net, other) in PAIRED_NETS or (other, net) in PAIRED_NETS or other in ("VDD", "VSS"):
-                continue
-            if abs(row - k) == 1 and (net in GUARDED or other in GUARDED) and not apart(low, high, *spans[other]):
-                return False
-        return True
-
-    def put(net, k):
-        while k >= len(occupied):
-            occupied.append([])
-        occupied[k].append(spans[net])
-        assigned[net] = k
-
-    # The two outputs of a stage lie on neighbouring tracks, so that their stubs climb about as far.
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
-        if net in assigned:
-            continue
-        pair = next((pair for pair in PAIRED_NETS if net in pair), None)
-        if pair:
-            other = pair[1 - pair.index(net)]
-            for k in range(1, len(occupied) + 2):   # off the first track, which has the devices' stubs below it
-                if fits(net, k, low, high):
-                    put(net, k)
-                    if fits(other, k + 1, *spans[other]):
-                        put(other, k + 1)
+    def check(self):
+        for layer, space in ((METAL1, 180), (METAL2, 210), (METAL3, 210), (METAL4, 210)):
+            boxes = sorted(self.nets[layer])
+            for k, (ax1, ay1, ax2, ay2, first) in enumerate(boxes):
+                for bx1, by1, bx2, by2, second in boxes[k + 1:]:
+                    if bx1 >= ax2 + space:
                         break
-                    occupied[k].pop()
-                    del assigned[net]
+                    dx, dy = max(0, bx1 - ax2, ax1 - bx2), max(0, by1 - ay2, ay1 - by2)
+                    if first != second and dx * dx + dy * dy < space * space:
+                        sys.exit(f"cam_word.py: {first} and {second} too close in {layer} at x = {bx1}, y = {by1}")
+
+
+def sense_amplifier(layout):
+    """The amplifier in one row of the word's height: devices from STRIPS, wires from the tables above."""
+    s = Amplifier(layout, "mlsa")
+    columns, gates, pmos = {}, {}, []
+
+    # DEVICES
+    for row, items in STRIPS:
+        for k in range(1, len(items), 2):
+            name, x, w, l, net, where = items[k]
+            low, high = diffusion(row, w)
+            s.box(ACTIV, items[k - 1][0], low, items[k + 1][0], high)
+            gates[name] = (row, x, w, l, net, where)
+        for k in range(0, len(items), 2):
+            x, net = items[k]
+            if net:
+                w = max([300] + [items[j][2] for j in (k - 1, k + 1) if 0 <= j < len(items)])
+                low, high = diffusion(row, w)
+                s.box(ACTIV, x - 150, low, x + 150, high)
+                columns[x, row] = (net, low, high)
+        if row != "n":
+            lows, highs = zip(*(diffusion(row, max(300, item[2])) for item in items[1::2]))
+            pmos.append((items[0][0] - 150, min(lows), items[-1][0] + 150, max(highs)))
+    for name, (row, x, w, l, net, where) in gates.items():
+        low, high = diffusion(row, w)
+        bottom, top = low - 180, high + 180
+        shared = [g for g in gates.values() if g[0] != row and "t" not in (row, g[0]) and g[1] == x and g[4] == net]
+        if shared and row == "n":
+            top = P_BOTTOM - 180
+        if shared and row == "p":
+            bottom = N_TOP + 180
+        px = x + PAD_SHIFT.get(name, 0)
+        if where in ("ng", "pg", "p2"):
+            y = {"ng": NG, "pg": PG, "p2": P2}[where]
+            if where != "p2":
+                bottom, top = min(bottom, y), max(top, y)
+            if where == "p2":       # under the long gate, clear of the gates below
+                s.box(GATPOLY, px - 150, y - 150, px + 150, y + 150)
+            else:
+                s.box(GATPOLY, min(px - 150, x - l // 2), y - 150, max(px + 150, x + l // 2), y + 150)
+            s.contact(px, y)
+            if where == "p2":
+                s.wire(METAL1, net, px - 130, y - 80, px + 130, y + 80)
+            elif where == "ng":
+                s.wire(METAL1, net, px - 155, y - 150, px + 155, y + 150)
+            else:
+                s.wire(METAL1, net, px - 150, y - 155, px + 150, y + 155)
+        elif where == "bar":
+            bottom, top = min(bottom, BARS[net][0]), max(top, BARS[net][1])
+        s.box(GATPOLY, x - l // 2, bottom, x + l // 2, top)
+    for net, (low, high, x, y) in BARS.items():
+        xs = [g[1] + sign * g[3] // 2 for g in gates.values() if g[4] == net and g[5] == "bar" for sign in (-1, 1)]
+        s.box(GATPOLY, min(xs + [x - 150]), low, max(xs + [x + 150]), high)
+        s.box(GATPOLY, x - 150, y - 150, x + 150, y + 150)
+        s.contact(x, y)
+        wide = 155 if y == NG else 150
+        s.wire(METAL1, net, x - wide, y - 305 + wide, x + wide, y + 305 - wide)
+
+    # WELLS AND TIES
+    s.box(NWELL, -SA_X, NWELL_BAND[0], SA_END, NWELL_BAND[1])
+    s.box(NWELL, -SA_X + 300, P_BOTTOM - 310, SA_END, NWELL_BAND[1])
+    for x1, y1, x2, y2 in pmos:
+        s.box(PSD, x1 - 300, y1 - 300, x2 + 300, y2 + 300)
+    for x in SUBSTRATE_TIES:
+        s.box(ACTIV, x - 170, 0, x + 170, 360)
+        s.box(PSD, x - 270, -100, x + 270, 460)
+        s.contact(x, 155)
+    for x in WELL_TIES:
+        s.box(ACTIV, x - 170, 2850, x + 170, 3210)
+        s.contact(x, 3030)
+        s.wire(METAL1, "VDD", x - 80, 2900, x + 80, VDD_RAIL[0] + 10)
+
+    # RAILS
+    s.wire(METAL1, "VSS", -SA_X + 460, VSS_RAIL[0], SA_END, VSS_RAIL[1])
+    s.wire(METAL1, "VDD", -SA_X, VDD_RAIL[0], SA_END, VDD_RAIL[1])
+
+    # VIAS
+    reach = {}
+    for net, kind, x, y, *upright in VIAS:
+        s.box({1: VIA1, 2: VIA2, 3: VIA3}[kind], x - 95, y - 95, x + 95, y + 95)
+        if kind > 1:
+            below, above = {2: (METAL2, METAL3), 3: (METAL3, METAL4)}[kind]
+            s.wire(below, net, x - 145, y - 100, x + 145, y + 100)
+            if upright:         # on a vertical wire of the upper metal, which encloses it
+                continue
+            s.wire(above, net, x - 145, y - 100, x + 145, y + 100)
             continue
-        put(net, next(k for k in range(len(occupied) + 2) if fits(net, k, low, high)))
-    return assigned, spans
+        s.wire(METAL1, net, x - 145, y - 105, x + 145, y + 105)
+        if y in (NG, PG):
+            s.wire(METAL2, net, x - 145, y - 100, x + 145, y + 100)
+        found = [key for key, value in columns.items() if key[0] == x and value[0] == net
+                 and (key[1] == "n" and y < NG or key[1] != "n" and y > PG)]
+        if found:
+            reach.setdefault(found[0], []).append(y)
 
+    # DIFFUSION COLUMNS: contacts and Metal1
+    for (x, row), (net, low, high) in columns.items():
+        first, last = low + 70, min(high, COLUMN_TOP.get((x, row), high)) - 70
+        if row == "n" and net != "VSS":
+            first = max(first, VSS_RAIL[1] + 230)
+        count = max(1, (last - first - 160) // 340 + 1)
+        start = (first + last - (count * 340 - 180)) // 2
+        for k in range(count):
+            s.contact(x, start + 80 + 340 * k)
+        bottom, top = start - 50, start + 340 * (count - 1) + 210
+        for y in reach.get((x, row), []):
+            bottom, top = min(bottom, y), max(top, y)
+        if net == "VSS" and row == "n":
+            bottom = VSS_RAIL[0]
+        if net == "VDD" and row == "p":
+            top = VDD_RAIL[1]
+        joined = any(n == net and m == 1 and any(abs(px - x) < 160 for px, _ in points) for n, m, points, *_ in WIRES)
+        if top - bottom < 565 and not joined:          # least area
+            if row == "p":
+                top = bottom + 565
+            elif row == "t":
+                bottom = top - 565
+            else:
+                bottom = max(top - 565, VSS_RAIL[1] + 180)
+                top = bottom + 565
+        s.wire(METAL1, net, x - 80, bottom, x + 80, top)
 
-# A bleed's long device stands apart from its switch at the far end: the net between them is static.
-LONG = 1000
-WEIGHT = {"ML": 30, "ref": 30, "dm": 30, "dr": 30, "om": 10, "orr": 10, "latb": 10, "LAT": 5, "b": 5, "sld": 3, "b1": 0, "b2": 0}
-SENSITIVE = ("ML", "ref", "dm", "dr", "om", "orr")
-BESIDE = {"dm": 6, "dr": 6}               # stage 1 outputs: a neighbour kicks them when LAT fires
-GUARDED = ("dm", "dr", "om", "orr")        # no track beside them but the other of the pair
-TWISTED = (("om", "orr"),)                 # beyond their free tracks they meet other nets: they change places halfway
-PAIRED_NETS = (("dm", "dr"), ("om", "orr"))  # each stage's two outputs: equal wiring, or the latch has an offset
-
-
-def placement(devices, joins, x_start):
-    """Order and orientation of the units: a seeded search that swaps, moves and flips units, and keeps what
-    lowers the cost: tracks first, then weighted wire length, then the row's length."""
-    import random
-    chosen = units(devices)
-    sketch = Sketch()
-
-    def cost(chosen, flips):
-        stubs, _, _, end = row(sketch, devices, chosen, flips, x_start)
-        spans = spans_of(stubs, joins, end)
-        assigned, spans = tracks(spans, joins)
-        wire = sum(WEIGHT.get(net, 1) * (high - low) for net, (low, high) in spans.items())
-        # and each stub's climb to its track: a net on a high track also pays in its stubs
-        wire += sum(WEIGHT.get(net, 1) * TRACK * assigned[net] for _, _, _, net in stubs
-                    if net in assigned and net not in ("VDD", "VSS"))
-        beside = 0
-        for net in SENSITIVE:
-            low, high = spans[net]
-            for other, (other_low, other_high) in spans.items():
-                if other != net and other not in ("VSS", "VDD") and abs(assigned[other] - assigned[net]) == 1:
-                    beside += BESIDE.get(net, 1) * max(0, min(high, other_high) - max(low, other_low))
-        return 400000 * max(assigned.values()) + wire + 10 * beside + (end - x_start) // 2
-
-    def start(unit):
-        names = unit[1]
-        long = any(devices[name][6] >= LONG for name in names)
-        lines = any(net in ("ML", "ref") for name in names for net in devices[name][:3])
-        sections = list(dict.fromkeys(device[7] for device in devices.values()))
-        return (2 if long else 0 if lines else 1, sections.index(devices[names[0]][7]), unit[0])
-
-    chosen = sorted(chosen, key=start)
-    chance = random.Random(SEED)
-    flips = [False] * len(chosen)
-    best = current = cost(chosen, flips)
-    kept = (list(chosen), list(flips))
-    for move in range(MOVES):
-        heat = HEAT * (1 - move / MOVES) ** 2 + 1
-        trial, trial_flips = list(chosen), list(flips)
-        pick = chance.randrange(3)
-        i, j = chance.randrange(len(trial)), chance.randrange(len(trial))
-        if pick == 0:
-            trial[i], trial[j] = trial[j], trial[i]
-            trial_flips[i], trial_flips[j] = trial_flips[j], trial_flips[i]
-        elif pick == 1:
-            trial.insert(j, trial.pop(i))
-            trial_flips.insert(j, trial_flips.pop(i))
-        else:
-            trial_flips[i] = not trial_flips[i]
-        value = cost(trial, trial_flips)
-        if value <= current or chance.random() < math.exp((current - value) / heat):
-            chosen, flips, current = trial, trial_flips, value
-            if value < best:
-                best, kept = value, (list(chosen), list(flips))
-    return kept
-
-
-class Twist:
-    """The track of one net of a twisted pair at x: the lower one below x, the upper one from x on."""
-    def __init__(self, x, before, after):
-        self.x, self.before, self.after = x, before, after
-
-    def __call__(self, sx):
-        return self.before if sx < self.x else self.after
-
-
-def twist(s, pair, assigned, spans, y, stubs):
-    """Draws the two neighbouring tracks of a pair that change places halfway: the lower net steps up in Metal2
-    at x, the upper one hops over that step in Metal3 from x - 455 to x + 455. x is the free place nearest the
-    middle: no stub of the upper net within the hop, none of the lower one on the step. Returns {net: Twist}."""
-    lower, upper = sorted(pair, key=lambda net: assigned[net])
-    (low, high), (upper_low, upper_high) = spans[lower], spans[upper]
-    middle = (min(low, upper_low) + max(high, upper_high)) // 2
-    near = {net: [sx for sx, _, _, n in stubs if n == net] for net in pair}
-    x = min((x for x in range(middle - 6000, middle + 6000, 10)
-             if all(abs(x - sx) >= 470 for sx in near[upper]) and all(abs(x - sx) >= 300 for sx in near[lower])),
-            key=lambda x: abs(x - middle))
-    bottom, top = y[lower], y[upper]
-    s.box(METAL2, low - 150, bottom - 100, x + 100, bottom + 100)
-    s.box(METAL2, x - 100, bottom - 100, x + 100, top + 100)
-    s.box(METAL2, x - 100, top - 100, high + 150, top + 100)
-    s.box(METAL2, upper_low - 150, top - 100, x - 310, top + 100)
-    s.box(VIA2, x - 550, top - 95, x - 360, top + 95)
-    s.box(METAL3, x - 600, top - 100, x + 555, top + 100)
-    s.box(METAL3, x + 355, bottom - 145, x + 555, top + 100)
-    s.box(VIA2, x + 360, bottom - 95, x + 550, bottom + 95)
-    s.box(METAL2, x + 310, bottom - 100, upper_high + 150, bottom + 100)
-    return {lower: Twist(x, bottom, top), upper: Twist(x, top, bottom)}
-
-
-# SENSE AMPLIFIER
-def mlsa(layout, x_start, joins, controls):
-    """Devices in one row from x_start over a Metal1 VSS rail, nets on Metal2 tracks above, a Metal1 VDD rail on
-    top. joins: {net: x} where a net enters from the left. Returns the cell, its height, the track of each net,
-    the pins, the x of the control lines and the row's end."""
-    s = Drawing(layout, "mlsa")
-    devices = subcircuit(ROOT / "cells" / "mlsa.spice", "mlsa")
-    chosen, flips = placement(devices, joins, x_start)
-    stubs, pmos, wells, end = row(s, devices, chosen, flips, x_start)
-    tallest = max(min(device[5], FINGER) for device in devices.values())
-    tallest = max(tallest, 500)
-
-    # WELLS
-    top = ROW_Y + tallest
-    for left, right in wells:
-        s.box(NWELL, left, ROW_Y - 310, right, top + 310)
-    for left, right in pmos:
-        s.box(PSD, left - 300, ROW_Y - 300, right + 300, ROW_Y + 300 + max(300, tallest))
-
-    # TRACKS
-    assigned, spans = tracks(spans_of(stubs, joins, end), joins)
-    y0 = top + 600
-    y = {net: y0 + TRACK * k for net, k in assigned.items()}
-    height = y0 + TRACK * max(assigned.values()) + 325 + RAIL
-    twists = {}
-    for pair in TWISTED:
-        twists.update(twist(s, pair, assigned, spans, y, stubs))
-    for net, (low, high) in spans.items():
-        if net not in twists:
-            s.box(METAL2, low - 150, y[net] - 100, high + 150, y[net] + 100)
-
-    # RAILS AND STUBS
-    s.box(METAL1, joins["VSS"] - 105, 0, end, RAIL)
-    s.box(METAL1, joins["VDD"], height - RAIL, end, height)
-    s.via1(joins["VDD"] + 220, y["VDD"], "v", None)
-    for sx, low, high, net in stubs:
-        if net == "VSS":
-            s.box(METAL1, sx - 80, RAIL - 10, sx + 80, high)
-        elif net == "VDD":
-            s.box(METAL1, sx - 80, low, sx + 80, height - RAIL + 10)
-        else:
-            at = y[net] if net not in twists else twists[net](sx)
-            s.box(METAL1, sx - 80, low, sx + 80, at)
-            s.via1(sx, at, "v", None)
-
-    # CONTROL LINES: Metal3 across the word, on the first stub of the net that keeps them apart
-    used, pins = [], {}
-    for net in controls:
-        xs = sorted(sx for sx, _, _, n in stubs if n == net)
-        hops = [x for net_twist in twists.values() for x in (net_twist.x - 910, net_twist.x + 910)]
-        cx = next(sx for sx in xs if all(abs(sx - other) >= 410 for other in used)
-                  and not any(hops[k] < sx < hops[k + 1] for k in range(0, len(hops), 2)))
-        used.append(cx)
-        s.via2(cx, y[net], None, "v")
-        pins[net] = (cx, y[net])
-    pins["MATCH"] = (end, y["MATCH"])
-    pins["VDD"] = (end - 200, height - RAIL // 2)
-    return s, height, y, pins, used, end
+    # WIRES AND CONTROL LINES
+    for net, metal, points, *flush in WIRES:
+        layer, half, end = {1: (METAL1, 80, 80), 2: (METAL2, 100, 145), 3: (METAL3, 100, 145), 4: (METAL4, 100, 145)}[metal]
+        first, last = (half, half if flush[0] == 2 else end) if flush else (end, end)
+        for k, ((x1, y1), (x2, y2)) in enumerate(zip(points, points[1:])):
+            ends = (first if k == 0 else half, last if k == len(points) - 2 else half)
+            if y1 == y2:
+                left, right = (ends[0], ends[1]) if x1 <= x2 else (ends[1], ends[0])
+                s.wire(layer, net, min(x1, x2) - left, y1 - half, max(x1, x2) + right, y1 + half)
+            else:
+                below, above = (ends[0], ends[1]) if y1 <= y2 else (ends[1], ends[0])
+                s.wire(layer, net, x1 - half, min(y1, y2) - below, x1 + half, max(y1, y2) + above)
+    for net, x in CONTROLS:
+        s.wire(METAL3, net, x - 100, 0, x + 100, CELL_HEIGHT)
+    s.check()
+    return s
 
 
 # WORD
 def cam_word(layout):
     cell, columns = cam_cell(layout)
     tie = tap(layout)
+    amp = sense_amplifier(layout)
     w = Drawing(layout, "cam_word")
     x, cell_x = 0, []
     for k in range(-1, CELLS):
@@ -673,55 +522,42 @@ def cam_word(layout):
             cell_x.append(x - CELL_LEFT)
             x += CELL_PITCH
     row_end = x
+    origin = row_end + SA_X
+    w.place(amp, origin, 0)
 
-    # JUNCTION: REF, the shield and ML step up to the sense amplifier's tracks; VSS and VDD join its rails
-    x_ref, x_vss, x_ml = row_end + 300, row_end + 800, row_end + 1300
-    controls = ["PRE", "SRST", "LAT", "SLEN"]
-    amp, height, track_y, pins, control_x, end = mlsa(
-        layout, x_ml + 500, {"VDD": row_end, "ref": x_ref, "VSS": x_vss, "ML": x_ml}, controls)
-    height = max(height, CELL_HEIGHT)
-    w.place(amp, 0, 0)
-
-    w.box(METAL3, 0, ML_Y - 100, x_ml + 100, ML_Y + 100)
-    w.box(METAL3, 0, REF_Y - 100, x_ref + 100, REF_Y + 100)
-    w.box(METAL3, 0, SHIELD_Y - 100, x_vss + 100, SHIELD_Y + 100)
+    # JUNCTION: ML and REF leave Metal3 for the amplifier's tracks; the cells' VSS band joins its rail
+    w.box(METAL3, 0, ML_Y - 100, origin - 650 + 100, ML_Y + 100)
+    w.box(METAL3, 0, REF_Y - 100, origin - 250 + 100, REF_Y + 100)
+    w.box(METAL3, 0, SHIELD_Y - 100, row_end, SHIELD_Y + 100)
     w.box(METAL3, 0, WL_Y - 100, row_end, WL_Y + 100)
-    w.box(METAL1, row_end, min(VDD_RAIL[0], track_y["VDD"] - 145), row_end + 260, height)
-    w.box(METAL1, row_end, VSS_BAND[0], x_vss + 105, VSS_BAND[1])
-    w.box(METAL1, x_vss - 105, 0, x_vss + 105, VSS_BAND[1])
-    for jx, low, high in ((x_ml, ML_Y, track_y["ML"]), (x_ref, REF_Y, track_y["ref"]), (x_vss, SHIELD_Y, track_y["VSS"])):
-        w.box(METAL2, jx - 100, min(low, high) - 145, jx + 100, max(low, high) + 100)
-    w.via2(x_ml, ML_Y, "v", "h")
-    w.via2(x_ref, REF_Y, "v", "h")
-    w.via2(x_vss, SHIELD_Y, "v", "h")
-    w.via1(x_vss, (VSS_BAND[0] + VSS_BAND[1]) // 2, "v", "v")
+    w.box(METAL1, row_end, VSS_BAND[0], row_end + 660, VSS_BAND[1])
+    w.box(METAL1, row_end + 460, VSS_RAIL[0], row_end + 660, VSS_BAND[1])
 
     # COLUMN AND CONTROL WIRES across the word's height, so that words stack
     for k, cx in enumerate(cell_x):
         for name, column in zip(("BL", "SL", "SLB", "BLB"), columns):
             bottom = JOG_TOP - 200 if name in ("SL", "SLB") else 0
-            w.box(METAL2, cx + column - 100, bottom, cx + column + 100, height)
+            w.box(METAL2, cx + column - 100, bottom, cx + column + 100, CELL_HEIGHT)
             w.label(METAL2, f"{name}{k}", cx + column, CELL_HEIGHT // 2)
-    for net, cx in zip(controls, control_x):
-        w.box(METAL3, cx - 100, 0, cx + 100, height)
-        w.label(METAL3, net, cx, track_y[net])
+    for net, cx in CONTROLS:
+        w.label(METAL3, net, origin + cx, CELL_HEIGHT // 2)
 
     # LABELS
     w.label(METAL3, "WL", cell_x[0], WL_Y)
-    w.label(METAL2, "MATCH", *pins["MATCH"])
-    w.label(METAL1, "VDD", *pins["VDD"])
-    w.label(METAL1, "VSS", 0 + 100, (VSS_BAND[0] + VSS_BAND[1]) // 2)
-    return w, height, end
+    w.label(METAL2, "MATCH", origin + MATCH_PIN[0], MATCH_PIN[1])
+    w.label(METAL1, "VDD", origin + SA_END - 200, (VDD_RAIL[0] + VDD_RAIL[1]) // 2)
+    w.label(METAL1, "VSS", 100, (VSS_BAND[0] + VSS_BAND[1]) // 2)
+    return w, origin + SA_END
 
 
 def main(argv):
-    out = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "layout" / "cam_word.gds"
+    out = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parent.parent / "build" / "layout" / "cam_word.gds"
     layout = db.Layout()
     layout.dbu = 0.001
-    word, height, width = cam_word(layout)
+    word, width = cam_word(layout)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
-    print(f"{out}: cam_word {width / 1000:.2f} x {height / 1000:.2f} um")
+    print(f"{out}: cam_word {width / 1000:.2f} x {CELL_HEIGHT / 1000:.2f} um")
 
 
 if __name__ == "__main__":

@@ -256,7 +256,7 @@ WELL_TIES = (1500, 28150)
 WIRES = (
     # the lines: ML on N1 from the junction, REF on Metal4 over the VDD rail, away from ML
     ("ML", 3, ((-650, 200), (-650, N1))), ("ML", 2, ((-650, N1), (14580, N1))),
-    ("ref", 3, ((-250, N2), (-250, HIGH)), 2), ("ref", 2, ((-250, N2), (250, N2))), ("ref", 4, ((-250, HIGH), (12355, HIGH))),
+    ("ref", 3, ((0, N2), (0, HIGH)), 2), ("ref", 2, ((0, N2), (0, 1600)), 1), ("ref", 4, ((0, HIGH), (12355, HIGH))),
     ("ref", 3, ((3875, N2), (3875, HIGH)), 2), ("ref", 2, ((3620, N2), (4130, N2))), ("ref", 3, ((9665, N2), (9665, HIGH)), 2), ("ref", 2, ((9665, N2), (10235, N2))),
     # the replica's gates at VDD, the SLEN inverters
     ("VDD", 1, ((285, PG), (285, 3500))), ("VDD", 1, ((VDD_PAD, NG), (VDD_PAD, 3500))),
@@ -278,7 +278,7 @@ WIRES = (
     ("VSS", 2, ((9830, P2), (14105, P2))), ("VSS", 3, ((13905, P2), (13905, N2)), 2), ("VSS", 2, ((13650, N2), (14150, N2))),
     # the amplifier: input pair, stage 1 and the LAT inverter
     ("ML", 2, ((14580, N1), (16220, N1))), ("ML", 3, ((16220, N1), (16220, PG)), 2), ("ML", 2, ((16220, PG), (16220, P1)), 2),
-    ("ref", 3, ((12355, N2), (12355, HIGH)), 2), ("ref", 2, ((12050, N2), (12550, N2))), ("ref", 2, ((12355, HIGH), (17780, HIGH))),
+    ("ref", 3, ((12355, N2), (12355, HIGH)), 2), ("ref", 2, ((12355, N2), (12355, 1600)), 1), ("ref", 2, ((12355, HIGH), (17780, HIGH))),
     ("ref", 3, ((17780, HIGH), (17780, P1)), 2), ("ref", 2, ((17780, PG), (17780, P1)), 2),
     ("t", 1, ((16175, BUS + 30), (18935, BUS + 30))),
     ("LAT", 2, ((15500, NG), (15500, P1)), 2), ("LAT", 2, ((15500, LOW), (20070, LOW))), ("LAT", 3, ((20070, LOW), (20070, NG)), 2),
@@ -312,7 +312,7 @@ WIRES = (
 )
 VIAS = (
     ("ML", 2, -650, N1, "upright"), ("ML", 1, 8080, N1), ("ML", 1, 8625, N1), ("ML", 1, 11275, N1),
-    ("ref", 2, -250, N2), ("ref", 1, 0, N2), ("ref", 1, 9665, N2), ("ref", 1, 10235, N2), ("ref", 1, 12355, N2),
+    ("ref", 2, 0, N2), ("ref", 1, 0, N2), ("ref", 1, 9665, N2), ("ref", 1, 10235, N2), ("ref", 1, 12355, N2),
     ("sld", 1, 680, NG), ("sld", 1, 5860, P2),
     ("EMP", 1, 3590, NG), ("EMP", 1, 5065, NG), ("EMP", 2, 4330, NG), ("preb", 1, 3195, PG), ("preb", 1, 4670, PG),
     ("ref", 1, 3875, N2), ("ML", 1, 5350, N1),
@@ -323,7 +323,7 @@ VIAS = (
     ("PRE", 1, PRE_PAD, PG), ("PRE", 2, 10665, PG),
     ("VSS", 1, 9830, P2), ("VSS", 1, 14105, P2), ("VSS", 2, 13905, P2), ("VSS", 2, 13905, N2), ("VSS", 1, 13905, N2),
     ("ML", 2, 16220, N1), ("ML", 2, 16220, PG), ("ML", 1, 16220, PG),
-    ("ref", 3, -250, HIGH), ("ref", 2, 3875, N2), ("ref", 3, 3875, HIGH), ("ref", 2, 9665, N2), ("ref", 3, 9665, HIGH),
+    ("ref", 3, 0, HIGH), ("ref", 2, 3875, N2), ("ref", 3, 3875, HIGH), ("ref", 2, 9665, N2), ("ref", 3, 9665, HIGH),
     ("ref", 3, 12355, HIGH), ("ref", 2, 12355, N2), ("ref", 2, 12355, HIGH), ("ref", 2, 17780, HIGH), ("ref", 2, 17780, P1), ("ref", 1, 17780, PG),
     ("LAT", 1, 15500, NG), ("LAT", 2, 15500, P1), ("LAT", 2, 15500, LOW), ("LAT", 2, 20070, LOW), ("LAT", 2, 20070, NG),
     ("LAT", 1, 20310, NG), ("LAT", 1, 21945, NG),
@@ -536,7 +536,7 @@ def cam_word(layout):
 
     # JUNCTION: ML and REF leave Metal3 for the amplifier's tracks; the cells' VSS band joins its rail
     w.box(METAL3, 0, ML_Y - 100, origin - 650 + 100, ML_Y + 100)
-    w.box(METAL3, 0, REF_Y - 100, origin - 250 + 100, REF_Y + 100)
+    w.box(METAL3, 0, REF_Y - 100, origin + 100, REF_Y + 100)
     w.box(METAL3, 0, SHIELD_Y - 100, row_end, SHIELD_Y + 100)
     w.box(METAL3, 0, WL_Y - 100, row_end, WL_Y + 100)
     w.box(METAL1, row_end, VSS_BAND[0], row_end + 660, VSS_BAND[1])

@@ -34,7 +34,7 @@ P_TOP = 3210                    # the bleeds' long PMOS hang from here, over the
 # columns reach P1 and P2; LOW and HIGH run over the rails.
 LOW, N1, N2, NG, PG, P1, P2, HIGH = 150, 560, 970, 1405, 1895, 2345, 2755, 3530
 BUS = 3100                      # Metal1 under the VDD rail joining PMOS columns of one net
-PRE_PAD, VDD_PAD = 10235, 2625   # x of the contacts on the PRE and VDD bars
+PRE_PAD, VDD_PAD = 10235, 2625  # x of the contacts on the PRE and VDD bars
 # Poly joining gates of one net: (y low, y high, x and y of its contact)
 BARS = {"PRE": (1745, 1875, PRE_PAD, PG), "VDD": (1255, 1555, VDD_PAD, NG), "ML": (1745, 1875, 16220, PG),
         "ref": (1745, 1875, 17780, PG)}
@@ -194,13 +194,18 @@ def tap(layout):
     return t
 
 
+# SENSE AMPLIFIER DEVICES (x from the amplifier's origin)
+# A strip is one diffusion of a row: "n" hangs from N_TOP, "p" stands on P_BOTTOM, "t" hangs from P_TOP. Its items
+# alternate a column (x, net, or None for a node without contact) and a gate (name, x, width, length, gate net,
+# contact). The contact is "ng" or "pg" on a poly pad at NG or PG, "p2" under a long gate at P2, "bar" on the net's
+# poly bar, "" through the gate of the same net at the same x in the other row. Fingers of one device end in a, b.
 STRIPS = (
     ("n", ((0, "ref"), ("XR1", 285, 150, 130, "VDD", "pg"), (482, None), ("XR2", 680, 150, 130, "sld", "ng"),
         (877, None), ("XR3", 1075, 150, 130, "VDD", "bar"), (1230, None), ("XR4", 1385, 150, 130, "VDD", "bar"),
         (1540, None), ("XR5", 1695, 150, 130, "VDD", "bar"), (1850, None), ("XR6", 2005, 150, 130, "VDD", "bar"),
         (2160, None), ("XR7", 2315, 150, 130, "VDD", "bar"), (2470, None), ("XR8", 2625, 150, 130, "VDD", "bar"),
-        (2910, "VSS"),
-        ("XN43", 3195, 600, 130, "preb", "pg"), (3392, None), ("XN41", 3590, 600, 130, "EMP", "ng"), (3875, "ref"))),
+        (2910, "VSS"), ("XN43", 3195, 600, 130, "preb", "pg"), (3392, None), ("XN41", 3590, 600, 130, "EMP", "ng"),
+        (3875, "ref"))),
     ("n", ((4385, "VSS"), ("XN42", 4670, 600, 130, "preb", "pg"), (4867, None), ("XN40", 5065, 600, 130, "EMP", "ng"),
         (5350, "ML"))),
     ("n", ((5860, "sld"), ("XN11", 6145, 150, 130, "sln", "pg"), (6430, "VSS"),
@@ -216,7 +221,8 @@ STRIPS = (
     ("n", ((13905, "VSS"), ("XN4", 14190, 150, 130, "PRE", "bar"), (14475, "preb"))),
     ("p", ((12355, "VDD"), ("XP4", 12615, 300, 130, "PRE", "bar"), (12875, "preb"))),
     ("n", ((15085, "latb"), ("XN20", 15345, 1000, 130, "LAT", "ng"), (15605, "VSS"))),
-    ("n", ((16295, "VSS"), ("XN21", 16580, 150, 130, "latb", "ng"), (16865, "dm"), ("XN26", 17125, 500, 130, "dr", "ng"),
+    ("n", ((16295, "VSS"), ("XN21", 16580, 150, 130, "latb", "ng"), (16865, "dm"),
+        ("XN26", 17125, 500, 130, "dr", "ng"),
         (17675, "VSS"), ("XN22", 17960, 150, 130, "latb", "ng"), (18245, "dr"), ("XN27", 18505, 500, 130, "dm", "ng"),
         (19505, "VSS"), ("XN29", 19765, 600, 130, "dm", ""), (20025, "u2"), ("XN23a", 20310, 500, 130, "LAT", "ng"),
         (20570, "u"))),
@@ -239,7 +245,8 @@ STRIPS = (
         (25380, "b"))),
     ("n", ((25890, "VSS"), ("XN30", 26150, 500, 130, "orr", "ng"), (26445, None), ("XN31", 26695, 300, 130, "b", "ng"),
         (26980, "MATCH"), ("XN35", 27240, 300, 130, "SLEN", "pg"), (27437, None),
-        ("XN36", 27635, 300, 130, "latb", "ng"), (27920, "VSS"), ("XN33", 28205, 600, 130, "SRST", "ng"), (28490, "MATCH"))),
+        ("XN36", 27635, 300, 130, "latb", "ng"), (27920, "VSS"), ("XN33", 28205, 600, 130, "SRST", "ng"),
+        (28490, "MATCH"))),
     ("t", ((6860, "b1"), ("XP3", 8580, 150, 3000, "VSS", "p2"), (10300, "VSS"))),
     ("t", ((11135, "b2"), ("XP8", 12855, 150, 3000, "VSS", "p2"), (14575, "VSS"))),
 )
@@ -251,13 +258,17 @@ SUBSTRATE_TIES = (1500, 27280)
 WELL_TIES = (1500, 28150)
 
 # SENSE AMPLIFIER WIRING (x from the amplifier's origin)
-# A wire is (net, metal, points): a path of Metal1 (0.16 um), Metal2 or Metal3 (0.2 um) through the points.
-# A via is (net, 1 or 2, x, y); a Via1 on a diffusion column stretches the column's Metal1 to it.
+# A wire is (net, metal, points): a path of Metal1 (0.16 um) or Metal2 to Metal4 (0.2 um) through the points, with
+# end caps; a last item 1 ends it flush at its first point, 2 at both ends, where a via's landing or a wire across
+# covers the end.
+# A via is (net, 1, 2 or 3, x, y): a Via1 on a diffusion column stretches the column's Metal1 to it; a Via2 or Via3
+# gets landings on both metals, but "upright" leaves the upper one to the vertical wire that encloses it.
 WIRES = (
     # the lines: ML on N1 from the junction, REF on Metal4 over the VDD rail, away from ML
     ("ML", 3, ((-650, 200), (-650, N1))), ("ML", 2, ((-650, N1), (14580, N1))),
     ("ref", 3, ((0, N2), (0, HIGH)), 2), ("ref", 2, ((0, N2), (0, 1600)), 1), ("ref", 4, ((0, HIGH), (12355, HIGH))),
-    ("ref", 3, ((3875, N2), (3875, HIGH)), 2), ("ref", 2, ((3620, N2), (4130, N2))), ("ref", 3, ((9665, N2), (9665, HIGH)), 2), ("ref", 2, ((9665, N2), (10235, N2))),
+    ("ref", 3, ((3875, N2), (3875, HIGH)), 2), ("ref", 2, ((3620, N2), (4130, N2))),
+    ("ref", 3, ((9665, N2), (9665, HIGH)), 2), ("ref", 2, ((9665, N2), (10235, N2))),
     # the replica's gates at VDD, the SLEN inverters
     ("VDD", 1, ((285, PG), (285, 3500))), ("VDD", 1, ((VDD_PAD, NG), (VDD_PAD, 3500))),
     ("sld", 1, ((5860, 1000), (5860, 2400))),
@@ -265,7 +276,8 @@ WIRES = (
     ("SLEN", 2, ((6430, NG), (6880, NG))),
     ("sld", 2, ((680, NG), (680, P2), (5860, P2)), 1),
     # the emptying devices
-    ("EMP", 2, ((3590, NG), (5065, NG))), ("preb", 2, ((3195, PG), (4670, PG))), ("preb", 2, ((4670, PG), (4670, P1)), 2),
+    ("EMP", 2, ((3590, NG), (5065, NG))), ("preb", 2, ((3195, PG), (4670, PG))),
+    ("preb", 2, ((4670, PG), (4670, P1)), 2),
     ("preb", 2, ((4670, P1), (9830, P1))),
     # the line devices and the bleeds
     ("b1", 1, ((7510, 1000), (7510, 2780), (6860, 2780), (6860, 3100))),
@@ -275,39 +287,52 @@ WIRES = (
     ("preb", 2, ((9830, P1), (14475, P1))), ("preb", 1, ((14475, 1000), (14475, P1))),
     ("PRE", 2, ((PRE_PAD, PG), (10665, PG))),
     ("VSS", 1, ((9830, P2), (10300, P2), (10300, 3000))), ("VSS", 1, ((14105, P2), (14575, P2), (14575, 3000))),
-    ("VSS", 2, ((9830, P2), (14105, P2))), ("VSS", 3, ((13905, P2), (13905, N2)), 2), ("VSS", 2, ((13650, N2), (14150, N2))),
+    ("VSS", 2, ((9830, P2), (14105, P2))), ("VSS", 3, ((13905, P2), (13905, N2)), 2),
+    ("VSS", 2, ((13650, N2), (14150, N2))),
     # the amplifier: input pair, stage 1 and the LAT inverter
-    ("ML", 2, ((14580, N1), (16220, N1))), ("ML", 3, ((16220, N1), (16220, PG)), 2), ("ML", 2, ((16220, PG), (16220, P1)), 2),
-    ("ref", 3, ((12355, N2), (12355, HIGH)), 2), ("ref", 2, ((12355, N2), (12355, 1600)), 1), ("ref", 2, ((12355, HIGH), (17780, HIGH))),
+    ("ML", 2, ((14580, N1), (16220, N1))), ("ML", 3, ((16220, N1), (16220, PG)), 2),
+    ("ML", 2, ((16220, PG), (16220, P1)), 2),
+    ("ref", 3, ((12355, N2), (12355, HIGH)), 2), ("ref", 2, ((12355, N2), (12355, 1600)), 1),
+    ("ref", 2, ((12355, HIGH), (17780, HIGH))),
     ("ref", 3, ((17780, HIGH), (17780, P1)), 2), ("ref", 2, ((17780, PG), (17780, P1)), 2),
     ("t", 1, ((16175, BUS + 30), (18935, BUS + 30))),
-    ("LAT", 2, ((15500, NG), (15500, P1)), 2), ("LAT", 2, ((15500, LOW), (20070, LOW))), ("LAT", 3, ((20070, LOW), (20070, NG)), 2),
+    ("LAT", 2, ((15500, NG), (15500, P1)), 2), ("LAT", 2, ((15500, LOW), (20070, LOW))),
+    ("LAT", 3, ((20070, LOW), (20070, NG)), 2),
     ("LAT", 2, ((20070, NG), (21945, NG))),
     ("latb", 1, ((15085, 900), (15085, 2400))), ("latb", 2, ((15085, N2), (19220, N2))),
     ("latb", 2, ((16450, NG), (16450, N2)), 2), ("latb", 2, ((17830, NG), (17830, N2)), 2),
     ("latb", 2, ((19220, PG), (19220, N2)), 2),
-    ("dm", 1, ((16865, 1000), (16865, 2400))), ("dm", 2, ((16865, P2), (18710, P2))), ("dm", 2, ((18710, NG), (18710, P2)), 2),
-    ("dm", 3, ((18710, PG), (21945, PG))), ("dm", 2, ((19765, PG), (19765, P1)), 2), ("dm", 2, ((21945, PG), (21945, P1)), 2),
+    ("dm", 1, ((16865, 1000), (16865, 2400))), ("dm", 2, ((16865, P2), (18710, P2))),
+    ("dm", 2, ((18710, NG), (18710, P2)), 2),
+    ("dm", 3, ((18710, PG), (21945, PG))), ("dm", 2, ((19765, PG), (19765, P1)), 2),
+    ("dm", 2, ((21945, PG), (21945, P1)), 2),
     ("dr", 1, ((18245, 1000), (18245, 2400))), ("dr", 2, ((17280, N1), (18245, N1))),
     ("dr", 2, ((17280, NG), (17280, P1)), 2), ("dr", 3, ((17280, P1), (17280, N1)), 2),
     ("dr", 3, ((18245, N1), (18245, P1), (21400, P1))), ("dr", 2, ((20310, PG), (20310, P1)), 2),
     ("dr", 2, ((21400, PG), (21400, P1)), 2),
     # the amplifier: stage 2, its outputs to the output latch (Metal2 up, Metal3 along)
     ("u2", 2, ((20025, N2), (21660, N2))), ("u", 2, ((20570, N1), (23260, N1))),
-    ("om", 1, ((19850, BUS), (20570, BUS), (20570, 2500))), ("om", 2, ((19880, BUS), (20310, BUS))), ("om", 3, ((20180, BUS), (24310, BUS))),
-    ("om", 2, ((22490, PG), (22490, BUS)), 2), ("om", 1, ((23780, 1000), (23780, P1))), ("om", 2, ((23780, BUS), (23780, P1)), 1),
+    ("om", 1, ((19850, BUS), (20570, BUS), (20570, 2500))), ("om", 2, ((19880, BUS), (20310, BUS))),
+    ("om", 3, ((20180, BUS), (24310, BUS))),
+    ("om", 2, ((22490, PG), (22490, BUS)), 2), ("om", 1, ((23780, 1000), (23780, P1))),
+    ("om", 2, ((23780, BUS), (23780, P1)), 1),
     ("om", 2, ((24310, NG), (24310, BUS)), 2),
-    ("orr", 1, ((21660, BUS), (22205, BUS), (22205, 2500))), ("orr", 2, ((21500, BUS), (21930, BUS))), ("orr", 2, ((21580, BUS), (21580, HIGH)), 2),
+    ("orr", 1, ((21660, BUS), (22205, BUS), (22205, 2500))), ("orr", 2, ((21500, BUS), (21930, BUS))),
+    ("orr", 2, ((21580, BUS), (21580, HIGH)), 2),
     ("orr", 3, ((20855, HIGH), (26150, HIGH))), ("orr", 2, ((20855, PG), (20855, HIGH)), 2),
     ("orr", 2, ((22750, N2), (23360, N2))), ("orr", 2, ((23180, N2), (23180, HIGH)), 2),
     ("orr", 3, ((26150, HIGH), (26150, NG)), 2), ("orr", 2, ((26150, NG), (26150, PG)), 2),
     # the output latch; SLEN and latb reach it on Metal4
-    ("SLEN", 2, ((27100, PG), (27580, PG))), ("SLEN", 3, ((27580, PG), (27580, 2600)), 1), ("SLEN", 4, ((6430, PG), (27580, PG))), ("latb", 4, ((19220, NG), (27635, NG))),
-    ("latb", 3, ((19220, NG), (19220, 700))), ("latb", 3, ((27635, NG), (27635, 700))), ("latb", 2, ((27635, 1000), (27635, NG)), 1),
+    ("SLEN", 2, ((27100, PG), (27580, PG))), ("SLEN", 3, ((27580, PG), (27580, 2600)), 1),
+    ("SLEN", 4, ((6430, PG), (27580, PG))), ("latb", 4, ((19220, NG), (27635, NG))),
+    ("latb", 3, ((19220, NG), (19220, 700))), ("latb", 3, ((27635, NG), (27635, 700))),
+    ("latb", 2, ((27635, 1000), (27635, NG)), 1),
     ("SRST", 2, ((28205, NG), (28700, NG))),
-    ("b", 2, ((24810, P2), (24810, HIGH)), 2), ("b", 3, ((24810, P2), (24810, N2)), 2), ("b", 2, ((24810, N2), (26695, N2))),
+    ("b", 2, ((24810, P2), (24810, HIGH)), 2), ("b", 3, ((24810, P2), (24810, N2)), 2),
+    ("b", 2, ((24810, N2), (26695, N2))),
     ("b", 2, ((26695, NG), (26695, N2)), 2),
-    ("MATCH", 2, ((25310, PG), (25310, P2)), 2), ("MATCH", 2, ((25310, P2), (26980, P2))), ("MATCH", 3, ((26980, P2), (26980, N1)), 2),
+    ("MATCH", 2, ((25310, PG), (25310, P2)), 2), ("MATCH", 2, ((25310, P2), (26980, P2))),
+    ("MATCH", 3, ((26980, P2), (26980, N1)), 2),
     ("MATCH", 2, ((26980, N1), (28490, N1))),
 )
 VIAS = (
@@ -324,7 +349,8 @@ VIAS = (
     ("VSS", 1, 9830, P2), ("VSS", 1, 14105, P2), ("VSS", 2, 13905, P2), ("VSS", 2, 13905, N2), ("VSS", 1, 13905, N2),
     ("ML", 2, 16220, N1), ("ML", 2, 16220, PG), ("ML", 1, 16220, PG),
     ("ref", 3, 0, HIGH), ("ref", 2, 3875, N2), ("ref", 3, 3875, HIGH), ("ref", 2, 9665, N2), ("ref", 3, 9665, HIGH),
-    ("ref", 3, 12355, HIGH), ("ref", 2, 12355, N2), ("ref", 2, 12355, HIGH), ("ref", 2, 17780, HIGH), ("ref", 2, 17780, P1), ("ref", 1, 17780, PG),
+    ("ref", 3, 12355, HIGH), ("ref", 2, 12355, N2), ("ref", 2, 12355, HIGH), ("ref", 2, 17780, HIGH),
+    ("ref", 2, 17780, P1), ("ref", 1, 17780, PG),
     ("LAT", 1, 15500, NG), ("LAT", 2, 15500, P1), ("LAT", 2, 15500, LOW), ("LAT", 2, 20070, LOW), ("LAT", 2, 20070, NG),
     ("LAT", 1, 20310, NG), ("LAT", 1, 21945, NG),
     ("latb", 1, 15085, N2), ("latb", 1, 16450, NG), ("latb", 1, 17830, NG), ("latb", 1, 19220, PG),
@@ -335,13 +361,16 @@ VIAS = (
     ("u2", 1, 20025, N2), ("u2", 1, 21660, N2), ("u", 1, 20570, N1), ("u", 1, 22205, N1), ("u", 1, 23260, N1),
     ("om", 1, 20025, BUS), ("om", 2, 20180, BUS), ("om", 1, 22490, PG), ("om", 2, 22490, BUS), ("om", 1, 23780, P1),
     ("om", 2, 23780, BUS), ("om", 1, 24310, NG), ("om", 2, 24310, BUS),
-    ("orr", 1, 21660, BUS), ("orr", 2, 21580, HIGH), ("orr", 1, 20855, PG), ("orr", 2, 20855, HIGH), ("orr", 1, 22750, N2),
+    ("orr", 1, 21660, BUS), ("orr", 2, 21580, HIGH), ("orr", 1, 20855, PG), ("orr", 2, 20855, HIGH),
+    ("orr", 1, 22750, N2),
     ("orr", 1, 23360, NG), ("orr", 2, 23180, HIGH), ("orr", 2, 26150, NG), ("orr", 1, 26150, NG),
     ("b", 1, 24810, P2), ("b", 2, 24810, P2), ("b", 2, 24810, N2), ("b", 1, 25380, N2), ("b", 1, 26695, NG),
-    ("MATCH", 1, 25310, PG), ("MATCH", 1, 26410, P2), ("MATCH", 2, 26980, P2), ("MATCH", 2, 26980, N1), ("MATCH", 1, 26980, N1),
+    ("MATCH", 1, 25310, PG), ("MATCH", 1, 26410, P2), ("MATCH", 2, 26980, P2), ("MATCH", 2, 26980, N1),
+    ("MATCH", 1, 26980, N1),
     ("SRST", 1, 28205, NG), ("SRST", 2, 28205, NG), ("MATCH", 1, 28490, N1),
     ("SLEN", 1, 27240, PG), ("SLEN", 2, 27580, PG), ("SLEN", 3, 27580, PG), ("SLEN", 3, 6430, PG),
-    ("latb", 2, 19220, NG), ("latb", 3, 19220, NG), ("latb", 1, 27635, NG), ("latb", 2, 27635, NG), ("latb", 3, 27635, NG),
+    ("latb", 2, 19220, NG), ("latb", 3, 19220, NG), ("latb", 1, 27635, NG), ("latb", 2, 27635, NG),
+    ("latb", 3, 27635, NG),
 )
 # Control lines: Metal3 across the word's height
 CONTROLS = (("SLEN", 6430), ("PRE", 10665), ("EMP", 4330), ("LAT", 15500), ("SRST", 28205))
@@ -499,7 +528,8 @@ def sense_amplifier(layout):
 
     # WIRES AND CONTROL LINES
     for net, metal, points, *flush in WIRES:
-        layer, half, end = {1: (METAL1, 80, 80), 2: (METAL2, 100, 145), 3: (METAL3, 100, 145), 4: (METAL4, 100, 145)}[metal]
+        layer = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4}[metal]
+        half, end = (80, 80) if metal == 1 else (100, 145)
         first, last = (half, half if flush[0] == 2 else end) if flush else (end, end)
         for k, ((x1, y1), (x2, y2)) in enumerate(zip(points, points[1:])):
             ends = (first if k == 0 else half, last if k == len(points) - 2 else half)
@@ -534,7 +564,7 @@ def cam_word(layout):
     origin = row_end + SA_X
     w.place(amp, origin, 0)
 
-    # JUNCTION: ML and REF leave Metal3 for the amplifier's tracks; the cells' VSS band joins its rail
+    # JUNCTION: ML steps down to its Metal2 track, REF runs on to its drop; the cells' VSS band joins its rail
     w.box(METAL3, 0, ML_Y - 100, origin - 650 + 100, ML_Y + 100)
     w.box(METAL3, 0, REF_Y - 100, origin + 100, REF_Y + 100)
     w.box(METAL3, 0, SHIELD_Y - 100, row_end, SHIELD_Y + 100)

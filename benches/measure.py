@@ -105,7 +105,7 @@ def array_figures(waves, pattern, vdd, words=range(WORDS)):
     starts from the operating point, where the first search is measured too. The margin is
     the lowest full-match ML at LAT less the highest single-miss ML at LAT over the measured searches; the
     precharge levels at the end of precharge are those of every word in them, whatever its history. LAT's rise
-    is taken from 10 to 90% of the supply.
+    is taken from 10 to 90% of the supply. MATCH is read 0.3 ns after LAT falls, when the output latch holds it.
     Signals: clk, pre, lat, slen, supply, and ml<w>, ref<w>, match<w> for each word in words.
     """
     time = signal(waves, "time")
@@ -126,7 +126,9 @@ def array_figures(waves, pattern, vdd, words=range(WORDS)):
         lat = first_crossing(time, signal(waves, "lat"), half, "rise", edge, edge + period, "LAT")
         rises.append(first_crossing(time, signal(waves, "lat"), 0.9 * vdd, "rise", lat, edge + period, "LAT")
                      - first_crossing(time, signal(waves, "lat"), 0.1 * vdd, "rise", edge, lat, "LAT"))
-        decided = min(lat + 1e-9, edge + period - 0.05e-9, time[-1])
+        # A decision counts once the amplifier has been reset after LAT's fall and the output latch alone holds it.
+        lat_fall = first_crossing(time, signal(waves, "lat"), half, "fall", lat, edge + period, "LAT")
+        decided = min(lat_fall + 0.3e-9, edge + period - 0.05e-9, time[-1])
         if pattern.operations[index].energy:
             energy = -vdd * integral(time, signal(waves, "supply"), edge, edge + period)
         key = pattern.operations[index].data

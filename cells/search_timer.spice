@@ -168,7 +168,7 @@ XMN4P DONEB OPENX VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * search at code 7, reaches the wordline gates first; OPENX alone ends WLEN's window at once when OPEN reopens.
 XMV0N OPENX OPEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMV0P OPENX OPEN VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMV6N OD1 OPENX VSS VSS sg13_lv_nmos w=0.3u l=0.5u       $ long channel: 0.6 ns at the slow Liberty
+XMV6N OD1 OPENX VSS VSS sg13_lv_nmos w=0.3u l=0.5u       $ long channel: 0.5 ns at the slow Liberty
 XMV6P OD1 OPENX VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 XMV7N ODL OD1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XMV7P ODL OD1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u

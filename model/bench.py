@@ -333,7 +333,7 @@ def latch_deck(v_cm, vdd, drains):
         body += [f"x{copy} ml{copy} 0 srst lat 0 0 m{copy} vdd 0 mlsa", f"xl{copy} mb{copy} m{copy} vdd 0 sg13g2_inv_1",
                  f"v_ml{copy} ml{copy} 0 {v_cm:.5f}", f"v_ref{copy} x{copy}.ref 0 {v_cm:.5f}"]
         saves += [f"v(m{copy})", f"v(x{copy}.{drains[0]})", f"v(x{copy}.{drains[1]})"]
-    control = [f"let d{c} = 0" for c in range(SAMPLES)] + [f"let s = {OFFSET_RANGE / 2}", f"repeat {BISECTIONS}", "tran 2p 1.5n 0 10p"]
+    control = [f"let d{c} = 0" for c in range(SAMPLES)] + [f"let s = {OFFSET_RANGE / 2}", f"repeat {BISECTIONS}", "tran 2p 2.5n 0 10p"]
     for copy in range(SAMPLES):
         control += [f"let m = v(m{copy})[length(v(m{copy})) - 1]",
                     f"if m > {vdd / 2}", f"let d{copy} = d{copy} - s", "else", f"let d{copy} = d{copy} + s", "end",

@@ -30,10 +30,11 @@ def clock(run, time, vdd):
     return steps(time, changes, 0, vdd)
 
 
-def array_waves(run, vdd, full=0.6, miss=0.3, ref=0.45, droop=0.01, lat_ns=1.2, levels=None, wrong=()):
+def array_waves(run, vdd, full=0.6, miss=0.3, ref=0.45, droop=0.01, lat_ns=1.2, levels=None, wrong=(), match_ns=None):
     """Matchlines that sit at full (less droop at LAT) when matching and fall to miss at LAT when missing.
 
     levels: {word: full-match level} overrides full; wrong: words whose MATCH is inverted in every search.
+    LAT falls 1.9 ns after each edge; MATCH settles match_ns after it (default 0.2 ns after LAT rises).
     """
     time = grid(run)
     waves = {"time": time, "clk": clock(run, time, vdd), "supply": np.full_like(time, -1e-3)}
@@ -59,7 +60,8 @@ def array_waves(run, vdd, full=0.6, miss=0.3, ref=0.45, droop=0.01, lat_ns=1.2, 
             low = top - droop if misses == 0 else miss
             ml = np.where(window, top + (low - top) * ramp, ml)
             decided = (misses == 0) != (word in wrong)
-            after = (time >= edge + (lat_ns + 0.2) * 1e-9) & (time < run.edge_ns(index + 1) * 1e-9 + 0.2e-9)
+            settle = lat_ns + 0.2 if match_ns is None else match_ns
+            after = (time >= edge + settle * 1e-9) & (time < run.edge_ns(index + 1) * 1e-9 + 0.2e-9)
             match = np.where(after, vdd * decided, match)
         waves[f"ml{word}"] = ml
         waves[f"ref{word}"] = np.full_like(time, ref)

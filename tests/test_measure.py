@@ -136,6 +136,14 @@ def test_array_counts_wrong_decisions(array_pattern):
     assert figures["errors"] == 2 * 2
 
 
+@pytest.mark.parametrize("match_ns,errors", [(2.1, 0), (2.3, 6 + 5)])
+def test_array_reads_match_once_the_latch_holds_it(array_pattern, match_ns, errors):
+    # LAT falls at 1.9 ns; a full match latched 0.2 ns later counts, one 0.4 ns later is missed. The measured
+    # search has six full matches and the set-up search five, whose MATCH would rise as late.
+    figures = measure.array_figures(synthetic.array_waves(array_pattern, VDD, match_ns=match_ns), array_pattern, VDD)
+    assert figures["errors"] == errors
+
+
 def test_array_margin_sign(array_pattern):
     # A miss that stays above the full-match level gives a negative margin, never its absolute value.
     figures = measure.array_figures(synthetic.array_waves(array_pattern, VDD, full=0.5, miss=0.7, droop=0), array_pattern, VDD)

@@ -18,6 +18,8 @@ MACRO = [("t_search_ns", "search edge to valid ADDR and HIT", "ns"), ("t_hold_ns
          ("spacing_pre_slen_ns", "PRE low to SLEN high, least", "ns"), ("spacing_srst_slen_ns", "SRST low to SLEN high, least", "ns"),
          ("spacing_latlow_prehigh_ns", "LAT low to PRE high, least", "ns"), ("spacing_key_slen_ns", "last KEYQ change to SLEN high, least", "ns"),
          ("energy_pj", "energy of a search with one word matching", "pJ"), ("idle_ua", "supply current in the idle, PRE high", "uA"),
+         ("match_clear_mv", "highest MATCH of the last search when LAT rises", "mV"),
+         ("clear_errors", "MATCH outputs above a quarter of the supply when LAT rises", ""),
          ("errors", "wrong outputs and stored bits", "")]
 ENERGY = [("energy_logic_pj", "nascam_logic", "pJ"), ("energy_timer_pj", "search_timer", "pJ"), ("energy_delay_pj", "delay_line", "pJ"),
           ("energy_sl_pj", "16 sl_driver", "pJ"), ("energy_word_pj", "16 cam_word (cells and sense amplifiers)", "pJ"),
@@ -122,11 +124,13 @@ def layout_table(folder):
         raise FiguresError(f"{path}: no report of the drawn word")
     report = json.loads(path.read_text())
     checks, figures = report["checks"], report["figures"]
-    couple = coupling.coupling_ff(folder / "netlists" / "cam_word.spice", "ml", "xsa_ref")
+    netlist = folder / "netlists" / "cam_word.spice"
+    couple = coupling.coupling_ff(netlist, *coupling.WORD_COUPLING)
     lines = ["| figure | value |", "|---|---|",
              f"| DRC (kit deck) | {checks['drc']['status']} |", f"| LVS | {checks['lvs']['status']} |",
              f"| area | {figures['cam_word.area_um2']:.1f} um2 |", f"| wiring capacitance | {figures['cam_word.wiring_fF']:.1f} fF |",
              f"| ML to REF coupling | {couple:.3f} fF |"]
+    lines += [f"| wiring of {net.removeprefix('xsa_')} | {coupling.wiring_ff(netlist, net):.2f} fF |" for net in coupling.WORD_WIRING]
     lines += ["", "| array on the extracted word | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     runs = {}
     for corner in CORNERS:
@@ -137,6 +141,23 @@ def layout_table(folder):
     for name, words in (("errors", "wrong decisions"), ("margin_mv", "margin, mV"), ("droop_mv", "droop, mV")):
         lines.append(f"| {words} | " + " | ".join(f"{runs[corner][name]:.4g}" if name in runs[corner] else "no figure"
                                                   for corner in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def wake_table(spec):
+    """The first search from the operating point with PRE high, at each process and temperature it ran."""
+    lines = ["| process | supply and temperature | errors | full match above REF, least (mV) | single miss below REF, least (mV) | precharge level (mV) |",
+             "|---|---|---|---|---|---|"]
+    runs = sorted((spec / "wake").iterdir()) if (spec / "wake").is_dir() else []
+    if not runs:
+        raise FiguresError(f"{spec / 'wake'} holds no run")
+    for folder in runs:
+        process, *pairs = folder.name.split("_")
+        at = dict(zip(pairs[::2], pairs[1::2]))
+        figures = read_figures(folder / "post.log")
+        supply = {"ss": 1.08, "ff": 1.32}.get(process, "?")
+        lines.append(f"| {process} | {supply} V, {at.get('temp', '?')} C | {figures['errors']:g} | {figures['dist_full_mv']:.4g} | "
+                     f"{figures['dist_miss_mv']:.4g} | {figures['vpre_max_mv']:.4g} |")
     return "\n".join(lines)
 
 
@@ -173,6 +194,7 @@ def main(argv):
         text = sections.fill(text, "energy", corner_table(spec, "macro", ENERGY, "post.log"), "scripts/datasheet.py")
         text = sections.fill(text, "array", corner_table(spec, "array", ARRAY, "post.log"), "scripts/datasheet.py")
         text = sections.fill(text, "held", held_table(spec), "scripts/datasheet.py")
+        text = sections.fill(text, "wake", wake_table(spec), "scripts/datasheet.py")
         text = sections.fill(text, "layout", layout_table(spec.parent.parent / "cam_word"), "scripts/datasheet.py")
         text = sections.fill(text, "trim", trim_table(spec), "scripts/datasheet.py")
     except (FiguresError, coupling.NetlistError, OSError, KeyError, ValueError) as error:

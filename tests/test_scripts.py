@@ -72,6 +72,28 @@ def test_model_table_with_a_figure_missing_fails(tmp_path):
         datasheet.model_table([tmp_path])
 
 
+def wake_runs(folder, runs):
+    for name, text in runs.items():
+        (folder / "wake" / name).mkdir(parents=True)
+        (folder / "wake" / name / "post.log").write_text(text)
+
+
+def test_wake_table_known_answer(tmp_path):
+    figures = "errors = 0\ndist_full_mv = 190.4\ndist_miss_mv = 246.4\nvpre_max_mv = 605.8\n"
+    wake_runs(tmp_path, {"ss_temp_-40.0": figures, "ff_temp_125": figures.replace("190.4", "186.4")})
+    lines = datasheet.wake_table(tmp_path).split("\n")
+    assert lines[2] == "| ff | 1.32 V, 125 C | 0 | 186.4 | 246.4 | 605.8 |"
+    assert lines[3] == "| ss | 1.08 V, -40.0 C | 0 | 190.4 | 246.4 | 605.8 |"
+
+
+def test_wake_table_with_no_run_or_a_figure_missing_fails(tmp_path):
+    with pytest.raises(datasheet.FiguresError):
+        datasheet.wake_table(tmp_path)
+    wake_runs(tmp_path, {"ss_temp_125": "errors = 0\n"})
+    with pytest.raises(KeyError):
+        datasheet.wake_table(tmp_path)
+
+
 import plots  # noqa: E402
 
 

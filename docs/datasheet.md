@@ -101,6 +101,16 @@ match. The spread is that of the precharge levels of every word at the end of pr
 | wrong decisions |  | 0 | 0 | 0 | 0 | 0 |
 <!-- array: end -->
 
+### The first search after an idle
+
+Between searches PRE is high and the weak bleed holds every line; after an idle of any length (the clock
+stopped, or reset) the lines sit at the level where the precharge device's current meets the bleed's, higher
+than after a clocked precharge. The wake bench starts the array of the macro from that operating point and runs
+one search at code 4 (before trim).
+
+<!-- wake: begin (written by scripts/datasheet.py) -->
+<!-- wake: end -->
+
 ## Trim
 
 The sense-delay code is chosen once for each process corner, at 27 C and 1.2 V on the mismatch-free models,

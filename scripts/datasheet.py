@@ -144,17 +144,21 @@ def layout_table(folder):
     return "\n".join(lines)
 
 
+def process_runs(spec, bench, log):
+    """(process, {parameter: value}, figures) of every run of a bench that ran at named supplies or temperatures."""
+    runs = sorted((spec / bench).iterdir()) if (spec / bench).is_dir() else []
+    if not runs:
+        raise FiguresError(f"{spec / bench} holds no run")
+    for folder in runs:
+        process, *pairs = folder.name.split("_")
+        yield process, dict(zip(pairs[::2], pairs[1::2])), read_figures(folder / log)
+
+
 def wake_table(spec):
     """The first search from the operating point with PRE high, at each process and temperature it ran."""
     lines = ["| process | supply and temperature | errors | full match above REF, least (mV) | single miss below REF, least (mV) | precharge level (mV) |",
              "|---|---|---|---|---|---|"]
-    runs = sorted((spec / "wake").iterdir()) if (spec / "wake").is_dir() else []
-    if not runs:
-        raise FiguresError(f"{spec / 'wake'} holds no run")
-    for folder in runs:
-        process, *pairs = folder.name.split("_")
-        at = dict(zip(pairs[::2], pairs[1::2]))
-        figures = read_figures(folder / "post.log")
+    for process, at, figures in process_runs(spec, "wake", "post.log"):
         supply = {"ss": 1.08, "ff": 1.32}.get(process, "?")
         lines.append(f"| {process} | {supply} V, {at.get('temp', '?')} C | {figures['errors']:g} | {figures['dist_full_mv']:.4g} | "
                      f"{figures['dist_miss_mv']:.4g} | {figures['vpre_max_mv']:.4g} |")
@@ -164,13 +168,7 @@ def wake_table(spec):
 def held_table(spec):
     lines = ["| process | supply and temperature | held code | errors | margin, least of held and default code (mV) | REF from either line, least (mV) |",
              "|---|---|---|---|---|---|"]
-    runs = sorted((spec / "held").iterdir()) if (spec / "held").is_dir() else []
-    if not runs:
-        raise FiguresError(f"{spec / 'held'} holds no run")
-    for folder in runs:
-        process, *pairs = folder.name.split("_")
-        at = dict(zip(pairs[::2], pairs[1::2]))
-        figures = read_figures(folder / "command.log")
+    for process, at, figures in process_runs(spec, "held", "command.log"):
         lines.append(f"| {process} | {at.get('vdd', '?')} V, {at.get('temp', '?')} C | {figures['code']:g} | {figures['errors']:g} | "
                      f"{figures['margin_mv']:.4g} | {figures['dist_mv']:.4g} |")
     return "\n".join(lines)

@@ -226,15 +226,15 @@ def test_macro_output_hold_is_the_earliest_change(macro_pattern, clear):
     assert figures["t_hold_ns"] == pytest.approx(0.8 if clear[0] == 0.3 else 0.3, abs=0.03)
 
 
-def test_macro_match_cleared_by_srst(macro_pattern):
+def test_macro_match_cleared_before_lat(macro_pattern):
     figures, _ = measure.macro_figures(synthetic.macro_waves(macro_pattern, VDD), macro_pattern, VDD)
     assert figures["clear_errors"] == 0
     assert figures["match_clear_mv"] == pytest.approx(0, abs=1)
 
 
 @pytest.mark.parametrize("held", [(4, 0), (1, 13)])
-def test_macro_match_held_through_srst(macro_pattern, held):
-    # A MATCH left at half the supply when SRST falls, in the last search or in an early one.
+def test_macro_match_held_past_lat(macro_pattern, held):
+    # A MATCH left at half the supply when LAT rises, in the last search or in an early one.
     waves = synthetic.macro_waves(macro_pattern, VDD, held_match=held)
     figures, _ = measure.macro_figures(waves, macro_pattern, VDD)
     assert figures["clear_errors"] == 1

@@ -4,6 +4,8 @@ nascam is a 16-word by 16-bit binary CAM macro on IHP SG13G2. A search compares 
 returns the address of the highest-index matching word on ADDR with HIT high, or ADDR = 0 and HIT low when no
 word matches. A write stores DIN in word WADDR. Each matchline is precharged by an NMOS device to about
 VDD - VTHN and compared at LAT with a reference line of its own, by a latch fired from a trimmed delay line.
+After every decision both lines are emptied, so each search starts from the same precharge whatever the
+history, and a weak bleed bounds their level while the clock is stopped.
 
 Every figure on this sheet comes from the schematic (hand-written circuits with estimated wire loads and the
 logic as its synthesised kit-cell netlist), simulated in ngspice by `signoff run signoff/nascam.toml` in the `.ci/run` of commit 6f9646e. The word is drawn, but its extracted netlist does not decide in time yet, so no figure here is from an
@@ -42,8 +44,11 @@ operation can start a late cycle. No bench prints that window's length yet, so t
 ## Timing and energy of the macro
 
 A cycle is ordered by the timer from the rising edge: OPEN and PRE fall, SRST pulses, SLEN and START rise, the
-searchlines rise, the delay line raises LAT, the sense amplifiers decide, SLEN and START fall, LAT falls, PRE
-rises and OPEN rises again. The figures below are the worst over the five searches of the macro bench at the
+searchlines rise, the delay line raises LAT, the sense amplifiers decide, SLEN and START fall, LAT falls, EMP
+empties every matchline and reference line until PRE rises, and OPEN rises again. In a write, WLEN rises once
+OPEN has been low for two long-channel inverter delays. Every MATCH is cleared by SRST and, at every corner, while SLEN is
+high and LAT still low, so ADDR and HIT keep the last result until the hold time below. The idle current is that of the whole
+macro with the clock stopped after reset, PRE high, mostly the 32 weak bleeds. The figures below are the worst over the five searches of the macro bench at the
 default trim code 4 (before trim).
 
 <!-- macro: begin (written by scripts/datasheet.py) -->

@@ -35,6 +35,7 @@ P_TOP = 3210                    # the bleeds' long PMOS hang from here, over the
 LOW, N1, N2, NG, PG, P1, P2, HIGH = 150, 560, 970, 1405, 1895, 2345, 2755, 3530
 BUS = 3100                      # Metal1 under the VDD rail joining PMOS columns of one net
 STRAP = 3000                    # the same in stage 2, further from the rail
+OVER_BUS = 3300                 # Metal2 over the bus, off its Metal1
 PRE_PAD, VDD_PAD = 10235, 2625  # x of the contacts on the PRE and VDD bars
 # Poly joining gates of one net: (y low, y high, x and y of its contact)
 BARS = {"PRE": (1745, 1875, PRE_PAD, PG), "VDD": (1255, 1555, VDD_PAD, NG), "ML": (1745, 1875, 16220, PG),
@@ -309,7 +310,8 @@ WIRES = (
     ("latb", 2, ((19420, N1), (19420, PG)), 2), ("latb", 3, ((19420, N2), (19420, 300)), 1),
     # dm: the drains' column, the clamp's gate over the resets' pads, Metal2 over the input pair, down to stage 2
     ("dm", 1, ((16865, 1000), (16865, 2400))), ("dm", 1, ((17770, NG), (17770, 1820), (16865, 1820))),
-    ("dm", 2, ((16865, P2), (16865, BUS), (19900, BUS))), ("dm", 3, ((19900, BUS), (19900, NG), (22310, NG)), 2),
+    ("dm", 2, ((16865, P2), (16865, OVER_BUS), (19900, OVER_BUS))),
+    ("dm", 3, ((19900, OVER_BUS), (19900, NG), (22310, NG)), 2),
     ("dm", 2, ((19900, NG), (20460, NG)), 1), ("dm", 2, ((22310, NG), (22310, 1890)), 1),
     # dr: the drains' column, the clamp's gate on Metal2, along under dm and down to stage 2
     ("dr", 1, ((18245, 1000), (18245, 2400))), ("dr", 2, ((17280, NG), (18245, NG))),
@@ -357,7 +359,7 @@ VIAS = (
     ("LAT", 1, 23320, NG),
     ("latb", 1, 15085, N2), ("latb", 1, 16450, NG), ("latb", 1, 18760, NG), ("latb", 1, 19420, PG),
     ("latb", 2, 19420, N2), ("latb", 3, 19420, N2),
-    ("dm", 1, 16865, P2), ("dm", 2, 19900, BUS), ("dm", 2, 19900, NG), ("dm", 1, 19900, NG), ("dm", 1, 22310, NG), ("dm", 2, 22310, NG),
+    ("dm", 1, 16865, P2), ("dm", 2, 19900, OVER_BUS), ("dm", 2, 19900, NG), ("dm", 1, 19900, NG), ("dm", 1, 22310, NG), ("dm", 2, 22310, NG),
     ("dr", 1, 17280, NG), ("dr", 1, 18245, NG, "upright"), ("dr", 1, 18245, P1), ("dr", 1, 20340, PG),
     ("dr", 1, 22880, PG),
     ("u2", 1, 20185, N1), ("u2", 1, 23035, N1), ("u", 1, 21325, N2), ("u", 1, 23605, N2),

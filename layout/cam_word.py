@@ -36,6 +36,8 @@ LOW, N1, N2, NG, PG, P1, P2, HIGH = 150, 560, 970, 1405, 1895, 2345, 2755, 3530
 BUS = 3100                      # Metal1 under the VDD rail joining PMOS columns of one net
 STRAP = 3000                    # the same in stage 2, further from the rail
 OVER_BUS = 3300                 # Metal2 over the bus, off its Metal1
+LINK = 2305                     # dm's Metal2 from the input pair to stage 2, under dr's
+PAD_LOW = 1850                  # vias low on a PMOS gate pad, clear of LINK
 PRE_PAD, VDD_PAD = 10235, 2625  # x of the contacts on the PRE and VDD bars
 # Poly joining gates of one net: (y low, y high, x and y of its contact)
 BARS = {"PRE": (1745, 1875, PRE_PAD, PG), "VDD": (1255, 1555, VDD_PAD, NG), "ML": (1745, 1875, 16220, PG),
@@ -300,22 +302,22 @@ WIRES = (
     ("ML", 2, ((14580, N1), (16220, N1))), ("ML", 3, ((16220, N1), (16220, PG)), 2),
     ("ML", 2, ((16220, PG), (16220, P1)), 2),
     ("ref", 3, ((12355, N2), (12355, HIGH)), 2), ("ref", 2, ((12355, N2), (12355, 1600)), 1),
-    ("ref", 3, ((18880, HIGH), (18880, PG)), 2),
-    ("ref", 2, ((18880, PG), (18450, PG)), 1),
+    ("ref", 3, ((18880, HIGH), (18880, PAD_LOW)), 2),
+    ("ref", 2, ((18880, PAD_LOW), (18450, PAD_LOW)), 1),
     ("t", 1, ((16175, BUS + 30), (18935, BUS + 30))),
     ("LAT", 2, ((15500, NG), (15500, P1)), 2), ("LAT", 4, ((15500, LOW), (23320, LOW))),
     ("LAT", 3, ((23320, LOW), (23320, NG)), 2), ("LAT", 2, ((23320, NG), (23800, NG)), 1),
     ("latb", 1, ((15085, 900), (15085, 2400))), ("latb", 2, ((15085, N2), (16720, N2), (16720, N1), (19420, N1))),
     ("latb", 2, ((16450, NG), (16450, N2)), 2), ("latb", 2, ((18760, NG), (18760, N1)), 2),
-    ("latb", 2, ((19420, N1), (19420, PG)), 2), ("latb", 3, ((19420, N2), (19420, 300)), 1),
+    ("latb", 2, ((19420, N1), (19420, PAD_LOW)), 1), ("latb", 3, ((19420, N2), (19420, 300)), 1),
     # dm: the drains' column, the clamp's gate over the resets' pads, Metal2 over the input pair, down to stage 2
     ("dm", 1, ((16865, 1000), (16865, 2400))), ("dm", 1, ((17770, NG), (17770, 1820), (16865, 1820))),
-    ("dm", 2, ((16865, P2), (16865, OVER_BUS), (19900, OVER_BUS))),
-    ("dm", 3, ((19900, OVER_BUS), (19900, NG), (22310, NG)), 2),
+    ("dm", 2, ((16865, LINK), (19800, LINK))), ("dm", 3, ((19800, LINK), (19800, NG), (22310, NG)), 2),
     ("dm", 2, ((19900, NG), (20460, NG)), 1), ("dm", 2, ((22310, NG), (22310, 1890)), 1),
     # dr: the drains' column, the clamp's gate on Metal2, along under dm and down to stage 2
     ("dr", 1, ((18245, 1000), (18245, 2400))), ("dr", 2, ((17280, NG), (18245, NG))),
-    ("dr", 2, ((18245, P1), (22880, P1), (22880, PG))), ("dr", 2, ((20340, P1), (20340, PG)), 2),
+    ("dr", 2, ((18245, P2 + 10), (18245, OVER_BUS), (20300, OVER_BUS), (20300, PG))),
+    ("dr", 2, ((20300, P1), (22880, P1), (22880, PG)), 2),
     # the amplifier: stage 2; om on Metal3 at P2 and orr on Metal3 over the VDD rail to the output latch
     ("u2", 2, ((20185, N1), (23035, N1))), ("u", 2, ((21325, N2), (23605, N2))),
     ("om", 1, ((20755, 1000), (20755, 2400))), ("om", 1, ((20185, 2600), (20185, STRAP), (20755, STRAP), (20755, 2500))),
@@ -354,13 +356,13 @@ VIAS = (
     ("ML", 2, 16220, N1), ("ML", 2, 16220, PG), ("ML", 1, 16220, PG),
     ("ref", 3, 0, HIGH), ("ref", 2, 3875, N2), ("ref", 3, 3875, HIGH), ("ref", 2, 9665, N2), ("ref", 3, 9665, HIGH),
     ("ref", 3, 12355, HIGH), ("ref", 2, 12355, N2), ("ref", 3, 18880, HIGH),
-    ("ref", 2, 18880, PG), ("ref", 1, 18880, PG),
+    ("ref", 2, 18880, PAD_LOW), ("ref", 1, 18880, PAD_LOW),
     ("LAT", 1, 15500, NG), ("LAT", 2, 15500, P1), ("LAT", 3, 15500, LOW), ("LAT", 3, 23320, LOW), ("LAT", 2, 23320, NG),
     ("LAT", 1, 23320, NG),
-    ("latb", 1, 15085, N2), ("latb", 1, 16450, NG), ("latb", 1, 18760, NG), ("latb", 1, 19420, PG),
+    ("latb", 1, 15085, N2), ("latb", 1, 16450, NG), ("latb", 1, 18760, NG), ("latb", 1, 19420, PAD_LOW),
     ("latb", 2, 19420, N2), ("latb", 3, 19420, N2),
-    ("dm", 1, 16865, P2), ("dm", 2, 19900, OVER_BUS), ("dm", 2, 19900, NG), ("dm", 1, 19900, NG), ("dm", 1, 22310, NG), ("dm", 2, 22310, NG),
-    ("dr", 1, 17280, NG), ("dr", 1, 18245, NG, "upright"), ("dr", 1, 18245, P1), ("dr", 1, 20340, PG),
+    ("dm", 1, 16865, LINK), ("dm", 2, 19800, LINK), ("dm", 2, 19900, NG), ("dm", 1, 19900, NG), ("dm", 1, 22310, NG), ("dm", 2, 22310, NG),
+    ("dr", 1, 17280, NG), ("dr", 1, 18245, NG, "upright"), ("dr", 1, 18245, P2 + 10), ("dr", 1, 20300, PG),
     ("dr", 1, 22880, PG),
     ("u2", 1, 20185, N1), ("u2", 1, 23035, N1), ("u", 1, 21325, N2), ("u", 1, 23605, N2),
     ("om", 1, 20755, STRAP), ("om", 2, 20755, STRAP, "upright"), ("om", 2, 24310, P2), ("om", 1, 24310, NG),

@@ -1,5 +1,7 @@
 # Layout: the sense amplifier's stage outputs see unequal wiring
 
+*Superseded: the drawing this note describes was replaced by the hand-drawn amplifier.*
+
 **Met:** on the extracted word, dm carried 7.36 fF of wiring and dr 4.28 fF, om 10.25 and orr 10.22, ML 29.6 and
 REF 33.5. dm and dr are charged by the input pair when LAT fires, so their difference is a systematic offset of
 the latch.

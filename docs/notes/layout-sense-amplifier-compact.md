@@ -1,5 +1,7 @@
 # Layout: a compact sense amplifier, tried and not yet drawn (open)
 
+*Superseded: the drawing this note describes was replaced by the hand-drawn amplifier.*
+
 **Aim:** bring the amplifier's inner nets (dm 5.2, dr 3.2, om 7.0, orr 9.1, t 6.0, latb 6.3, latd 6.1,
 b 6.0, MATCH 7.6 fF of wiring) to 1 to 2 fF each. The schematic loaded with these nets as grounded capacitors
 decides 0.55 ns after LAT, against 0.24 ns with the drawn ML and REF loads alone

@@ -1,5 +1,7 @@
 # Layout: matchline and REF too long through the sense amplifier
 
+*Superseded: the drawing this note describes was replaced by the hand-drawn amplifier.*
+
 **Met:** the first drawn word placed the sense amplifier's NMOS, then its PMOS, in netlist order. The word was
 179 x 10.1 um; ML ran about 90 um into the amplifier, ML carried 56 fF of wiring and REF 66 fF, and the
 extracted ML to REF coupling was 1.43 fF, over the 1 fF of V5. Ordering by netlist sections then brought ML to

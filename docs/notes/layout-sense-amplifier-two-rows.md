@@ -1,5 +1,7 @@
 # Layout: the sense amplifier in two rows, tried and not kept
 
+*Superseded: the drawing this note describes was replaced by the hand-drawn amplifier.*
+
 **Aim:** shorten the 84 um one-row amplifier, which PRE, SLEN, LAT and SRST cross in every word, by drawing it
 in two rows within the word's height (the note 'Layout: a compact sense amplifier, tried and not yet drawn',
 section 'What the next step needs').

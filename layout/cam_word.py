@@ -263,10 +263,11 @@ STRIPS = (
     ("t", ((11135, "b1"), ("XP3", 12855, 150, 3000, "VSS", "p2"), (14575, "VSS"))),
 )
 
-PAD_SHIFT = {"XN11": 125, "XN10": -130, "XP3": 1250, "XP8": 1250, "XN20": 155, "XN21": -70, "XN26": 70,
-             "XN27": -130, "XN22": 170, "XP21": 90, "XP37": -130, "XN24": 130, "XP25": -130, "XP36": 130, "XP27": 130,
+PAD_SHIFT = {"XN11": 125, "XN10": -130, "XP3": 1250, "XP8": 1250, "XN20": 155, "XN21": -70, "XN26": 110,
+             "XN27": -100, "XN22": 170, "XP21": 90, "XP37": -130, "XN24": 130, "XP25": -130, "XP36": 130, "XP27": 130,
              "XP32": -240, "XP33": 215}  # contacts moved off their gate
 COLUMN_TOP = {(16865, "p"): 2850, (18245, "p"): 2850}   # contacts kept under the Metal1 bus over them
+NARROW_PADS = ("XN27",)        # a gate pad between dm and dr, held far from its neighbours
 SUBSTRATE_TIES = (1500, 27280)
 WELL_TIES = (1500, 28150)
 
@@ -316,11 +317,11 @@ WIRES = (
     ("latb", 2, ((16450, NG), (16450, N2)), 2), ("latb", 2, ((18760, NG), (18760, N1)), 2),
     ("latb", 2, ((19420, N1), (19420, PAD_LOW)), 1), ("latb", 3, ((19420, N2), (19420, 300)), 1),
     # dm: the drains' column, the clamp's gate over the resets' pads, Metal2 at LINK, Metal3 down to stage 2's pads
-    ("dm", 1, ((16865, 1000), (16865, 2400))), ("dm", 1, ((17770, NG), (17770, 1820), (16865, 1820))),
+    ("dm", 1, ((16865, 1000), (16865, 2400))), ("dm", 1, ((17800, NG), (17800, 1820), (16865, 1820))),
     ("dm", 2, ((16865, LINK), (19890, LINK), (19890, NG))), ("dm", 3, ((19890, NG), (22310, NG)), 2),
     ("dm", 2, ((22310, NG), (22310, 1890)), 1),
     # dr: the drains' column, the clamp's gate on Metal2, over the tail's bus, along P1 to stage 2's pads
-    ("dr", 1, ((18245, 1000), (18245, 2400))), ("dr", 2, ((17280, NG), (18245, NG))),
+    ("dr", 1, ((18245, 1000), (18245, 2400))), ("dr", 2, ((17320, NG), (18245, NG))),
     ("dr", 2, ((18245, P2 + 10), (18245, OVER_BUS), (20300, OVER_BUS), (20300, P1), (22880, P1), (22880, PG))),
     ("dr", 2, ((20360, P1), (20360, PG)), 2),
     # the amplifier: stage 2; om on Metal3 at P2 and orr on Metal4 over the VDD rail to the output latch
@@ -370,7 +371,7 @@ VIAS = (
     ("latb", 2, 19420, N2), ("latb", 3, 19420, N2),
     ("dm", 1, 16865, LINK), ("dm", 2, 19890, NG), ("dm", 1, 19890, NG), ("dm", 1, 22310, NG),
     ("dm", 2, 22310, NG),
-    ("dr", 1, 17280, NG), ("dr", 1, 18245, NG, "upright"), ("dr", 1, 18245, P2 + 10), ("dr", 1, 20360, PG, "upright"),
+    ("dr", 1, 17320, NG, "upright"), ("dr", 1, 18245, NG, "upright"), ("dr", 1, 18245, P2 + 10), ("dr", 1, 20360, PG, "upright"),
     ("dr", 1, 22880, PG),
     ("u2", 1, 20185, N1), ("u2", 1, 23035, N1), ("u", 1, 21325, N2), ("u", 1, 23605, N2),
     ("om", 1, 20755, STRAP), ("om", 2, 20755, STRAP, "upright"), ("om", 2, 24310, P2), ("om", 1, 24310, PG),
@@ -459,7 +460,8 @@ def sense_amplifier(layout):
             if where == "p2":
                 s.wire(METAL1, net, px - 130, y - 80, px + 130, y + 80)
             elif where == "ng":
-                s.wire(METAL1, net, px - 155, y - 150, px + 155, y + 150)
+                half = 85 if name in NARROW_PADS else 155
+                s.wire(METAL1, net, px - half, y - 150, px + half, y + 150)
             else:
                 s.wire(METAL1, net, px - 150, y - 155, px + 150, y + 155)
         elif where == "bar":

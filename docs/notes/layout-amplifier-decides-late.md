@@ -12,5 +12,11 @@ have, and its self-timed tail opens only once dm or dr pass an NMOS threshold.
 A single miss also stands closer under REF at ss than on the schematic (28 mV at LAT against 206 mV): ML
 carries 24.2 fF of drawn wiring, 16 fF of it to VSS, where the schematic's estimate is 11 fF.
 
-**Fix (open):** draw stage 2 for at most 2 fF on each inner net, as the inner-net note proposes; then run the
-bench again at ss before resizing any device.
+**Fix:** stage 1, stage 2 and the output latch redrawn for shorter, separated inner nets (the note on the inner
+nets: dm 3.02, dr 2.94, om 2.47, orr 2.43 fF of wiring). The array bench on the extracted word then gives no error
+at tt (margin 252 mV, MATCH 0.67 to 0.69 ns after LAT) and none at ss (margin 229 mV, MATCH 0.88 to 1.00 ns after
+LAT, LAT high 1.10 ns). The set-up search's full matches at ss rise 2 ps inside the bench's 1 ns: the word meets
+the row, without room.
+
+**Open:** more room at ss needs the inner nets nearer 2 fF (the inner-net note's open step); the single miss at ss
+still stands 47 mV under REF at LAT against the schematic's 206 mV.

@@ -25,16 +25,16 @@ latch, and dr passed the LAT and latb wires where dm did not.
 
 | net | before | after |
 |---|---|---|
-| dm | 3.64 | 3.04 |
+| dm | 3.64 | 3.02 |
 | dr | 4.45 | 2.94 |
-| om | 3.41 | 2.49 |
-| orr | 4.28 | 2.45 |
+| om | 3.41 | 2.47 |
+| orr | 4.28 | 2.43 |
 | REF | 20.16 | 19.89 |
-| ML | 24.17 | 24.06 |
+| ML | 24.17 | 24.08 |
 | ML to REF | 0.75 | 0.73 |
 
 Partners are within 0.1 fF; REF within 5 % of the schematic's 19 fF. The 2 fF target is not met: dm 0.86 fF to dr
-(about a quarter of it at the clamps' cross), 0.4 to latb, 0.6 to VSS; om 0.46 to orr (the latch
+(about a quarter of it at the clamps' cross), 0.4 to latb, 0.6 to VSS; om 0.44 to orr (the latch
 pair's cross) and 0.6 to VDD (its drain columns between VDD columns in the strip). With the extraction's sidewall
 coupling of 0.06 to 0.23 fF per um of run, each of these nets' 10 to 12 um of wire costs about 2.5 fF.
 

@@ -41,7 +41,7 @@ standard-cell netlist.
 
 Each row of the nascam specification's sign-off and of the project's own configurations, worst over the
 corners that the row names, from the runs of `signoff run signoff/nascam.toml` and
-`signoff run signoff/cam_word.toml` that `.ci/run` made on a clean clone of commit 6f9646e. "schematic" means
+`signoff run signoff/cam_word.toml` that `.ci/run` made on a clean clone of commit 3938e90. "schematic" means
 the hand-written circuits with estimated wire loads; "extracted" means the drawn word, extracted by the
 sign-off. The table is written by `python3 scripts/results.py` from those runs' `spec/values.csv`.
 
@@ -50,38 +50,50 @@ sign-off. The table is written by `python3 scripts/results.py` from those runs' 
 |---|---|---|---|---|---|---|
 | function_typical | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
 | function | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
-| search_time | <= 4 ns | 2.893 ns | ss | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
-| energy | <= 3 pJ | 4.669 pJ | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | missed, pending |
-| ml_margin | >= 150 mV | 374.3 mV | sf | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
-| ml_droop | <= 40 mV | 1.382 mV | ff | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
+| search_time | <= 4 ns | 2.909 ns | ss | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
+| energy | <= 3 pJ | 4.881 pJ | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | missed, pending |
+| ml_margin | >= 150 mV | 365.2 mV | sf | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
+| ml_droop | <= 40 mV | 0.002953 mV | ff | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
 | search_errors | <= 0  | 0  | ss sample 1 | schematic | `signoff run signoff/nascam.toml`, bench `trim` | met |
-| model_margin | <= 30 mV | 16.24 mV | fs | schematic | `signoff run signoff/nascam.toml`, bench `model` | met |
-| search_time_stretch | <= 2.5 ns | 2.893 ns | ss | schematic | `signoff run signoff/nascam.toml`, bench `macro` | missed (stretch) |
-| model_ser_stretch | <= -9  | -6.46  | ss | schematic | `signoff run signoff/nascam.toml`, bench `model` | missed (stretch) |
+| model_margin | <= 30 mV | 10.18 mV | ff | schematic | `signoff run signoff/nascam.toml`, bench `model` | met |
+| search_time_stretch | <= 2.5 ns | 2.909 ns | ss | schematic | `signoff run signoff/nascam.toml`, bench `macro` | missed (stretch) |
+| model_ser_stretch | <= -9  | -9.827  | ss | schematic | `signoff run signoff/nascam.toml`, bench `model` | met (stretch) |
 | logic_bench | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `logic` | met |
 | logic_reset | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `logic` | met |
-| flow_setup_slow | >= 0 ns | 0.0154 ns | tt | schematic | `signoff run signoff/nascam.toml`, bench `flow` | met |
+| flow_setup_slow | >= 0 ns | 0.0735 ns | tt | schematic | `signoff run signoff/nascam.toml`, bench `flow` | met |
 | flow_hold_slow | >= 0 ns | 0.3824 ns | tt | schematic | `signoff run signoff/nascam.toml`, bench `flow` | met |
 | flow_setup_fast | >= 0 ns | 0.5634 ns | tt | schematic | `signoff run signoff/nascam.toml`, bench `flow` | met |
 | flow_hold_fast | >= 0 ns | 0.1564 ns | tt | schematic | `signoff run signoff/nascam.toml`, bench `flow` | met |
 | flow_routing | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `flow` | met |
-| held_margin | >= 150 mV | 303.9 mV | ff temp=125 vdd=1.08 | schematic | `signoff run signoff/nascam.toml`, bench `held` | met |
+| held_margin | >= 150 mV | 288.6 mV | ff temp=125 vdd=1.08 | schematic | `signoff run signoff/nascam.toml`, bench `held` | met |
 | held_errors | <= 0  | 0  | ss temp=-40 vdd=1.08 | schematic | `signoff run signoff/nascam.toml`, bench `held` | met |
-| word_margin | >= 150 mV | | | | bench `array` gave this row no figure in this run | not measured, pending |
-| word_errors | <= 0  | | | | bench `array` gave this row no figure in this run | not measured, pending |
+| precharge_spread | <= 5 mV | 0.2227 mV | sf | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
+| idle_current | <= 10 uA | 7.125 uA | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
+| wake_errors | <= 0  | 0  | ss temp=-40 | schematic | `signoff run signoff/nascam.toml`, bench `wake` | met |
+| late_write_errors | <= 0  | 0  | ss | schematic | `signoff run signoff/nascam.toml`, bench `late_write` | met |
+| match_clear | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `macro` | met |
+| word_margin | >= 150 mV | 202.7 mV | sf | extracted | `signoff run signoff/cam_word.toml`, bench `array` | met |
+| word_errors | <= 0  | 0  | tt | extracted | `signoff run signoff/cam_word.toml`, bench `array` | met |
 <!-- results: end -->
 
-The rows of the whole macro are still read on the schematic. The word is drawn (`layout/cam_word.py`, zero
-DRC errors and an LVS match), but on its extracted netlist the sense amplifier decides too late, so the drawn
-word is not yet the macro's cell: `word_errors` counts its wrong decisions and `word_margin` compares its two
-lines; both stand in `signoff/pending`, with the energy row, whose best figure is the one above. The
-schematic's wire estimates are still those of the plan, a third of the drawn word's;
-`docs/notes/mlsa-drawn-loads.md` gives what the schematic with the drawn wiring does and why it is not yet kept.
-The search-errors row, missed by the earlier build in a few mismatch samples, is met: stage 1 of the sense
-amplifier now clamps its slower side, and LAT stays high long enough for that stage to decide
-(`docs/notes/mlsa-stage1-clamp.md`). The pending list, which CI prints, gives every open item with its reason.
-The datasheet (`docs/datasheet.md`) gives the figures of every corner, the held trim codes and the energy split
-from the same run.
+The rows of the whole macro are read on the schematic. The word is now lean: every matchline and reference
+line is emptied by the timer's EMP after each decision, through a path that each word cuts with PRE's own
+inverter, and a 0.15/3 um PMOS bleed of about 0.2 uA a line bounds the level while the clock is stopped.
+The precharge levels of lines with different histories lie within 0.22 mV of each other at every corner
+(`precharge_spread`), the first search after an idle of any length decides every word right at ss and ff,
+cold and hot (`wake_errors`), and the macro draws 7.1 uA with its clock stopped at tt (66 uA with the old
+2 uA bleeds). MATCH is now cleared while SLEN is high and LAT still low, so a set MATCH falls at every corner
+(`match_clear`); and WLEN's start is held back, so that a write after a search at trim code 7 has its setup
+slack (`flow_setup_slow`, `late_write_errors`). `docs/notes/` holds a note for each step that failed on the way.
+
+The word is drawn by hand (`layout/cam_word.py`: every device of the sense amplifier at written coordinates in
+one 29.9 um row of the cells' height, wires point to point), with zero DRC errors and an LVS match, and its
+extracted netlist decides every search right at every corner in its own configuration (`word_errors`,
+`word_margin`). It is not yet the macro's cell: the searchlines lift its matchlines 71 to 98 mV, which leaves
+single misses too close to REF, and its inner nets carry 2.4 to 3.0 fF against the 2 fF aimed at;
+`signoff/pending` gives both, with the energy row, whose best figure is the one above. The pending list,
+which CI prints, gives every open item with its reason. The datasheet (`docs/datasheet.md`) gives the figures
+of every corner, the held trim codes, the wake bench and the energy split from the same run.
 
 ## Energy
 
@@ -91,16 +103,18 @@ source (macro bench, schematic, same run). The five parts add up to the whole.
 <!-- energy: begin (written by scripts/datasheet.py) -->
 | figure | unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| nascam_logic | pJ | 0.8232 | 0.5972 | 1.178 | 0.6624 | 0.6478 |
-| search_timer | pJ | 0.9078 | 0.6924 | 1.175 | 0.7323 | 0.7171 |
-| delay_line | pJ | 0.3306 | 0.2412 | 0.4457 | 0.2635 | 0.2597 |
-| 16 sl_driver | pJ | 0.7044 | 0.5557 | 0.943 | 0.5762 | 0.5684 |
-| 16 cam_word (cells and sense amplifiers) | pJ | 1.903 | 1.432 | 2.503 | 1.517 | 1.5 |
-| whole macro | pJ | 4.669 | 3.518 | 6.245 | 3.751 | 3.693 |
+| nascam_logic | pJ | 0.8123 | 0.6304 | 1.168 | 0.681 | 0.6469 |
+| search_timer | pJ | 1.062 | 0.8142 | 1.374 | 0.8573 | 0.8412 |
+| delay_line | pJ | 0.3348 | 0.2445 | 0.4513 | 0.2672 | 0.263 |
+| 16 sl_driver | pJ | 0.7038 | 0.5574 | 0.9506 | 0.5764 | 0.5672 |
+| 16 cam_word (cells and sense amplifiers) | pJ | 1.968 | 1.466 | 2.728 | 1.641 | 1.516 |
+| whole macro | pJ | 4.881 | 3.712 | 6.671 | 4.023 | 3.834 |
 <!-- energy: end -->
 
-Three cuts (sense amplifier, delay line, timer) took the first build's 5.21 pJ at tt down to the figure above;
-`docs/notes/energy-second-cut.md` gives them and the analysis of why sizing alone does not reach 3 pJ.
+Three cuts (sense amplifier, delay line, timer) took the first build's 5.21 pJ at tt down to 4.67 pJ;
+`docs/notes/energy-second-cut.md` gives them and the analysis of why sizing alone does not reach 3 pJ. The lean
+word moved the figure to the one above: the weak bleeds saved the old bleeds' 0.27 pJ, but emptying both lines
+of every word, REF as heavy as ML and the EMP net took about as much back (words 1.97 pJ, timer 1.06 pJ at tt).
 
 ![Matchlines at tt](docs/plots/matchlines_tt.png)
 
@@ -130,13 +144,15 @@ core's loads, 16 fixed-seed mismatch copies of each block, and `.noise` of the l
 estimate, since ngspice has no periodic noise analysis). It compares the model's margin with the replica search
 at the same corner over the codes that the trim can pick.
 
-In the sign-off run named above (schematic), the model's margin is within 8.8 to 16.2 mV of the transistors'
-at every corner (limit 30 mV). With the stage-1 clamp the latch's input offset is 6 to 7.5 mV sigma at tt, ff,
-sf and fs and 16.9 mV at ss; the predicted search error rate after trim is 10^-12.6 to 10^-18.9 there and
-10^-6.5 at ss, so the stretch row (1e-9) is missed at ss alone. The model's guard G is 0 at four corners and 3
-codes at ss; the trim keeps its guard of one code, and `signoff/pending` (review_s3) says what a guard of three
-would cost. The datasheet gives every figure, and `docs/notes/model-replica-chain.md` the one correction the
-model needed.
+In the sign-off run named above (schematic), the model's margin is within 5.1 to 10.2 mV of the transistors'
+at every corner (limit 30 mV). The latch's input offset is 4.6 to 7.6 mV sigma with a mean of 2.6 to 3.3 mV;
+its copies now run 2.15 ns after LAT, since at the long-idle level that the weak bleed leaves they did not
+decide within the old window (`docs/notes/model-latch-window.md`). The predicted search error rate after
+trim is 10^-9.8 at ss and 10^-11 to 10^-16.4 elsewhere, so the stretch row (1e-9) is met. The model's guard G
+is 1 code at ss and 0 elsewhere, which the trim's guard of one code covers. S3's distance is 4.6 sigma at ss
+and 5.2 at sf, under the 6 asked for: the precharge pair (17 to 21 mV) and the compare stack (10 to 21 mV)
+set it (`signoff/pending`, review_s3). The datasheet gives every figure, and `docs/notes/model-replica-chain.md`
+the one correction the model needed.
 
 ## Pins
 
@@ -234,29 +250,31 @@ that row.
 
 Core-minutes of each check and bench in the `signoff run` of both configurations named under Results, measured from their run
 folders by `python3 scripts/ledger.py` (one tool run is one core). The trim procedure picks the code of each
-mismatch sample from one replica search, about 0.7 core-minutes, and then runs the array; its 60 runs are
-still the largest part. The whole stays within the 360 core-minutes that the architecture budgets, but not
-within CI's 120 minutes on a two-core machine; a looser simulator tolerance would halve it and was tried and not
+mismatch sample from one replica search and then runs the array; its 60 runs are still the largest part, at
+2.9 core-minutes a sample. The whole stays within the 360 core-minutes that the architecture budgets, but not
+within its aim of 240 nor within CI's 120 minutes on a two-core machine; a looser simulator tolerance would halve it and was tried and not
 kept, since it made runs fail and moved figures that rows judge (`docs/notes/benches-reltol.md`).
 
 <!-- ledger: begin (written by scripts/ledger.py) -->
 | configuration and check | runs | core-minutes | longest run, minutes |
 |---|---|---|---|
-| nascam faults | 17 | 8.6 | 1.6 |
-| nascam array | 10 | 8.4 | 1.8 |
-| nascam flow | 1 | 2.3 | 2.3 |
-| nascam held | 8 | 28.6 | 3.9 |
+| nascam faults | 17 | 10.3 | 1.8 |
+| nascam array | 10 | 10.3 | 2.3 |
+| nascam flow | 1 | 2.4 | 2.4 |
+| nascam held | 8 | 34.9 | 4.7 |
+| nascam late_write | 2 | 7.5 | 7.5 |
 | nascam logic | 1 | 0.1 | 0.1 |
-| nascam macro | 10 | 56.2 | 12.7 |
-| nascam model | 5 | 14.6 | 3.2 |
-| nascam trim | 60 | 138.4 | 2.7 |
+| nascam macro | 10 | 60.2 | 12.4 |
+| nascam model | 5 | 17.5 | 3.7 |
+| nascam trim | 60 | 174.7 | 3.4 |
+| nascam wake | 8 | 9.3 | 2.8 |
 | cam_word cells | 8 | 0.0 | 0.0 |
 | cam_word drc | 3 | 0.2 | 0.1 |
-| cam_word faults | 3 | 0.6 | 0.6 |
-| cam_word array | 10 | 8.5 | 1.9 |
-| all | | 266 | |
+| cam_word faults | 3 | 0.0 | 0.0 |
+| cam_word array | 10 | 10.4 | 2.1 |
+| all | | 338 | |
 
-The two runs took 266 core-minutes. On a machine with two cores they would take at least 133 minutes, over CI's 120-minute limit.
+The two runs took 338 core-minutes. On a machine with two cores they would take at least 169 minutes, over CI's 120-minute limit.
 <!-- ledger: end -->
 
 ## Documents

@@ -8,8 +8,9 @@ After every decision both lines are emptied, so each search starts from the same
 history, and a weak bleed bounds their level while the clock is stopped.
 
 Every figure on this sheet comes from the schematic (hand-written circuits with estimated wire loads and the
-logic as its synthesised kit-cell netlist), simulated in ngspice by `signoff run signoff/nascam.toml` in the `.ci/run` of commit 6f9646e. The word is drawn, but its extracted netlist does not decide in time yet, so no figure here is from an
-extracted layout. The tables are written by `python3 scripts/datasheet.py` from that run.
+logic as its synthesised kit-cell netlist), simulated in ngspice by `signoff run signoff/nascam.toml` in the `.ci/run` of commit 3938e90. The word is drawn
+and its extracted netlist decides right in its own configuration, but it is not yet the macro's cell, so no
+figure here but the layout's is from an extracted layout. The tables are written by `python3 scripts/datasheet.py` from that run.
 
 ## Operating conditions
 
@@ -54,17 +55,19 @@ default trim code 4 (before trim).
 <!-- macro: begin (written by scripts/datasheet.py) -->
 | figure | unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| search edge to valid ADDR and HIT | ns | 1.845 | 2.893 | 1.366 | 2.315 | 2.353 |
-| search edge to the first output change (hold) | ns | 0.4709 | 1.048 | 0.3421 | 0.6633 | 0.5938 |
-| edge to SLEN | ns | 0.3472 | 0.5351 | 0.261 | 0.4313 | 0.4449 |
-| edge to LAT | ns | 0.8447 | 1.388 | 0.5826 | 1.07 | 1.087 |
-| edge to DONE (SLEN falls) | ns | 1.48 | 2.293 | 1.122 | 1.935 | 1.818 |
-| PRE low to SLEN high, least | ns | 0.2569 | 0.3971 | 0.1888 | 0.3072 | 0.3358 |
-| SRST low to SLEN high, least | ns | 0.1017 | 0.1549 | 0.07819 | 0.1232 | 0.1331 |
-| LAT low to PRE high, least | ns | 0.2923 | 0.3909 | 0.2081 | 0.3318 | 0.3917 |
-| last KEYQ change to SLEN high, least | ns | 2.522 | 1.309 | 2.53 | 2.003 | 2.012 |
-| energy of a search with one word matching | pJ | 4.669 | 3.518 | 6.245 | 3.751 | 3.693 |
-| supply current in the idle, PRE high | uA | 65.53 | 51.27 | 78.21 | 37.91 | 71.01 |
+| search edge to valid ADDR and HIT | ns | 1.865 | 2.909 | 1.387 | 2.318 | 2.37 |
+| search edge to the first output change (hold) | ns | 0.4519 | 0.7616 | 0.335 | 0.5966 | 0.5651 |
+| edge to SLEN | ns | 0.3604 | 0.5549 | 0.2723 | 0.448 | 0.4623 |
+| edge to LAT | ns | 0.8482 | 1.395 | 0.5858 | 1.075 | 1.092 |
+| edge to DONE (SLEN falls) | ns | 1.492 | 2.31 | 1.132 | 1.952 | 1.831 |
+| PRE low to SLEN high, least | ns | 0.2634 | 0.4065 | 0.1938 | 0.3137 | 0.345 |
+| SRST low to SLEN high, least | ns | 0.1164 | 0.1764 | 0.09073 | 0.142 | 0.152 |
+| LAT low to PRE high, least | ns | 0.307 | 0.4062 | 0.2235 | 0.3494 | 0.408 |
+| last KEYQ change to SLEN high, least | ns | 2.536 | 1.278 | 2.541 | 1.987 | 1.976 |
+| energy of a search with one word matching | pJ | 4.881 | 3.712 | 6.671 | 4.023 | 3.834 |
+| supply current in the idle, PRE high | uA | 7.125 | 1.123 | 32.14 | 9.375 | 2.983 |
+| highest MATCH of the last search when LAT rises | mV | 1.427 | 1.321 | 3.597 | 1.779 | 1.077 |
+| MATCH outputs above a quarter of the supply when LAT rises |  | 0 | 0 | 0 | 0 | 0 |
 | wrong outputs and stored bits |  | 0 | 0 | 0 | 0 | 0 |
 <!-- macro: end -->
 
@@ -78,12 +81,12 @@ source over the same period. The energy row of the nascam specification (3 pJ at
 <!-- energy: begin (written by scripts/datasheet.py) -->
 | figure | unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| nascam_logic | pJ | 0.8232 | 0.5972 | 1.178 | 0.6624 | 0.6478 |
-| search_timer | pJ | 0.9078 | 0.6924 | 1.175 | 0.7323 | 0.7171 |
-| delay_line | pJ | 0.3306 | 0.2412 | 0.4457 | 0.2635 | 0.2597 |
-| 16 sl_driver | pJ | 0.7044 | 0.5557 | 0.943 | 0.5762 | 0.5684 |
-| 16 cam_word (cells and sense amplifiers) | pJ | 1.903 | 1.432 | 2.503 | 1.517 | 1.5 |
-| whole macro | pJ | 4.669 | 3.518 | 6.245 | 3.751 | 3.693 |
+| nascam_logic | pJ | 0.8123 | 0.6304 | 1.168 | 0.681 | 0.6469 |
+| search_timer | pJ | 1.062 | 0.8142 | 1.374 | 0.8573 | 0.8412 |
+| delay_line | pJ | 0.3348 | 0.2445 | 0.4513 | 0.2672 | 0.263 |
+| 16 sl_driver | pJ | 0.7038 | 0.5574 | 0.9506 | 0.5764 | 0.5672 |
+| 16 cam_word (cells and sense amplifiers) | pJ | 1.968 | 1.466 | 2.728 | 1.641 | 1.516 |
+| whole macro | pJ | 4.881 | 3.712 | 6.671 | 4.023 | 3.834 |
 <!-- energy: end -->
 
 ## Matchline sensing
@@ -95,14 +98,14 @@ match. The spread is that of the precharge levels of every word at the end of pr
 <!-- array: begin (written by scripts/datasheet.py) -->
 | figure | unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| full match minus single miss at LAT | mV | 464.5 | 396.7 | 428 | 374.3 | 442.3 |
-| full-match droop, end of precharge to LAT | mV | -1.095 | -2.425 | 1.382 | -0.4888 | -0.8315 |
-| full match above REF at LAT, least | mV | 222.2 | 183.7 | 209.6 | 163.2 | 217.9 |
-| single miss below REF at LAT, least | mV | 234 | 206.2 | 209.9 | 203.3 | 217.2 |
-| precharge level, lowest | mV | 663.4 | 479.7 | 879.1 | 610.2 | 540.6 |
-| precharge level, highest | mV | 663.6 | 480.9 | 879.3 | 614 | 540.9 |
-| precharge level, spread between histories | mV | 0.2117 | 1.187 | 0.1608 | 3.824 | 0.3099 |
-| LAT rise, 10 to 90% | ns | 0.07842 | 0.1059 | 0.06572 | 0.09633 | 0.09453 |
+| full match minus single miss at LAT | mV | 461.5 | 393.2 | 410 | 365.2 | 452.9 |
+| full-match droop, end of precharge to LAT | mV | -1.679 | -0.8763 | 0.002953 | -0.6483 | -1.452 |
+| full match above REF at LAT, least | mV | 213.1 | 183.5 | 183.6 | 154.7 | 218.7 |
+| single miss below REF at LAT, least | mV | 242.5 | 204.8 | 220.9 | 205.8 | 228.8 |
+| precharge level, lowest | mV | 716.2 | 499.7 | 921.8 | 633.2 | 590 |
+| precharge level, highest | mV | 716.3 | 499.8 | 921.9 | 633.4 | 590 |
+| precharge level, spread between histories | mV | 0.02835 | 0.06751 | 0.09378 | 0.2227 | 0.01747 |
+| LAT rise, 10 to 90% | ns | 0.08065 | 0.1079 | 0.06734 | 0.09816 | 0.09703 |
 | wrong decisions |  | 0 | 0 | 0 | 0 | 0 |
 <!-- array: end -->
 
@@ -114,6 +117,12 @@ than after a clocked precharge. The wake bench starts the array of the macro fro
 one search at code 4 (before trim).
 
 <!-- wake: begin (written by scripts/datasheet.py) -->
+| process | supply and temperature | errors | full match above REF, least (mV) | single miss below REF, least (mV) | precharge level (mV) |
+|---|---|---|---|---|---|
+| ff | 1.32 V, -40 C | 0 | 230.1 | 247.5 | 830.6 |
+| ff | 1.32 V, 125 C | 0 | 186.4 | 220.8 | 934.4 |
+| ss | 1.08 V, -40 C | 0 | 190.4 | 246.4 | 605.8 |
+| ss | 1.08 V, 125 C | 0 | 184.3 | 248.2 | 692.1 |
 <!-- wake: end -->
 
 ## Trim
@@ -130,8 +139,8 @@ over the mismatch samples of the search-errors row.
 <!-- trim: begin (written by scripts/datasheet.py) -->
 | corner | samples | code | smallest deciding code | errors | margin, least (mV) | full match above REF, least (mV) | replica margin at 27 C, 1.2 V (mV) |
 |---|---|---|---|---|---|---|---|
-| ff | 30 | 1 | 0 | 0 | 263.1 | 141 | 380.6 |
-| ss | 30 | 1 | 0 | 0 | 218.8 | 95.57 | 380.8 |
+| ff | 30 | 1 | 0 | 0 | 257.9 | 103.6 | 370.9 |
+| ss | 30 | 1 | 0 | 0 | 216.9 | 88.43 | 376.5 |
 <!-- trim: end -->
 
 ### Held over supply and temperature
@@ -142,14 +151,14 @@ temperature ranges. The margin is the least of the array at the held code and at
 <!-- held: begin (written by scripts/datasheet.py) -->
 | process | supply and temperature | held code | errors | margin, least of held and default code (mV) | REF from either line, least (mV) |
 |---|---|---|---|---|---|
-| ff | 1.08 V, -40 C | 1 | 0 | 335.5 | 163.7 |
-| ff | 1.32 V, -40 C | 1 | 0 | 377.5 | 170.7 |
-| ff | 1.08 V, 125 C | 1 | 0 | 303.9 | 148 |
-| ff | 1.32 V, 125 C | 1 | 0 | 333.5 | 147.5 |
-| ss | 1.08 V, -40 C | 1 | 0 | 308 | 145 |
-| ss | 1.32 V, -40 C | 1 | 0 | 377.4 | 171.2 |
-| ss | 1.08 V, 125 C | 1 | 0 | 320 | 142.5 |
-| ss | 1.32 V, 125 C | 1 | 0 | 365.2 | 166.5 |
+| ff | 1.08 V, -40 C | 1 | 0 | 329 | 155.5 |
+| ff | 1.32 V, -40 C | 1 | 0 | 361 | 175.2 |
+| ff | 1.08 V, 125 C | 1 | 0 | 288.6 | 128 |
+| ff | 1.32 V, 125 C | 1 | 0 | 312.6 | 148.4 |
+| ss | 1.08 V, -40 C | 1 | 0 | 294.7 | 136.5 |
+| ss | 1.32 V, -40 C | 1 | 0 | 361.5 | 174.7 |
+| ss | 1.08 V, 125 C | 1 | 0 | 304.5 | 135.9 |
+| ss | 1.32 V, 125 C | 1 | 0 | 345 | 167.9 |
 <!-- held: end -->
 
 ## Margin model and search error rate
@@ -170,43 +179,43 @@ offset and noise exceed its distance from REF. The trimmed code is the one the t
 <!-- model: begin (written by scripts/datasheet.py) -->
 | figure | unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| model margin less the replica's, worst over the codes the trim can pick | mV | 14.23 | 12.41 | 14.72 | 8.849 | 16.24 |
+| model margin less the replica's, worst over the codes the trim can pick | mV | 5.147 | 7.935 | 10.18 | 6.261 | 6.856 |
 | trimmed code (picked at 27 C and 1.2 V) |  | 1 | 1 | 1 | 1 | 1 |
-| offset sigma of precharge pair, latch, compare stack and replica, at the trimmed code | mV | 21.18 | 28.86 | 18.2 | 21.65 | 21.49 |
-| nearer line's distance from REF at the trimmed code, less the latch's mean offset | sigma | 8.832 | 3.798 | 9.296 | 6.391 | 8.338 |
-| precharge pair, ML less REF | mV | 12.95 | 13.03 | 12.79 | 12.77 | 12.93 |
-| latch input offset | mV | 6.027 | 16.89 | 7.454 | 7 | 5.886 |
-| latch input offset, mean | mV | 0.5625 | 39.25 | 0.8125 | 3.562 | 2.375 |
-| compare stack, single miss at LAT | mV | 14.88 | 18.6 | 9.959 | 15.36 | 15.32 |
-| REF replica, REF at LAT | mV | 4.806 | 5.616 | 3.565 | 4.534 | 5.071 |
-| input noise: latch (estimate from .noise) and both lines' kT/C | mV | 1.011 | 0.8854 | 1.057 | 1.214 | 0.8689 |
-| log10 search error rate at the trimmed code, offsets alone |  | -17.89 | -6.469 | -18.96 | -12.68 | -16.55 |
-| log10 search error rate at the trimmed code, noise alone |  | -7477 | -6138 | -5510 | -2972 | -9486 |
-| guard G above the smallest deciding code for a rate under 1e-9 | codes | 0 | 3 | 0 | 0 | 0 |
-| ML precharge level | mV | 684.8 | 496.1 | 902.3 | 635.1 | 558.4 |
-| ML step as PRE falls | mV | -15.94 | -13.71 | -18.17 | -13.94 | -14.41 |
-| full-match ML step as the searchlines rise | mV | -0.05784 | -0.1773 | 0.04807 | -0.03329 | -0.1415 |
-| ML capacitance | fF | 23.01 | 22.53 | 23.39 | 22.23 | 24.29 |
-| REF capacitance | fF | 15.94 | 16.09 | 15.91 | 16.04 | 15.97 |
-| compare stack current, ML at half its level | uA | 36.67 | 20.2 | 47.4 | 22.16 | 30.21 |
-| replica current, REF at its level at LAT | uA | 7.148 | 3.715 | 9.65 | 4.211 | 5.528 |
-| full-match leakage | nA | 0.08354 | 7.184e-05 | 60.44 | 2.183 | 0.004657 |
-| model margin at code 0 | mV | 351.1 | 293.3 | 326.6 | 280.8 | 341.2 |
-| model margin at code 1 | mV | 378.4 | 316.7 | 352.1 | 303 | 365.9 |
-| model margin at code 2 | mV | 408.3 | 343 | 379.6 | 328.3 | 392.6 |
-| model margin at code 3 | mV | 447.7 | 374 | 420.8 | 362.5 | 424.2 |
-| model margin at code 4 | mV | 478.3 | 402.8 | 446 | 391.5 | 450.4 |
-| model margin at code 5 | mV | 532.1 | 436.5 | 513.1 | 443.7 | 485.8 |
-| model margin at code 6 | mV | 586 | 463 | 595 | 502.2 | 515.6 |
-| model margin at code 7 | mV | 632.4 | 477.2 | 700.9 | 560.5 | 534.7 |
-| log10 search error rate at code 0 |  | -15.39 | -5.641 | -15.8 | -11.07 | -14.08 |
-| log10 search error rate at code 1 |  | -17.85 | -6.46 | -18.9 | -12.63 | -16.52 |
-| log10 search error rate at code 2 |  | -20.73 | -7.535 | -22.37 | -14.46 | -19.59 |
-| log10 search error rate at code 3 |  | -25.09 | -9.103 | -27.8 | -17.08 | -24.05 |
-| log10 search error rate at code 4 |  | -29.05 | -11.05 | -31.28 | -19.56 | -28.59 |
-| log10 search error rate at code 5 |  | -38.12 | -14.59 | -41.17 | -25.08 | -35.79 |
-| log10 search error rate at code 6 |  | -50.12 | -20.36 | -55.25 | -34.26 | -39.4 |
-| log10 search error rate at code 7 |  | -57.31 | -17.56 | -78.79 | -47.47 | -31.72 |
+| offset sigma of precharge pair, latch, compare stack and replica, at the trimmed code | mV | 24.51 | 30.37 | 21 | 23.79 | 26.05 |
+| nearer line's distance from REF at the trimmed code, less the latch's mean offset | sigma | 7.035 | 4.583 | 7.252 | 5.22 | 6.705 |
+| precharge pair, ML less REF | mV | 17.26 | 20.72 | 16.36 | 17.08 | 17.93 |
+| latch input offset | mV | 5.899 | 4.64 | 7.556 | 6.449 | 5.149 |
+| latch input offset, mean | mV | 2.938 | 2.75 | 3.312 | 3.062 | 2.625 |
+| compare stack, single miss at LAT | mV | 15.88 | 21.24 | 10.4 | 14.87 | 17.63 |
+| REF replica, REF at LAT | mV | 3.968 | 4.493 | 2.846 | 3.365 | 4.463 |
+| input noise: latch (estimate from .noise) and both lines' kT/C | mV | 0.881 | 0.7921 | 0.9976 | 1.088 | 0.7852 |
+| log10 search error rate at the trimmed code, offsets alone |  | -15.85 | -9.837 | -16.38 | -10.95 | -14.27 |
+| log10 search error rate at the trimmed code, noise alone |  | -8605 | -6977 | -5286 | -2971 | -1.107e+04 |
+| guard G above the smallest deciding code for a rate under 1e-9 | codes | 0 | 1 | 0 | 0 | 0 |
+| ML precharge level | mV | 768.8 | 626.1 | 954.4 | 709 | 664.4 |
+| ML step as PRE falls | mV | -16.3 | -16.32 | -17.33 | -14.49 | -14.97 |
+| full-match ML step as the searchlines rise | mV | 0.147 | -0.4366 | -0.1793 | 0.06334 | -0.04571 |
+| ML capacitance | fF | 21.6 | 21.25 | 22.31 | 21.68 | 21.48 |
+| REF capacitance | fF | 24.47 | 24.15 | 24.43 | 24.25 | 24.53 |
+| compare stack current, ML at half its level | uA | 38.41 | 21.86 | 48.79 | 23.13 | 32.51 |
+| replica current, REF at its level at LAT | uA | 12.78 | 6.781 | 16.98 | 7.431 | 10.3 |
+| full-match leakage | nA | 0.09567 | 0.0001774 | 63.53 | 2.428 | 0.00591 |
+| model margin at code 0 | mV | 350.8 | 317.9 | 312 | 283.6 | 354.3 |
+| model margin at code 1 | mV | 380.8 | 346 | 338.3 | 306.3 | 384.8 |
+| model margin at code 2 | mV | 413.9 | 379.4 | 366.9 | 332.9 | 418.8 |
+| model margin at code 3 | mV | 458.9 | 421.7 | 409.8 | 369.8 | 461.3 |
+| model margin at code 4 | mV | 495.2 | 464.7 | 436.1 | 402 | 498.4 |
+| model margin at code 5 | mV | 561.6 | 520.7 | 507.4 | 461.8 | 551.8 |
+| model margin at code 6 | mV | 632.8 | 569.9 | 596.7 | 532.7 | 600.1 |
+| model margin at code 7 | mV | 698 | 598.7 | 715.9 | 608.7 | 632.9 |
+| log10 search error rate at code 0 |  | -13.87 | -8.697 | -14.35 | -9.657 | -12.38 |
+| log10 search error rate at code 1 |  | -15.83 | -9.827 | -16.34 | -10.91 | -14.26 |
+| log10 search error rate at code 2 |  | -18.05 | -11.32 | -18.45 | -12.47 | -16.55 |
+| log10 search error rate at code 3 |  | -21.29 | -13.49 | -21.86 | -14.84 | -19.94 |
+| log10 search error rate at code 4 |  | -24.19 | -16.35 | -24.14 | -17.13 | -23.63 |
+| log10 search error rate at code 5 |  | -30.78 | -22.32 | -31.15 | -22.04 | -30.54 |
+| log10 search error rate at code 6 |  | -40.91 | -29.42 | -42.19 | -29.47 | -37 |
+| log10 search error rate at code 7 |  | -50.47 | -25.18 | -62.48 | -41.81 | -32.46 |
 <!-- model: end -->
 
 ![Margin and error rate against the code](plots/model.png)
@@ -215,35 +224,44 @@ The model's margin and search error rate against the trim code at every corner, 
 `python3 scripts/plots.py` from the same runs. The dashed lines are the margin row's 150 mV and the
 stretch row's 1e-9.
 
-With stage 1's clamp (docs/notes/mlsa-stage1-clamp.md) the latch's input offset is 6 to 7.5 mV sigma at tt,
-ff, sf and fs and 16.9 mV at ss, against about 4 mV from its input pair alone (the kit's mismatch of two
-2/0.3 um PMOS). After trim the rate is under 1e-12 at those four corners; at ss, where the latch and the
-compare stack give 17 and 19 mV, it is about 10^-6.5 at the trim's guard of one code, and the model asks for a
-guard of three. The rate row of the nascam specification (below 1e-9 after trim) is a stretch row and is missed at
-ss alone.
+The latch's input offset is 4.6 to 7.6 mV sigma, with a mean of 2.6 to 3.3 mV, taken by copies that run
+2.15 ns after LAT so that each decides near its offset. After trim the rate is 10^-9.8 at ss and under 1e-10
+elsewhere, at the trim's guard of one code, which is also the model's guard at ss; the rate row of the nascam
+specification (below 1e-9 after trim), a stretch row, is met. The precharge pair (17 to 21 mV) and the compare
+stack (10 to 21 mV) set the combined sigma: without the old 2 uA bleeds, which held every line at one
+equilibrium, the precharge level follows each device's threshold more closely.
 
 ## Layout
 
-The word is drawn by `layout/cam_word.py`: the 10T cell tiled 16 times on one matchline in Metal3, the sense
-amplifier in one row to their right, and REF beside ML with a VSS shield track between them. The figures
-below come from `signoff run signoff/cam_word.toml` in the same `.ci/run`, the coupling from its extracted netlist.
-On that netlist the sense amplifier decides too late (the wiring of its inner nets slows the latch), so the
-drawn word is not yet the macro's cell and every other figure on this sheet is the schematic's.
+The word is drawn by `layout/cam_word.py`: the 10T cell tiled 16 times on one matchline, and the sense
+amplifier drawn by hand in one 29.9 um row of the cells' 3.8 um height to their right, every device at
+coordinates written in the script, matched pairs side by side in one orientation, REF on Metal4 away from ML.
+The word is 81.5 x 3.8 um. The figures below come from `signoff run signoff/cam_word.toml` in the same
+`.ci/run`, the coupling and wiring from its extracted netlist. The extracted word decides right at every corner,
+but the searchlines lift its matchlines (the negative droop below), so a single miss stands only 48 to 64 mV
+under REF, and its inner nets carry more than the 2 fF aimed at; it is not yet the macro's cell, and every
+other figure on this sheet is the schematic's.
 
 <!-- layout: begin (written by scripts/datasheet.py) -->
 | figure | value |
 |---|---|
 | DRC (kit deck) | pass |
 | LVS | pass |
-| area | 892.3 um2 |
-| wiring capacitance | 289.5 fF |
-| ML to REF coupling | 0.256 fF |
+| area | 317.9 um2 |
+| wiring capacitance | 163.8 fF |
+| ML to REF coupling | 0.731 fF |
+| wiring of dm | 3.02 fF |
+| wiring of dr | 2.94 fF |
+| wiring of om | 2.47 fF |
+| wiring of orr | 2.43 fF |
+| wiring of ml | 24.08 fF |
+| wiring of ref | 19.89 fF |
 
 | array on the extracted word | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| wrong decisions | 11 | no figure | 11 | 11 | 11 |
-| margin, mV | 191.5 | no figure | 168.5 | 108.4 | 135.6 |
-| droop, mV | -77.24 | no figure | -85.2 | -68.07 | -67.02 |
+| wrong decisions | 0 | 0 | 0 | 0 | 0 |
+| margin, mV | 252 | 228.7 | 216.7 | 202.7 | 255.7 |
+| droop, mV | -89.79 | -70.88 | -98.3 | -78.28 | -79.42 |
 <!-- layout: end -->
 
 ![The drawn word](plots/cam_word_layout.png)

@@ -8,22 +8,22 @@ import measure
 import pattern
 
 BENCHES = Path(__file__).resolve().parent
+# Each bench's stimulus flavour, which names the waveform file: wake and late_write run other patterns.
+FLAVOURS = {"array": "array", "wake": "array", "macro": "macro", "late_write": "macro"}
 
 
 def figures(kind, folder, vdd):
-    # The wake and late-write runs are array and macro runs from other patterns, whose stimuli write array.dat
-    # and macro.dat.
-    data = {"wake": "array", "late_write": "macro"}.get(kind, kind)
-    waves = measure.read_waveforms(Path(folder) / f"{data}.dat")
+    flavour = FLAVOURS[kind]
+    waves = measure.read_waveforms(Path(folder) / f"{flavour}.dat")
     run = pattern.load(BENCHES / f"{kind}.pattern")
-    if kind in ("array", "wake"):
+    if flavour == "array":
         return measure.array_figures(waves, run, vdd), []
     return measure.macro_figures(waves, run, vdd)
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("array", "wake", "macro", "late_write"):
-        print("usage: post.py array|wake|macro|late_write  (reads $SIGNOFF_DIR and $SIGNOFF_VDD)", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in FLAVOURS:
+        print(f"usage: post.py {'|'.join(FLAVOURS)}  (reads $SIGNOFF_DIR and $SIGNOFF_VDD)", file=sys.stderr)
         return 2
     try:
         folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])

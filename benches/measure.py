@@ -115,7 +115,8 @@ def array_figures(waves, pattern, vdd, words=range(WORDS)):
     searches = [index for index, operation in enumerate(pattern.operations) if operation.kind == "search"]
     setup = 0 if pattern.start == "op" else 1
     if len(searches) < setup + 1:
-        raise WaveformError("the array pattern needs a set-up search and at least one measured search")
+        raise WaveformError("the array pattern needs a set-up search and at least one measured search" if setup else
+                            "the array pattern needs at least one search")
     figures = {"errors": 0}
     full, single, droops, full_distances, miss_distances, levels, done, rises = [], [], [], [], [], [], [], []
     energy = None

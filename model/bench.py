@@ -471,6 +471,20 @@ def compared_codes(seen, smallest, code):
     return [c for c in sorted(seen) if c >= smallest and seen[c]["edge_done_ns"] <= trim.WINDOW_NS]
 
 
+def clocked_searches(folder, header, netlist, vdd, codes):
+    """The array bench's measured search, which follows a set-up search at the 5 ns period, at each code.
+
+    Returns {code: the array's figures}.
+    """
+    array = pattern.load(ROOT / "benches" / "array.pattern")
+    found = {}
+    for code in sorted(set(codes)):
+        place = folder / f"array{code}"
+        run(place, "array", trim.deck(f"array at code {code}", header, netlist, ROOT / "benches" / "array.sp", code, ROOT))
+        found[code] = measure.array_figures(measure.read_waveforms(place / "array.dat"), array, vdd)
+    return found
+
+
 def margin_error(model, transistors, codes):
     """The worst absolute difference of the model's margin from the transistors' over the codes, in mV."""
     if not codes:
@@ -642,7 +656,15 @@ def model_bench(folder, header, netlist, vdd, temp):
               f"{m['distance_sigmas']:.1f} sigma; log10 SER {m['ser_log10']:.2f}{'  compared' if c in codes else ''}")
     print(f"* trim: code {code}, smallest deciding code {smallest} at 27 C and 1.2 V; the model's guard: "
           + (f"{guard} code(s) keep the rate under 1e-9" if guard is not None else "no code keeps the rate under 1e-9"))
+    # THE CLOCKED SEARCH: the array at the trimmed code and at the default code
+    default = pattern.load(ROOT / "benches" / "array.pattern").trim
+    clocked = clocked_searches(folder, header, netlist, vdd, [code, default])
+    for c, found in clocked.items():
+        print(f"* clocked search at code {c} (array, schematic): margin {found['margin_mv']:.1f} mV, model "
+              f"{1e3 * model[c]['margin']:.1f} mV; REF {found['dist_full_mv']:.1f} and {found['dist_miss_mv']:.1f} mV clear, "
+              f"precharge level {found['vpre_min_mv']:.1f} mV")
     figures = {"margin_error_mv": margin_error(model, seen["corner"], codes),
+               "clocked_margin_error_mv": margin_error(model, clocked, sorted(clocked)),
                "ser_log10": model[code]["ser_log10"], "code": code,
                "ser_offset_log10": model[code]["offset_log10"], "ser_noise_log10": model[code]["noise_log10"],
                "s3_sigma_mv": 1e3 * model[code]["sigma_s3"], "s3_distance_sigma": model[code]["distance_sigmas"],

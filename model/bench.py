@@ -31,6 +31,10 @@ EDGE_NS = 1.0              # the search edge of the timing deck
 RELEASE_NS = 0.3           # RST_N rises
 STOP_AFTER_NS = trim.WINDOW_NS   # a code whose LAT is later than the window is never picked
 START_SHARE = 0.02         # a gate has started to rise at 2% of the supply
+PRE_LEAD = 0.2e-9          # PRE may start to fall this long before CLK's half-supply crossing
+TIMING_TMAX_PS = 20        # largest step of the timing deck, whose PRE-high phase is quiet
+TOLERANCE = 1e-4           # V, of a replayed waveform's straight pieces
+KINDS = ("clocked", "idle")    # the search after another at the period, and the first after an idle
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CODES = trim.CODES
 
@@ -140,10 +144,19 @@ def pwl(times, values, shift=0.0):
     return " ".join(f"{(t - shift) * 1e9:.5f}n {v:.5f}" for t, v in zip(times, values))
 
 
-def window(waveform, start, stop, step=2e-12):
-    """A waveform's points from start to stop, resampled."""
+def window(waveform, start, stop, step=2e-12, tolerance=TOLERANCE):
+    """A waveform's points from start to stop, resampled, and thinned where a straight line holds it within tolerance."""
     times = np.arange(start, stop, step)
-    return times, np.interp(times, *waveform)
+    values = np.interp(times, *waveform)
+    kept, anchor = [0], 0
+    for index in range(2, len(times)):
+        inner = slice(anchor + 1, index)
+        line = values[anchor] + (values[index] - values[anchor]) * (times[inner] - times[anchor]) / (times[index] - times[anchor])
+        if np.any(np.abs(values[inner] - line) > tolerance):
+            anchor = index - 1
+            kept.append(anchor)
+    kept.append(len(times) - 1)
+    return times[kept], values[kept]
 
 
 def word_line(name, sl, slb, pre, srst, lat, slen, emp, match):
@@ -180,17 +193,18 @@ CONTROL = ".control\nset wr_singlescale\nset wr_vecnames\n{}\n.endc"
 
 def loads_deck(search):
     """One word with every control pin and the first searchline pair on its own source, edge after edge."""
-    times = {"pre": (0.2, 0), "srst": (0.4, 1), "slen": (0.8, 1), "sl0": (1.0, 1), "slb0": (1.1, 1), "lat": (1.5, 1)}
+    times = {"pre": (0.2, 0), "srst": (0.4, 1), "slen": (0.8, 1), "sl0": (1.0, 1), "slb0": (1.1, 1), "lat": (1.5, 1),
+             "emp": (1.85, 1)}
     body = []
     for pin, (at, level) in times.items():
         start, end = ("{vdd}", 0) if level == 0 else (0, "{vdd}")
         body.append(f"v_{pin} {pin} 0 pwl(0 {start} {at}n {start} {at + pattern.EDGE_PS / 1000}n {end})")
     sl = ["sl0"] + ["0"] * (pattern.BITS - 1)
     slb = ["slb0"] + ["0"] * (pattern.BITS - 1)
-    body += [word_line("xw", sl, slb, "pre", "srst", "lat", "slen", "0", "match"), "xl_match match_b match vdd 0 sg13g2_inv_1"]
+    body += [word_line("xw", sl, slb, "pre", "srst", "lat", "slen", "emp", "match"), "xl_match match_b match vdd 0 sg13g2_inv_1"]
     # cell 0 holds a 1, so SLB0 opens its stack as a miss would and SL0 meets a stack held off
     body += stored("xw", search.miss_data | 1)
-    body.append(CONTROL.format("tran 2p 2n 0 10p\nwrdata loads.dat " + " ".join(f"i(v_{pin})" for pin in times)))
+    body.append(CONTROL.format("tran 2p 2.2n 0 10p\nwrdata loads.dat " + " ".join(f"i(v_{pin})" for pin in times)))
     return "\n".join(body), times
 
 
@@ -206,18 +220,19 @@ def pin_capacitances(waves, times, vdd):
     return capacitances
 
 
-def timing_deck(search, gate, pins, loads, code_values, vdd):
-    """The timer, the delay line and the searchline drivers with the core's loads, at every code in turn.
+def timing_deck(search, gate, pins, loads, code_values, vdd, period):
+    """The timer, the delay line and the searchline drivers with the core's loads, at every code in turn, for two
+    searches one period apart: the first after an idle, the second clocked.
 
     One sense amplifier is real, for its REF replica's gate, and so is the missing bit's column, whose 16 cells
     sit on that amplifier's ML. Every other sense amplifier and cell loads its line by the charge that one took
-    in the loads deck. Each run stops once LAT is up.
+    in the loads deck. Each run stops once the second search's LAT is up.
     """
     bit, key = search.bit, search.key
     cell = (pins["sl0"] + pins["slb0"]) / 2
     others = pattern.WORDS - 1
     body = ["v_drv vdrv 0 {vdd}",
-            f"v_clk in_clk 0 pwl(0 0 {EDGE_NS}n 0 {EDGE_NS + pattern.EDGE_PS / 1000}n {{vdd}})",
+            f"v_clk in_clk 0 pwl({clock(period)})",
             "xb_clk clk in_clk vdrv 0 sg13g2_buf_4",
             f"v_rst_n in_rst_n 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + pattern.EDGE_PS / 1000}n {{vdd}})",
             "xb_rst_n rst_n in_rst_n vdrv 0 sg13g2_buf_2",
@@ -226,7 +241,7 @@ def timing_deck(search, gate, pins, loads, code_values, vdd):
             "xtimer clk rst_n searchq 0 lat pre srst slen start emp wlen open vdd 0 search_timer",
             "xdelay start trim0 trim1 trim2 lat vdd 0 delay_line",
             f"c_open open 0 {load(loads, 'cl_open'):.4g}", f"c_wlen wlen 0 {load(loads, 'cl_wlen'):.4g}"]
-    for pin in ("pre", "srst", "lat", "slen"):
+    for pin in ("pre", "srst", "lat", "slen", "emp"):
         body.append(f"c_{pin} {pin} 0 {load(loads, f'cw_{pin}') + others * pins[pin]:.4g}")
     column = load(loads, "cw_sl0")
     for b in range(pattern.BITS):
@@ -239,26 +254,41 @@ def timing_deck(search, gate, pins, loads, code_values, vdd):
         one = (data >> bit) & 1
         body += [f"xcol{word} 0 vdd 0 sl{bit} slb{bit} ml vdd 0 cam_cell",
                  f"v_q_col{word} xcol{word}.q 0 {'{vdd}' if one else 0}", f"v_qb_col{word} xcol{word}.qb 0 {0 if one else '{vdd}'}"]
-    probes = f"v(clk) v(pre) v(slen) v(start) v(lat) v({search.line}) v(xsa.{gate})"
+    probes = f"v(clk) v(pre) v(emp) v(slen) v(start) v(lat) v({search.line}) v(xsa.{gate})"
     control = []
     for code in CODES:
         control += [f"alter v_trim{b} dc = {code_values(code)[b]}" for b in range(3)]
-        control += [f"stop when v(lat) > {0.9 * vdd:.4f}", f"tran 5p {EDGE_NS + STOP_AFTER_NS}n 0 10p",
+        control += [f"stop when time > {EDGE_NS + period * 1e9:.4f}n when v(lat) > {0.9 * vdd:.4f}",
+                    f"tran 5p {EDGE_NS + period * 1e9 + STOP_AFTER_NS:.4f}n 0 {TIMING_TMAX_PS}p",
                     f"wrdata timing{code}.dat {probes}", "delete all"]
     return "\n".join(body + [f".save {probes}", CONTROL.format("\n".join(control))])
 
 
-def precharge_deck(search, replay):
-    """A full match left floating through PRE's fall and the searchlines' rise, from its precharge level.
+def clock(period):
+    """CLK's PWL points: rising at EDGE_NS and one period later, half the period high."""
+    edge, rise = EDGE_NS, pattern.EDGE_PS / 1000
+    points = [(0, "0"), (edge, "0"), (edge + rise, "{vdd}"), (edge + period * 5e8, "{vdd}"), (edge + period * 5e8 + rise, "0"),
+              (edge + period * 1e9, "0"), (edge + period * 1e9 + rise, "{vdd}")]
+    return " ".join(f"{at:.4f}n {level}" for at, level in points)
 
-    replay holds PRE's and the searchline's waveforms from the timing deck, moved to this deck's time.
+
+def precharge_deck(search, replay, emptied=False):
+    """A full match left floating through PRE's fall and the searchlines' rise, with EMP as in the timing deck.
+
+    It starts from the operating point with PRE high, the level after an idle, or, emptied, from 0 V on ML and REF
+    as EMP leaves them before PRE's next high phase. replay holds PRE's, EMP's and the searchline's waveforms from
+    the timing deck, moved to this deck's time.
     """
     sl, slb = searchlines(search.key, lambda name: "rise", "0")
-    body = [f"v_pre_f pre_f 0 pwl({replay['pre']})", f"v_rise rise 0 pwl({replay['line']})",
-            word_line("xf", sl, slb, "pre_f", "0", "0", "0", "0", "match_f")]
+    body = [f"v_pre_f pre_f 0 pwl({replay['pre']})", f"v_emp_f emp_f 0 pwl({replay['emp']})", f"v_rise rise 0 pwl({replay['line']})",
+            word_line("xf", sl, slb, "pre_f", "0", "0", "0", "emp_f", "match_f")]
     body += stored("xf", search.full_data)
-    probes = "v(xf.ml) v(xf.xsa.ref) v(pre_f) v(rise)"
-    control = ["op", "print v(xf.ml) v(xf.xsa.ref)", f"tran 2p {replay['stop'] * 1e9:.4f}n 0 10p", f"wrdata precharge.dat {probes}"]
+    probes = "v(xf.ml) v(xf.xsa.ref)"
+    control = [f"tran 2p {replay['stop'] * 1e9:.4f}n 0 10p", f"wrdata precharge.dat {probes}"]
+    if emptied:
+        body.append(".ic v(xf.ml)=0 v(xf.xsa.ref)=0")
+    else:
+        control = ["op", f"print {probes}"] + control
     return "\n".join(body + [f".save {probes}", CONTROL.format("\n".join(control))])
 
 
@@ -427,6 +457,23 @@ def triangle_run(path, line, current):
     return time[ramp], measure.signal(waves, line)[ramp], measure.signal(waves, current)[ramp]
 
 
+def search_times(waves, vdd, after, line, gate):
+    """One search of the timing deck, from the first CLK edge after a time: the edge, PRE's fall, the start of the
+    pull-downs (the searchline's or the replica gate's first rise), the searchline's top and LAT, in s."""
+    time = measure.signal(waves, "time")
+    edge = measure.first_crossing(time, measure.signal(waves, "v(clk)"), vdd / 2, "rise", after, time[-1], "CLK")
+    pre = measure.signal(waves, "v(pre)")
+    # PRE starts to fall while CLK is still rising
+    pre_begin = measure.first_crossing(time, pre, (1 - START_SHARE) * vdd, "fall", max(after, edge - PRE_LEAD), time[-1], "PRE")
+    pre_fall = measure.first_crossing(time, pre, vdd / 2, "fall", pre_begin, time[-1], "PRE")
+    line_wave, gate_wave = measure.signal(waves, f"v({line})"), measure.signal(waves, f"v(xsa.{gate})")
+    gate_start = start_time(time, gate_wave, vdd, pre_fall)
+    start = min(start_time(time, line_wave, vdd, pre_fall), gate_start)
+    top = measure.first_crossing(time, line_wave, (1 - START_SHARE) * vdd, "rise", start, time[-1], "the searchline")
+    lat = measure.first_crossing(time, measure.signal(waves, "v(lat)"), vdd / 2, "rise", edge, time[-1], "LAT")
+    return {"edge": edge, "pre_begin": pre_begin, "pre_fall": pre_fall, "start": start, "gate_start": gate_start, "top": top, "lat": lat}
+
+
 def start_time(time, values, vdd, after):
     """When a gate has begun to rise: its first crossing of START_SHARE of the supply after a time."""
     return measure.first_crossing(time, values, START_SHARE * vdd, "rise", after, time[-1], "a pull-down gate")
@@ -517,6 +564,7 @@ def model_bench(folder, header, netlist, vdd, temp):
              | wire_loads((ROOT / "benches" / "array_core.inc").read_text()))
     replica_run = pattern.load(ROOT / "benches" / "replica.pattern")
     search = Search(replica_run)
+    period = replica_run.period_ns * 1e-9
 
     # TRANSISTORS: the replica at the corner, and at 27 C and 1.2 V for the trim's pick
     seen = {}
@@ -535,35 +583,41 @@ def model_bench(folder, header, netlist, vdd, temp):
     run(folder / "loads", "loads", deck("pin charges of a word", header, netlist, body))
     pins = pin_capacitances(measure.read_waveforms(folder / "loads" / "loads.dat"), times, vdd)
 
-    # TIMING
-    run(folder / "timing", "timing", deck("timing of a search at every code", header, netlist,
-                                          timing_deck(search, gate, pins, loads, code_bits(vdd), vdd)))
-    lat, waves = {}, None
+    # TIMING: two searches at every code, the first after an idle and the second clocked
+    run(folder / "timing", "timing", deck("timing of two searches at every code", header, netlist,
+                                          timing_deck(search, gate, pins, loads, code_bits(vdd), vdd, period)))
+    timing, found = {}, {}
     for c in CODES:
-        waves = measure.read_waveforms(folder / "timing" / f"timing{c}.dat")
-        time = measure.signal(waves, "time")
-        edge = measure.first_crossing(time, measure.signal(waves, "v(clk)"), vdd / 2, "rise", 0, time[-1], "CLK")
-        lat[c] = measure.first_crossing(time, measure.signal(waves, "v(lat)"), vdd / 2, "rise", edge, time[-1], f"LAT at code {c}")
-    time = measure.signal(waves, "time")
-    line_wave = measure.signal(waves, f"v({search.line})")
-    gate_wave = measure.signal(waves, f"v(xsa.{gate})")
-    pre_wave = measure.signal(waves, "v(pre)")
-    pre_fall = measure.first_crossing(time, pre_wave, vdd / 2, "fall", edge, time[-1], "PRE")
-    start = min(start_time(time, line_wave, vdd, pre_fall), start_time(time, gate_wave, vdd, pre_fall))
-    line_top = measure.first_crossing(time, line_wave, (1 - START_SHARE) * vdd, "rise", start, time[-1], "the searchline")
+        timing[c] = measure.read_waveforms(folder / "timing" / f"timing{c}.dat")
+        first = search_times(timing[c], vdd, 0.0, search.line, gate)
+        found[c] = {"idle": first, "clocked": search_times(timing[c], vdd, first["edge"] + period / 2, search.line, gate)}
+        time = measure.signal(timing[c], "time")
+        found[c]["emp_fall"] = measure.first_crossing(time, measure.signal(timing[c], "v(emp)"), vdd / 2, "fall", first["lat"],
+                                                      time[-1], "EMP after the first search")
 
-    # LINES: replayed from 0.1 ns before PRE falls
-    shift = pre_fall - 0.3e-9
-    replay = {"pre": pwl(*window((time, pre_wave), shift, line_top + 0.1e-9), shift),
-              "line": pwl(*window((time, line_wave), shift, line_top + 0.1e-9), shift),
-              "stop": line_top + 0.3e-9 - shift,
-              "gate": pwl(*window((time, gate_wave), shift, max(lat.values())), shift),
-              "gate_stop": max(lat.values()) + 0.05e-9 - shift}
-    log = run(folder / "precharge", "precharge", deck("precharge level and steps of a full match", header, netlist,
-                                                      precharge_deck(search, replay)))
-    levels = printed(log.read_text(), ["v(xf.ml)", "v(xf.xsa.ref)"])
-    steps = measure.read_waveforms(folder / "precharge" / "precharge.dat")
-    t = measure.signal(steps, "time")
+    # LINES: a full match replayed from its level after an idle through the first search, and at each code from
+    # LAT's fall in the first search, emptied, through the second
+    last = CODES[-1]
+    replays = {}
+    for c, kind in [(last, "idle")] + [(c, "clocked") for c in CODES]:
+        time, first = measure.signal(timing[c], "time"), found[c]["idle"]
+        if kind == "idle":
+            shift = first["pre_fall"] - 0.3e-9
+        else:
+            shift = measure.first_crossing(time, measure.signal(timing[c], "v(lat)"), vdd / 2, "fall", first["lat"], time[-1],
+                                           "LAT") - 0.05e-9
+        end = found[c][kind]["top"] + 0.1e-9
+        replays[c, kind] = {"shift": shift, "stop": end + 0.2e-9 - shift}
+        for name, probe in (("pre", "v(pre)"), ("emp", "v(emp)"), ("line", f"v({search.line})")):
+            replays[c, kind][name] = pwl(*window((time, measure.signal(timing[c], probe)), shift, end), shift)
+    steps = {}
+    for (c, kind), replay in replays.items():
+        place = folder / "precharge" / (kind if kind == "idle" else f"code{c}")
+        log = run(place, "precharge", deck(f"precharge level and steps of a full match, {kind} search at code {c}", header,
+                                           netlist, precharge_deck(search, replay, emptied=kind == "clocked")))
+        steps[c, kind] = measure.read_waveforms(place / "precharge.dat")
+        if kind == "idle":
+            idle_ml = printed(log.read_text(), ["v(xf.ml)"])["v(xf.ml)"]
     run(folder / "full", "full", deck("leakage and capacitance of a full match", header, netlist, full_deck(search, vdd)))
     full = current_table(measure.read_waveforms(folder / "full" / "full.dat", "v-sweep"), "v-sweep", "i(v_mld)")
     grid, c_ml = ramp_capacitance(*triangle_run(folder / "full" / "ramp.dat", "v(xd.ml)", "i(v_mld)"), vdd)
@@ -580,15 +634,29 @@ def model_bench(folder, header, netlist, vdd, temp):
     def capacitance_ref(v):
         return float(np.interp(v, grid_ref, c_ref))
 
-    at_start, at_top = start - shift, line_top - shift
-    ml_start = measure.value_at(t, measure.signal(steps, "v(xf.ml)"), at_start)
-    ml_top = measure.value_at(t, measure.signal(steps, "v(xf.ml)"), at_top)
-    ref_start = measure.value_at(t, measure.signal(steps, "v(xf.xsa.ref)"), at_start)
-    # the searchlines' step, less the leakage over the same time
-    coupling = ml_top - ml_start + full(ml_start, vdd) * (at_top - at_start) / capacitance_ml(ml_start)
+    # each search's levels: before PRE falls, where the pull-downs start and at the searchline's top; every code's
+    # first search is the idle one of the last code until LAT
+    lines = {}
+    for c in CODES:
+        for kind in KINDS:
+            source = (c, kind) if kind == "clocked" else (last, kind)
+            wave, shift = steps[source], replays[source]["shift"]
+            t, times_of = measure.signal(wave, "time"), found[source[0]][kind]
+            at = {name: times_of[name] - shift for name in ("pre_begin", "start", "top")}
+            level = {f"{line}_{name}": measure.value_at(t, measure.signal(wave, probe), at[name])
+                     for line, probe in (("ml", "v(xf.ml)"), ("ref", "v(xf.xsa.ref)")) for name in at}
+            # the searchlines' step, less the leakage over the same time
+            level["coupling"] = (level["ml_top"] - level["ml_start"] + full(level["ml_start"], vdd) * (at["top"] - at["start"])
+                                 / capacitance_ml(level["ml_start"]))
+            lines[c, kind] = level
 
-    # REPLICA STEP: REF held at its evaluation level
-    v_hold = ref_start
+    # REPLICA STEP: REF held at its level after an idle as the first search starts
+    shift = replays[last, "idle"]["shift"]
+    time = measure.signal(timing[last], "time")
+    gate_end = max(found[c]["idle"]["lat"] for c in CODES)
+    replay = {"gate": pwl(*window((time, measure.signal(timing[last], f"v(xsa.{gate})")), shift, gate_end), shift),
+              "gate_stop": gate_end + 0.05e-9 - shift}
+    v_hold = lines[last, "idle"]["ref_start"]
     run(folder / "step", "step", deck("replica current while its chain charges", header, netlist,
                                       replica_step_deck(gate, replay, v_hold)))
     held = measure.read_waveforms(folder / "step" / "step.dat")
@@ -596,92 +664,110 @@ def model_bench(folder, header, netlist, vdd, temp):
     drawn = -measure.signal(held, "i(v_hold)")
     excess = drawn - np.array([replica(v_hold, g) for g in measure.signal(held, f"v(xh.{gate})")])
 
-    params = margin.Parameters(
-        temp_c=temp, v_pre_ml=levels["v(xf.ml)"], v_pre_ref=levels["v(xf.xsa.ref)"],
-        feedthrough_ml=ml_start - levels["v(xf.ml)"], feedthrough_ref=ref_start - levels["v(xf.xsa.ref)"],
-        coupling_ml=coupling, capacitance_ml=capacitance_ml, capacitance_ref=capacitance_ref,
-        full=full, miss=miss, replica=replica,
-        searchline=margin.Waveform(time, line_wave), replica_gate=margin.Waveform(time, gate_wave),
-        replica_excess=margin.Waveform(t_held + shift, excess), replica_hold=v_hold,
-        start=start, lat=lat)
-    nominal = margin.levels(params)
+    # PARAMETERS of each code's two searches; each search's chain charges from its own gate's start
+    params = {}
+    for (c, kind), level in lines.items():
+        times_of, time = found[c][kind], measure.signal(timing[c], "time")
+        moved = times_of["gate_start"] - found[last]["idle"]["gate_start"]
+        params[c, kind] = margin.Parameters(
+            temp_c=temp, v_pre_ml=level["ml_pre_begin"], v_pre_ref=level["ref_pre_begin"],
+            feedthrough_ml=level["ml_start"] - level["ml_pre_begin"], feedthrough_ref=level["ref_start"] - level["ref_pre_begin"],
+            coupling_ml=level["coupling"], capacitance_ml=capacitance_ml, capacitance_ref=capacitance_ref,
+            full=full, miss=miss, replica=replica,
+            searchline=margin.Waveform(time, measure.signal(timing[c], f"v({search.line})")),
+            replica_gate=margin.Waveform(time, measure.signal(timing[c], f"v(xsa.{gate})")),
+            replica_excess=margin.Waveform(t_held + shift + moved, excess), replica_hold=v_hold,
+            start=times_of["start"], lat={c: times_of["lat"]})
+    nominal = {kind: {c: margin.levels(params[c, kind])[c] for c in CODES} for kind in KINDS}
 
-    # MISMATCH AND NOISE at the trimmed code's REF
-    v_cm = nominal[code]["ref"]
-    v_eval = margin.evaluation_level(params.v_pre_ml, params.feedthrough_ml)
+    # MISMATCH AND NOISE at the trimmed code's REF in the clocked search
+    v_cm = nominal["clocked"][code]["ref"]
+    v_eval = lines[code, "clocked"]["ml_start"]
     log = run(folder / "mismatch", "mismatch", deck("mismatch of the precharge pair, replica and compare stack",
                                                     mismatch_header(header), netlist, mismatch_deck(gate, v_cm, v_eval / 2)))
     names = [f"{kind}{c}{end}" for c in range(SAMPLES) for kind, end in
              (("v(mla", ")"), ("v(xa", ".ref)"), ("i(v_refb", ")"), ("i(v_mls", ")"))]
     values = printed(log.read_text(), names)
-    params.sigma_precharge = margin.sample_sigma([values[f"v(mla{c})"] - values[f"v(xa{c}.ref)"] for c in range(SAMPLES)])
-    params.spread_replica = margin.relative_sigma([-values[f"i(v_refb{c})"] for c in range(SAMPLES)])
-    params.spread_stack = margin.relative_sigma([-values[f"i(v_mls{c})"] for c in range(SAMPLES)])
+    sigma_precharge = margin.sample_sigma([values[f"v(mla{c})"] - values[f"v(xa{c}.ref)"] for c in range(SAMPLES)])
+    spread_replica = margin.relative_sigma([-values[f"i(v_refb{c})"] for c in range(SAMPLES)])
+    spread_stack = margin.relative_sigma([-values[f"i(v_mls{c})"] for c in range(SAMPLES)])
 
     log = run(folder / "latch", "latch", deck("latch offset by bisection", mismatch_header(header), netlist,
                                               latch_deck(v_cm, vdd, drains)))
     offsets = latch_offsets(log.read_text())
     last_step = OFFSET_RANGE / 2 ** BISECTIONS
     beyond = sum(abs(value) >= OFFSET_RANGE - 2 * last_step for value in offsets)
-    params.sigma_latch, params.offset_latch = margin.sample_sigma(offsets), float(np.mean(offsets))
+    sigma_latch, offset_latch = margin.sample_sigma(offsets), float(np.mean(offsets))
     waves = measure.read_waveforms(folder / "latch" / "latch.dat")
     window_s = integration_window(waves, vdd, drains)
 
     run(folder / "noise", "noise", deck("latch input noise while integrating", noise_header(header), netlist,
                                         noise_deck(v_cm, vdd / 4, drains)))
     spectrum = measure.read_waveforms(folder / "noise" / "noise.dat", "frequency")
-    params.noise_latch = margin.integrated_noise(spectrum["frequency"], measure.signal(spectrum, "inoise_spectrum"), window_s)
+    noise_latch = margin.integrated_noise(spectrum["frequency"], measure.signal(spectrum, "inoise_spectrum"), window_s)
+    for each in params.values():
+        each.sigma_precharge, each.spread_replica, each.spread_stack = sigma_precharge, spread_replica, spread_stack
+        each.sigma_latch, each.offset_latch, each.noise_latch = sigma_latch, offset_latch, noise_latch
 
-    # THE MODEL
-    model = margin.predict(params)
-    codes = compared_codes(seen["nominal"], smallest, code)
-    rates = {c: model[c]["ser_log10"] for c in CODES}
+    # THE MODEL: both searches, the rate and S3 of the worse
+    model = {kind: {c: margin.predict(params[c, kind])[c] for c in CODES} for kind in KINDS}
+    worse = margin.worse(model["clocked"], model["idle"])
+    rates = {c: worse[c]["ser_log10"] for c in CODES}
     guard = margin.guard(smallest if smallest is not None else code, rates)
 
+    # TRANSISTORS: the clocked search of the array at the trimmed and the default code
+    default = pattern.load(ROOT / "benches" / "array.pattern").trim
+    clocked = clocked_searches(folder, header, netlist, vdd, [code, default])
+    codes = compared_codes(seen["nominal"], smallest, code)
+
+    trimmed = params[code, "clocked"]
     print(f"* model at {os.environ.get('SIGNOFF_CORNER', '?')}: every figure below is from the model, whose parameters "
-          "come from the block runs of this bench; 'transistors' is the replica search at the corner (schematic)")
-    print(f"* V_pre ML {1e3 * params.v_pre_ml:.1f} mV, REF {1e3 * params.v_pre_ref:.1f} mV; PRE's fall "
-          f"{1e3 * params.feedthrough_ml:.1f} and {1e3 * params.feedthrough_ref:.1f} mV; searchline step {1e3 * coupling:.2f} mV")
+          "come from the block runs of this bench, except those named 'array' (the array bench's clocked search) and "
+          "'replica' (the trim replica's first search after reset), both transistors (schematic)")
+    print(f"* clocked search at code {code}: V_pre ML {1e3 * trimmed.v_pre_ml:.1f} mV, REF {1e3 * trimmed.v_pre_ref:.1f} mV; "
+          f"PRE's fall {1e3 * trimmed.feedthrough_ml:.1f} and {1e3 * trimmed.feedthrough_ref:.1f} mV; searchline step "
+          f"{1e3 * trimmed.coupling_ml:.2f} mV; after an idle, ML {1e3 * idle_ml:.1f} mV (operating point, PRE high)")
     print(f"* C_ML {1e15 * capacitance_ml(v_eval):.1f} fF, C_REF {1e15 * capacitance_ref(v_cm):.1f} fF; stack "
           f"{1e6 * miss(v_eval / 2, vdd):.2f} uA, replica {1e6 * replica(v_cm, vdd):.2f} uA at {1e3 * v_cm:.0f} mV, "
           f"leakage {1e9 * full(v_eval, vdd):.3g} nA")
-    print(f"* latch offset {1e3 * params.offset_latch:.2f} mV mean, {1e3 * params.sigma_latch:.2f} mV sigma over {SAMPLES} "
+    print(f"* latch offset {1e3 * offset_latch:.2f} mV mean, {1e3 * sigma_latch:.2f} mV sigma over {SAMPLES} "
           f"copies ({beyond} at the bisection's end), integration window {1e12 * window_s:.0f} ps; noise "
-          f"{1e3 * params.noise_latch:.3f} mV, an estimate from .noise at the integrating bias (no periodic noise analysis)")
+          f"{1e3 * noise_latch:.3f} mV, an estimate from .noise at the integrating bias (no periodic noise analysis)")
     for c in CODES:
-        m, r = model[c], seen["corner"][c]
-        print(f"* code {c}: LAT {1e9 * (lat[c] - edge):.3f} ns after the edge; margin {1e3 * m['margin']:.1f} mV, "
-              f"transistors {r['margin_mv']:.1f} mV; REF {1e3 * m['dist_full']:.1f} and {1e3 * m['dist_miss']:.1f} mV "
-              f"clear (transistors {r['dist_full_mv']:.1f}, {r['dist_miss_mv']:.1f}); S3 sigma {1e3 * m['sigma_s3']:.2f} mV, "
-              f"{m['distance_sigmas']:.1f} sigma; log10 SER {m['ser_log10']:.2f}{'  compared' if c in codes else ''}")
+        m, i, r = model["clocked"][c], model["idle"][c], seen["corner"][c]
+        array = f" (array {clocked[c]['margin_mv']:.1f} mV, REF {clocked[c]['dist_full_mv']:.1f} and {clocked[c]['dist_miss_mv']:.1f} mV clear)" if c in clocked else ""
+        lead = found[c]["clocked"]["pre_fall"] - found[c]["emp_fall"]
+        print(f"* code {c}: LAT {1e9 * (found[c]['clocked']['lat'] - found[c]['clocked']['edge']):.3f} ns after the edge; "
+              f"EMP falls {1e9 * abs(lead):.3f} ns {'before' if lead >= 0 else 'after'} PRE for the second search; clocked: "
+              f"V_pre {1e3 * params[c, 'clocked'].v_pre_ml:.1f} mV, margin {1e3 * m['margin']:.1f} mV{array}, REF "
+              f"{1e3 * m['dist_full']:.1f} and {1e3 * m['dist_miss']:.1f} mV clear; after an idle: margin {1e3 * i['margin']:.1f} mV "
+              f"(replica {r['margin_mv']:.1f} mV{', compared' if c in codes else ''}), REF {1e3 * i['dist_full']:.1f} and "
+              f"{1e3 * i['dist_miss']:.1f} mV clear; worse: S3 sigma {1e3 * worse[c]['sigma_s3']:.2f} mV, "
+              f"{worse[c]['distance_sigmas']:.1f} sigma, log10 SER {worse[c]['ser_log10']:.2f}")
     print(f"* trim: code {code}, smallest deciding code {smallest} at 27 C and 1.2 V; the model's guard: "
           + (f"{guard} code(s) keep the rate under 1e-9" if guard is not None else "no code keeps the rate under 1e-9"))
-    # THE CLOCKED SEARCH: the array at the trimmed code and at the default code
-    default = pattern.load(ROOT / "benches" / "array.pattern").trim
-    clocked = clocked_searches(folder, header, netlist, vdd, [code, default])
-    for c, found in clocked.items():
-        print(f"* clocked search at code {c} (array, schematic): margin {found['margin_mv']:.1f} mV, model "
-              f"{1e3 * model[c]['margin']:.1f} mV; REF {found['dist_full_mv']:.1f} and {found['dist_miss_mv']:.1f} mV clear, "
-              f"precharge level {found['vpre_min_mv']:.1f} mV")
-    figures = {"margin_error_mv": margin_error(model, seen["corner"], codes),
-               "clocked_margin_error_mv": margin_error(model, clocked, sorted(clocked)),
-               "ser_log10": model[code]["ser_log10"], "code": code,
-               "ser_offset_log10": model[code]["offset_log10"], "ser_noise_log10": model[code]["noise_log10"],
-               "s3_sigma_mv": 1e3 * model[code]["sigma_s3"], "s3_distance_sigma": model[code]["distance_sigmas"],
-               "sigma_precharge_mv": 1e3 * params.sigma_precharge, "sigma_latch_mv": 1e3 * params.sigma_latch,
-               "offset_latch_mv": 1e3 * params.offset_latch, "sigma_stack_mv": 1e3 * model[code]["sigma_stack"],
-               "sigma_replica_mv": 1e3 * model[code]["sigma_replica"], "noise_mv": 1e3 * model[code]["noise"],
-               "margin_model_mv": 1e3 * model[code]["margin"],
-               "vpre_ml_mv": 1e3 * params.v_pre_ml, "vpre_ref_mv": 1e3 * params.v_pre_ref,
-               "pre_step_ml_mv": 1e3 * params.feedthrough_ml, "pre_step_ref_mv": 1e3 * params.feedthrough_ref,
-               "searchline_step_mv": 1e3 * coupling, "c_ml_ff": 1e15 * capacitance_ml(v_eval),
+    clocked_error, idle_error = margin_error(model["clocked"], clocked, sorted(clocked)), margin_error(model["idle"], seen["corner"], codes)
+    figures = {"margin_error_mv": max(clocked_error, idle_error), "clocked_margin_error_mv": clocked_error,
+               "idle_margin_error_mv": idle_error, "ser_log10": worse[code]["ser_log10"], "code": code,
+               "ser_offset_log10": worse[code]["offset_log10"], "ser_noise_log10": worse[code]["noise_log10"],
+               "s3_sigma_mv": 1e3 * worse[code]["sigma_s3"], "s3_distance_sigma": worse[code]["distance_sigmas"],
+               "sigma_precharge_mv": 1e3 * sigma_precharge, "sigma_latch_mv": 1e3 * sigma_latch,
+               "offset_latch_mv": 1e3 * offset_latch, "sigma_stack_mv": 1e3 * model["clocked"][code]["sigma_stack"],
+               "sigma_replica_mv": 1e3 * model["clocked"][code]["sigma_replica"], "noise_mv": 1e3 * model["clocked"][code]["noise"],
+               "margin_model_mv": 1e3 * model["clocked"][code]["margin"], "margin_array_mv": clocked[code]["margin_mv"],
+               "margin_array_default_mv": clocked[default]["margin_mv"],
+               "vpre_ml_mv": 1e3 * trimmed.v_pre_ml, "vpre_ref_mv": 1e3 * trimmed.v_pre_ref, "vpre_idle_ml_mv": 1e3 * idle_ml,
+               "pre_step_ml_mv": 1e3 * trimmed.feedthrough_ml, "pre_step_ref_mv": 1e3 * trimmed.feedthrough_ref,
+               "searchline_step_mv": 1e3 * trimmed.coupling_ml, "c_ml_ff": 1e15 * capacitance_ml(v_eval),
                "c_ref_ff": 1e15 * capacitance_ref(v_cm), "stack_ua": 1e6 * miss(v_eval / 2, vdd),
                "replica_ua": 1e6 * replica(v_cm, vdd), "leakage_na": 1e9 * full(v_eval, vdd)}
     if guard is not None:
         figures["guard"] = guard
     for c in CODES:
-        figures[f"ser_log10_code{c}"] = model[c]["ser_log10"]
-        figures[f"margin_model_code{c}_mv"] = 1e3 * model[c]["margin"]
+        figures[f"ser_log10_code{c}"] = worse[c]["ser_log10"]
+        figures[f"margin_model_code{c}_mv"] = 1e3 * model["clocked"][c]["margin"]
+        figures[f"margin_idle_code{c}_mv"] = 1e3 * model["idle"][c]["margin"]
+        figures[f"vpre_ml_code{c}_mv"] = 1e3 * params[c, "clocked"].v_pre_ml
     return figures
 
 

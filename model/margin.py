@@ -207,6 +207,23 @@ def search_error_log10(full_log10, miss_log10, words=WORDS):
     return math.log10(1 - (1 - p_full) * (1 - p_miss) ** (words - 1))
 
 
+def worse(*searches):
+    """Per code, the worse of several searches' predictions: the highest search error rates (offsets and noise
+    together and apart), and the least distance from REF in sigmas, with that search's S3 sigma.
+
+    Each search is {code: figures} as predict returns it, over the same codes.
+    """
+    if not searches or any(set(search) != set(searches[0]) for search in searches):
+        raise ModelError("the searches to compare must give figures for the same codes")
+    figures = {}
+    for code in sorted(searches[0]):
+        nearest = min(searches, key=lambda search: search[code]["distance_sigmas"])
+        figures[code] = {name: max(search[code][name] for search in searches)
+                         for name in ("ser_log10", "offset_log10", "noise_log10")}
+        figures[code] |= {"distance_sigmas": nearest[code]["distance_sigmas"], "sigma_s3": nearest[code]["sigma_s3"]}
+    return figures
+
+
 def guard(smallest, rates_log10, limit=RATE_LIMIT):
     """The guard G: the fewest codes above the smallest deciding code whose search error rate is under limit.
 

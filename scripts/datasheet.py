@@ -30,23 +30,33 @@ ARRAY = [("margin_mv", "full match minus single miss at LAT", "mV"), ("droop_mv"
          ("vpre_spread_mv", "precharge level, spread between histories", "mV"), ("lat_rise_ns", "LAT rise, 10 to 90%", "ns"),
          ("errors", "wrong decisions", "")]
 
-MODEL = [("margin_error_mv", "model margin less the replica's, worst over the codes the trim can pick", "mV"),
+MODEL = [("margin_error_mv", "model margin less the transistors', worse of the two searches below", "mV"),
+         ("clocked_margin_error_mv", "clocked search: model margin less the array's, at the trimmed and the default code", "mV"),
+         ("idle_margin_error_mv", "first search after an idle: model margin less the replica's, worst over the codes the trim can pick", "mV"),
          ("code", "trimmed code (picked at 27 C and 1.2 V)", ""),
+         ("margin_model_mv", "clocked search at the trimmed code: model margin", "mV"),
+         ("margin_array_mv", "clocked search at the trimmed code: array margin (transistors)", "mV"),
+         ("margin_array_default_mv", "clocked search at code 4: array margin (transistors)", "mV"),
          ("s3_sigma_mv", "offset sigma of precharge pair, latch, compare stack and replica, at the trimmed code", "mV"),
-         ("s3_distance_sigma", "nearer line's distance from REF at the trimmed code, less the latch's mean offset", "sigma"),
-         ("sigma_precharge_mv", "precharge pair, ML less REF", "mV"), ("sigma_latch_mv", "latch input offset", "mV"),
+         ("s3_distance_sigma", "nearer line's distance from REF at the trimmed code, less the latch's mean offset, worse search", "sigma"),
+         ("sigma_precharge_mv", "precharge pair, ML less REF, PRE held high", "mV"), ("sigma_latch_mv", "latch input offset", "mV"),
          ("offset_latch_mv", "latch input offset, mean", "mV"), ("sigma_stack_mv", "compare stack, single miss at LAT", "mV"),
          ("sigma_replica_mv", "REF replica, REF at LAT", "mV"),
          ("noise_mv", "input noise: latch (estimate from .noise) and both lines' kT/C", "mV"),
-         ("ser_offset_log10", "log10 search error rate at the trimmed code, offsets alone", ""),
-         ("ser_noise_log10", "log10 search error rate at the trimmed code, noise alone", ""),
+         ("ser_offset_log10", "log10 search error rate at the trimmed code, offsets alone, worse search", ""),
+         ("ser_noise_log10", "log10 search error rate at the trimmed code, noise alone, worse search", ""),
          ("guard", "guard G above the smallest deciding code for a rate under 1e-9", "codes"),
-         ("vpre_ml_mv", "ML precharge level", "mV"), ("pre_step_ml_mv", "ML step as PRE falls", "mV"),
-         ("searchline_step_mv", "full-match ML step as the searchlines rise", "mV"), ("c_ml_ff", "ML capacitance", "fF"),
+         ("vpre_ml_mv", "ML precharge level, clocked search at the trimmed code", "mV"),
+         ("vpre_idle_ml_mv", "ML level after an idle (operating point, PRE high)", "mV"),
+         ("pre_step_ml_mv", "ML step as PRE falls, clocked search at the trimmed code", "mV"),
+         ("searchline_step_mv", "full-match ML step as the searchlines rise, clocked search at the trimmed code", "mV"),
+         ("c_ml_ff", "ML capacitance", "fF"),
          ("c_ref_ff", "REF capacitance", "fF"), ("stack_ua", "compare stack current, ML at half its level", "uA"),
          ("replica_ua", "replica current, REF at its level at LAT", "uA"), ("leakage_na", "full-match leakage", "nA")]
-MODEL += [(f"margin_model_code{code}_mv", f"model margin at code {code}", "mV") for code in range(8)]
-MODEL += [(f"ser_log10_code{code}", f"log10 search error rate at code {code}", "") for code in range(8)]
+MODEL += [(f"vpre_ml_code{code}_mv", f"ML precharge level, clocked search at code {code}", "mV") for code in range(8)]
+MODEL += [(f"margin_model_code{code}_mv", f"model margin, clocked search at code {code}", "mV") for code in range(8)]
+MODEL += [(f"margin_idle_code{code}_mv", f"model margin, first search after an idle at code {code}", "mV") for code in range(8)]
+MODEL += [(f"ser_log10_code{code}", f"log10 search error rate at code {code}, worse search", "") for code in range(8)]
 
 
 class FiguresError(ValueError):

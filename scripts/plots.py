@@ -48,7 +48,8 @@ def search(run, out):
 
 
 def model(specs, out):
-    """The model's margin and log10 search error rate against the trim code, every corner."""
+    """The model's margin (clocked search solid, first search after an idle dashed) and log10 search error rate (the
+    worse search) against the trim code, every corner."""
     runs = {}
     for corner in datasheet.CORNERS:
         found = [spec / "model" / corner / "command.log" for spec in specs if (spec / "model" / corner / "command.log").is_file()]
@@ -58,7 +59,8 @@ def model(specs, out):
     codes = range(8)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=100, sharex=True)
     for corner, figures in runs.items():
-        top.plot(codes, [figures[f"margin_model_code{code}_mv"] for code in codes], marker="o", linewidth=1, label=corner)
+        line, = top.plot(codes, [figures[f"margin_model_code{code}_mv"] for code in codes], marker="o", linewidth=1, label=corner)
+        top.plot(codes, [figures[f"margin_idle_code{code}_mv"] for code in codes], linestyle="--", linewidth=1, color=line.get_color())
         bottom.plot(codes, [figures[f"ser_log10_code{code}"] for code in codes], marker="o", linewidth=1, label=corner)
     bottom.axhline(-9, color="gray", linestyle="--", linewidth=1)
     bottom.set_ylim(min(-10.0, min(figures[f"ser_log10_code{code}"] for figures in runs.values() for code in codes) - 1), 0)
@@ -66,7 +68,8 @@ def model(specs, out):
     top.set_ylabel("margin at LAT (mV)")
     bottom.set_ylabel("log10 search error rate")
     bottom.set_xlabel("trim code")
-    top.set_title("margin model (model bench, schematic blocks): margin and search error rate against the code", fontsize=8)
+    top.set_title("margin model (model bench, schematic blocks): margin (clocked solid, after an idle dashed)\n"
+                  "and search error rate of the worse search against the code", fontsize=8)
     top.legend(fontsize=7, loc="upper left")
     figure.tight_layout()
     figure.savefig(out)

@@ -196,3 +196,28 @@ def test_predicted_sigmas():
     nearer = min(figures[1]["dist_full"], figures[1]["dist_miss"])
     assert figures[1]["noise_log10"] == pytest.approx(margin.q_log10(nearer / noise) + math.log10(15 if nearer == figures[1]["dist_miss"] else 1), abs=0.5)
     assert figures[1]["ser_log10"] >= figures[1]["offset_log10"] > figures[1]["noise_log10"]
+
+
+def prediction(rate, distance, sigma):
+    return {"ser_log10": rate, "offset_log10": rate - 1.0, "noise_log10": -100.0 - rate, "distance_sigmas": distance,
+            "sigma_s3": sigma}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worse_of_two_searches_takes_either_order(swap):
+    clocked = {0: prediction(-8.0, 5.0, 0.030), 1: prediction(-12.0, 7.0, 0.028)}
+    idle = {0: prediction(-9.0, 4.5, 0.025), 1: prediction(-11.0, 7.5, 0.031)}
+    first, second = (idle, clocked) if swap else (clocked, idle)
+    figures = margin.worse(first, second)
+    assert figures[0]["ser_log10"] == -8.0 and figures[1]["ser_log10"] == -11.0
+    assert figures[0]["offset_log10"] == -9.0 and figures[0]["noise_log10"] == -91.0
+    # the nearer search's distance comes with its own sigma
+    assert figures[0]["distance_sigmas"] == 4.5 and figures[0]["sigma_s3"] == 0.025
+    assert figures[1]["distance_sigmas"] == 7.0 and figures[1]["sigma_s3"] == 0.028
+
+
+def test_worse_of_searches_over_other_codes_fails():
+    with pytest.raises(margin.ModelError):
+        margin.worse({0: prediction(-8.0, 5.0, 0.03)}, {1: prediction(-8.0, 5.0, 0.03)})
+    with pytest.raises(margin.ModelError):
+        margin.worse()

@@ -215,3 +215,83 @@ def test_margin_error_takes_the_worst_code_in_either_place(worst):
     assert bench.margin_error(model, transistors, [0, 3]) == pytest.approx(25.0)
     with pytest.raises(bench.BenchError):
         bench.margin_error(model, transistors, [])
+
+
+# TWO SEARCHES OF THE TIMING DECK
+def ramp(time, at, rise=0.05e-9, top=1.2, fall_at=None):
+    """0 V until at, up to top over rise, and down again over rise from fall_at."""
+    up = np.clip((time - at) / rise, 0, 1) * top
+    if fall_at is not None:
+        up = up * (1 - np.clip((time - fall_at) / rise, 0, 1))
+    return up
+
+
+def two_searches():
+    """CLK rising at 1 and 6 ns; PRE falls 50 ps after each edge and rises 2 ns after it; the searchline and the
+    replica gate start 0.3 ns after the edge (the gate 10 ps later); LAT rises at 1.2 and 1.6 ns after the edges."""
+    time = np.linspace(0, 9e-9, 9001)
+    waves = {"time": time, "v(clk)": ramp(time, 1e-9, fall_at=3.5e-9) + ramp(time, 6e-9)}
+    waves["v(pre)"] = 1.2 - ramp(time, 1.05e-9, fall_at=3e-9) - ramp(time, 6.05e-9)
+    waves["v(slb15)"] = ramp(time, 1.3e-9, rise=0.1e-9, fall_at=2.6e-9) + ramp(time, 6.3e-9, rise=0.1e-9)
+    waves["v(xsa.sld)"] = ramp(time, 1.31e-9, fall_at=2.6e-9) + ramp(time, 6.31e-9)
+    waves["v(lat)"] = ramp(time, 2.2e-9, fall_at=2.4e-9) + ramp(time, 7.6e-9)
+    return waves
+
+
+def test_search_times_of_both_searches():
+    waves = two_searches()
+    first = bench.search_times(waves, 1.2, 0.0, "slb15", "sld")
+    second = bench.search_times(waves, 1.2, first["edge"] + 2.5e-9, "slb15", "sld")
+    assert first["edge"] == pytest.approx(1.025e-9, abs=2e-12) and second["edge"] == pytest.approx(6.025e-9, abs=2e-12)
+    assert first["pre_begin"] == pytest.approx(1.051e-9, abs=2e-12) and second["pre_fall"] == pytest.approx(6.075e-9, abs=2e-12)
+    # the searchline starts first; the gate's own start is kept apart
+    assert second["start"] == pytest.approx(6.302e-9, abs=2e-12) and second["gate_start"] == pytest.approx(6.311e-9, abs=2e-12)
+    assert second["top"] == pytest.approx(6.398e-9, abs=2e-12)
+    assert first["lat"] == pytest.approx(2.225e-9, abs=2e-12) and second["lat"] == pytest.approx(7.625e-9, abs=2e-12)
+
+
+def test_search_times_with_the_gate_first():
+    waves = two_searches()
+    waves["v(xsa.sld)"] = ramp(waves["time"], 1.28e-9)
+    first = bench.search_times(waves, 1.2, 0.0, "slb15", "sld")
+    assert first["start"] == first["gate_start"] == pytest.approx(1.281e-9, abs=2e-12)
+
+
+def test_search_times_without_a_second_search_fail():
+    waves = two_searches()
+    waves["v(lat)"] = ramp(waves["time"], 2.2e-9, fall_at=2.4e-9)
+    with pytest.raises(measure.WaveformError):
+        bench.search_times(waves, 1.2, 3.5e-9, "slb15", "sld")
+
+
+def test_search_times_without_pre_fail():
+    waves = two_searches()
+    del waves["v(pre)"]
+    with pytest.raises(measure.WaveformError):
+        bench.search_times(waves, 1.2, 0.0, "slb15", "sld")
+
+
+def test_clock_of_the_timing_deck():
+    points = bench.clock(5e-9).split()
+    assert points[:2] == ["0.0000n", "0"]
+    times = [float(value.rstrip("n")) for value in points[0::2]]
+    assert times == pytest.approx([0, 1.0, 1.05, 3.5, 3.55, 6.0, 6.05])
+    assert points[1::2] == ["0", "0", "{vdd}", "{vdd}", "0", "0", "{vdd}"]
+
+
+def test_window_keeps_the_corners_of_a_ramp():
+    time = np.array([0.0, 1e-9, 1.1e-9, 3e-9])
+    values = np.array([0.0, 0.0, 1.2, 1.2])
+    times, kept = bench.window((time, values), 0.0, 2e-9)
+    assert len(times) <= 6
+    assert kept[0] == 0.0 and kept[-1] == pytest.approx(1.2)
+    assert np.interp([1.0e-9, 1.05e-9, 1.1e-9], times, kept) == pytest.approx([0.0, 0.6, 1.2], abs=1e-4)
+
+
+def test_window_holds_a_curve_within_its_tolerance():
+    time = np.linspace(0, 2e-9, 2001)
+    values = 0.6 * (1 - np.exp(-time / 0.3e-9))
+    times, kept = bench.window((time, values), 0.0, 2e-9, tolerance=1e-4)
+    grid = np.arange(0.0, 2e-9, 2e-12)
+    assert len(times) < len(grid) / 5
+    assert np.max(np.abs(np.interp(grid, times, kept) - np.interp(grid, time, values))) <= 1.01e-4

@@ -247,3 +247,24 @@ decision, a weak bleed, the sense amplifier drawn by hand) was reviewed by readi
      - medium
      - MATCH is cleared while SLEN is high and LAT low, with the hold device cut while searching.
      - ``macro`` ``clear_errors`` (``match_clear``) at every corner
+
+Review of the margin model
+--------------------------
+
+The model bench's figures were compared with the array's clocked search at every corner and code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Every line starts from the level after an idle: 48 mV optimistic at ss, trimmed code, against the
+       clocked search.
+     - high
+     - Each code's lines start where its clocked precharge ends; the rate takes the worse of both searches.
+     - ``model_margin_clocked``, ``model_margin``

@@ -41,7 +41,7 @@ standard-cell netlist.
 
 Each row of the nascam specification's sign-off and of the project's own configurations, worst over the
 corners that the row names, from the runs of `signoff run signoff/nascam.toml` and
-`signoff run signoff/cam_word.toml` that `.ci/run` made on a clean clone of commit 3938e90. "schematic" means
+`signoff run signoff/cam_word.toml` that `.ci/run` made on a clean clone of commit 1fa62be. "schematic" means
 the hand-written circuits with estimated wire loads; "extracted" means the drawn word, extracted by the
 sign-off. The table is written by `python3 scripts/results.py` from those runs' `spec/values.csv`.
 
@@ -55,9 +55,9 @@ sign-off. The table is written by `python3 scripts/results.py` from those runs' 
 | ml_margin | >= 150 mV | 365.2 mV | sf | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
 | ml_droop | <= 40 mV | 0.002953 mV | ff | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
 | search_errors | <= 0  | 0  | ss sample 1 | schematic | `signoff run signoff/nascam.toml`, bench `trim` | met |
-| model_margin | <= 30 mV | 10.18 mV | ff | schematic | `signoff run signoff/nascam.toml`, bench `model` | met |
+| model_margin | <= 30 mV | 23.08 mV | ff | schematic | `signoff run signoff/nascam.toml`, bench `model` | met |
 | search_time_stretch | <= 2.5 ns | 2.909 ns | ss | schematic | `signoff run signoff/nascam.toml`, bench `macro` | missed (stretch) |
-| model_ser_stretch | <= -9  | -9.827  | ss | schematic | `signoff run signoff/nascam.toml`, bench `model` | met (stretch) |
+| model_ser_stretch | <= -9  | -8.009  | ss | schematic | `signoff run signoff/nascam.toml`, bench `model` | missed (stretch) |
 | logic_bench | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `logic` | met |
 | logic_reset | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `logic` | met |
 | flow_setup_slow | >= 0 ns | 0.0735 ns | tt | schematic | `signoff run signoff/nascam.toml`, bench `flow` | met |
@@ -65,6 +65,7 @@ sign-off. The table is written by `python3 scripts/results.py` from those runs' 
 | flow_setup_fast | >= 0 ns | 0.5634 ns | tt | schematic | `signoff run signoff/nascam.toml`, bench `flow` | met |
 | flow_hold_fast | >= 0 ns | 0.1564 ns | tt | schematic | `signoff run signoff/nascam.toml`, bench `flow` | met |
 | flow_routing | <= 0  | 0  | tt | schematic | `signoff run signoff/nascam.toml`, bench `flow` | met |
+| model_margin_clocked | <= 30 mV | 23.08 mV | ff | schematic | `signoff run signoff/nascam.toml`, bench `model` | met |
 | held_margin | >= 150 mV | 288.6 mV | ff temp=125 vdd=1.08 | schematic | `signoff run signoff/nascam.toml`, bench `held` | met |
 | held_errors | <= 0  | 0  | ss temp=-40 vdd=1.08 | schematic | `signoff run signoff/nascam.toml`, bench `held` | met |
 | precharge_spread | <= 5 mV | 0.2227 mV | sf | schematic | `signoff run signoff/nascam.toml`, bench `array` | met |
@@ -88,10 +89,14 @@ slack (`flow_setup_slow`, `late_write_errors`). `docs/notes/` holds a note for e
 
 The word is drawn by hand (`layout/cam_word.py`: every device of the sense amplifier at written coordinates in
 one 29.9 um row of the cells' height, wires point to point), with zero DRC errors and an LVS match, and its
-extracted netlist decides every search right at every corner in its own configuration (`word_errors`,
-`word_margin`). It is not yet the macro's cell: the searchlines lift its matchlines 71 to 98 mV, which leaves
-single misses too close to REF, and its inner nets carry 2.4 to 3.0 fF against the 2 fF aimed at;
-`signoff/pending` gives both, with the energy row, whose best figure is the one above. The pending list,
+extracted netlist decides every search right at every corner in its own configuration, at code 4
+(`word_errors`, `word_margin`). It is not yet the macro's cell. The searchlines lift its matchlines 71 to 98 mV
+and not REF, which leaves single misses close to REF, and with the drawn word in the macro at the trimmed code 1
+a full match can be read as a miss at ss and fs, while the full-match minus single-miss margin is under the
+specification's 150 mV at every corner but tt. No bench of the project runs that case yet, and the trimmed codes
+are the schematic's, none picked on the drawn word. On the drawn word a search also costs more energy and takes
+longer than the schematic's figures above, and its inner nets carry 2.4 to 3.0 fF against the 2 fF aimed at.
+`signoff/pending` gives each of these, with the energy row, whose best figure is the one above. The pending list,
 which CI prints, gives every open item with its reason. The datasheet (`docs/datasheet.md`) gives the figures
 of every corner, the held trim codes, the wake bench and the energy split from the same run.
 
@@ -138,21 +143,34 @@ The drawn word, 16 cells on one matchline and the sense amplifier to their right
 error rate, from block parameters. Each line starts from its precharge level and PRE's step, and falls by its
 pull-down current into its capacitance (C dV/dt = -I(V, V_G(t)), with the searchline's or replica gate's real
 edge). The rate counts the offsets of the precharge pair, latch, compare stack and replica, and the latch's input
-noise. The model bench (`model/bench.py`, bench `model`) simulates the blocks at each corner in small decks:
-word, stack and replica currents, both capacitances, LAT of every code from the timer and delay line with the
-core's loads, 16 fixed-seed mismatch copies of each block, and `.noise` of the latch while it integrates (an
-estimate, since ngspice has no periodic noise analysis). It compares the model's margin with the replica search
-at the same corner over the codes that the trim can pick.
+noise.
 
-In the sign-off run named above (schematic), the model's margin is within 5.1 to 10.2 mV of the transistors'
-at every corner (limit 30 mV). The latch's input offset is 4.6 to 7.6 mV sigma with a mean of 2.6 to 3.3 mV;
-its copies now run 2.15 ns after LAT, since at the long-idle level that the weak bleed leaves they did not
-decide within the old window (`docs/notes/model-latch-window.md`). The predicted search error rate after
-trim is 10^-9.8 at ss and 10^-11 to 10^-16.4 elsewhere, so the stretch row (1e-9) is met. The model's guard G
-is 1 code at ss and 0 elsewhere, which the trim's guard of one code covers. S3's distance is 4.6 sigma at ss
-and 5.2 at sf, under the 6 asked for: the precharge pair (17 to 21 mV) and the compare stack (10 to 21 mV)
-set it (`signoff/pending`, review_s3). The datasheet gives every figure, and `docs/notes/model-replica-chain.md`
-the one correction the model needed.
+The model describes two searches. The clocked search follows another search at the 5 ns period, so EMP has
+emptied every line and each line starts where PRE's high phase at that code leaves it (520 mV at ss, code 1).
+The first search after an idle starts from the level at which the weak bleed holds a line with PRE high (626 mV
+at ss). The margins against the code are the clocked search's, and the search error rate, S3's distance and the
+guard are those of the worse of the two searches.
+
+The model bench (`model/bench.py`, bench `model`) simulates the blocks at each corner in small decks: word,
+stack and replica currents, both capacitances, two searches one period apart at every code from the timer, delay
+line and searchline drivers with the core's loads, a full-match word replayed through both, 16 fixed-seed
+mismatch copies of each block, and `.noise` of the latch while it integrates (an estimate, since ngspice has no
+periodic noise analysis). It compares the clocked search with the array bench's deck at the trimmed code and at
+code 4 (row `model_margin_clocked`), and the first search after an idle with the trim replica's search after
+reset over the codes that the trim can pick. The row `model_margin` takes the worse of the two.
+
+In the sign-off run named above (schematic), the clocked model is within 11.9 to 23.1 mV of the array and
+optimistic at every corner, mostly in the single miss's distance below REF, and the first search is within 4.8
+to 10.0 mV of the replica (limit 30 mV). The precharge pair's offset is measured at the operating point with PRE
+held high and used for both searches. The latch's input offset is 5.2 to 7.8 mV sigma with a mean of 2.8 to
+3.3 mV (`docs/notes/model-latch-window.md`). The predicted search error rate after trim is 10^-8.0 at ss,
+10^-9.9 at sf and 10^-13.1 to 10^-15.7 elsewhere, so the stretch row (1e-9) is missed at ss. The model's guard
+G is 2 codes at ss, 1 at sf and 0 elsewhere, and the trim's fixed guard of one code falls short of it at ss
+(`signoff/pending`, trim_guard). S3's distance is 4.6 sigma at ss and 5.0 at sf, under the 6 asked for, and the
+precharge pair (16 to 21 mV) and the compare stack (10 to 18 mV) set it (`signoff/pending`, review_s3). At ss
+EMP is still high when PRE falls for the next search at codes 5 to 7, and the clocked model reads a failing
+search at code 7 (`signoff/pending`, emp_next_search). The datasheet gives every figure, and
+`docs/notes/model-replica-chain.md` and `docs/notes/model-clocked-precharge.md` the corrections the model needed.
 
 ## Pins
 
@@ -163,7 +181,7 @@ the one correction the model needed.
 | RST_N | in | low: every sense amplifier cleared, ADDR = 0 and HIT = 0, no search or write |
 | SEARCH, WE | in | set up before the rising edge; SEARCH makes it a search, WE writes DIN into word WADDR; WE wins |
 | KEY[15:0], DIN[15:0], WADDR[3:0] | in | set up before the rising edge, held until the capture latches close after it |
-| TRIM[2:0] | in | static sense-delay code, 0 fastest, 7 slowest, 4 by default |
+| TRIM[2:0] | in | static sense-delay code, 0 fastest, 7 slowest, 4 by default; code 7 is not for back-to-back searches at ss (`signoff/pending`, emp_next_search) |
 | ADDR[3:0], HIT | out | valid at most 4 ns after the search edge, held until the next search edge |
 
 ## Commands
@@ -251,30 +269,31 @@ that row.
 Core-minutes of each check and bench in the `signoff run` of both configurations named under Results, measured from their run
 folders by `python3 scripts/ledger.py` (one tool run is one core). The trim procedure picks the code of each
 mismatch sample from one replica search and then runs the array; its 60 runs are still the largest part, at
-2.9 core-minutes a sample. The whole stays within the 360 core-minutes that the architecture budgets, but not
+2.0 core-minutes a sample. The model bench comes next: it runs two searches at every code and the array at two
+codes at each corner. The whole stays within the 360 core-minutes that the architecture budgets, but not
 within its aim of 240 nor within CI's 120 minutes on a two-core machine; a looser simulator tolerance would halve it and was tried and not
 kept, since it made runs fail and moved figures that rows judge (`docs/notes/benches-reltol.md`).
 
 <!-- ledger: begin (written by scripts/ledger.py) -->
 | configuration and check | runs | core-minutes | longest run, minutes |
 |---|---|---|---|
-| nascam faults | 17 | 10.3 | 1.8 |
-| nascam array | 10 | 10.3 | 2.3 |
-| nascam flow | 1 | 2.4 | 2.4 |
-| nascam held | 8 | 34.9 | 4.7 |
-| nascam late_write | 2 | 7.5 | 7.5 |
-| nascam logic | 1 | 0.1 | 0.1 |
-| nascam macro | 10 | 60.2 | 12.4 |
-| nascam model | 5 | 17.5 | 3.7 |
-| nascam trim | 60 | 174.7 | 3.4 |
-| nascam wake | 8 | 9.3 | 2.8 |
+| nascam faults | 17 | 8.6 | 1.5 |
+| nascam array | 10 | 7.0 | 1.5 |
+| nascam flow | 1 | 1.8 | 1.8 |
+| nascam held | 8 | 27.4 | 3.7 |
+| nascam late_write | 2 | 5.5 | 5.5 |
+| nascam logic | 1 | 0.0 | 0.0 |
+| nascam macro | 10 | 43.6 | 8.9 |
+| nascam model | 5 | 31.8 | 6.6 |
+| nascam trim | 60 | 118.2 | 2.2 |
+| nascam wake | 8 | 7.2 | 2.2 |
 | cam_word cells | 8 | 0.0 | 0.0 |
 | cam_word drc | 3 | 0.2 | 0.1 |
 | cam_word faults | 3 | 0.0 | 0.0 |
-| cam_word array | 10 | 10.4 | 2.1 |
-| all | | 338 | |
+| cam_word array | 10 | 7.1 | 1.5 |
+| all | | 258 | |
 
-The two runs took 338 core-minutes. On a machine with two cores they would take at least 169 minutes, over CI's 120-minute limit.
+The two runs took 258 core-minutes. On a machine with two cores they would take at least 129 minutes, over CI's 120-minute limit.
 <!-- ledger: end -->
 
 ## Documents

@@ -5,12 +5,16 @@ returns the address of the highest-index matching word on ADDR with HIT high, or
 word matches. A write stores DIN in word WADDR. Each matchline is precharged by an NMOS device to about
 VDD - VTHN and compared at LAT with a reference line of its own, by a latch fired from a trimmed delay line.
 After every decision both lines are emptied, so each search starts from the same precharge whatever the
-history, and a weak bleed bounds their level while the clock is stopped.
+history, and a weak bleed bounds their level while the clock is stopped. The word is also drawn, but the
+trimmed codes are the schematic's, none yet picked on the drawn word: with the drawn word in the macro at the
+trimmed code 1 a full match can be read as a miss at ss and fs, and the full-match minus single-miss margin is
+under the specification's 150 mV at every corner but tt.
 
 Every figure on this sheet comes from the schematic (hand-written circuits with estimated wire loads and the
-logic as its synthesised kit-cell netlist), simulated in ngspice by `signoff run signoff/nascam.toml` in the `.ci/run` of commit 3938e90. The word is drawn
+logic as its synthesised kit-cell netlist), simulated in ngspice by `signoff run signoff/nascam.toml` in the `.ci/run` of commit 1fa62be. The word is drawn
 and its extracted netlist decides right in its own configuration, but it is not yet the macro's cell, so no
-figure here but the layout's is from an extracted layout. The tables are written by `python3 scripts/datasheet.py` from that run.
+figure here but the layout's is from an extracted layout. On the drawn word a search costs more energy and takes
+longer than the figures here. The tables are written by `python3 scripts/datasheet.py` from that run.
 
 ## Operating conditions
 
@@ -32,7 +36,7 @@ figure here but the layout's is from an extracted layout. The tables are written
 | WE | in | high at the edge: the cycle writes DIN into word WADDR; WE wins over SEARCH |
 | KEY[15:0] | in | search key |
 | DIN[15:0], WADDR[3:0] | in | write data and address |
-| TRIM[2:0] | in | static sense-delay code, 0 fastest, 7 slowest, default 4 |
+| TRIM[2:0] | in | static sense-delay code, 0 fastest, 7 slowest, default 4; code 7 is not for back-to-back searches at the slow corner (see the margin model) |
 | ADDR[3:0] | out | highest matching word |
 | HIT | out | at least one word matched |
 
@@ -134,7 +138,9 @@ code's LAT, which eight copies of the delay line give. A code decides when both 
 their REF, at least 150 mV apart at LAT, and REF at least 100 mV from both. The smallest deciding code plus one
 code of guard is taken, lowered again while its DONE falls later than 2.6 ns after the edge. The code is then
 held over supply and temperature. The table gives the array at the corner itself with that code (after trim),
-over the mismatch samples of the search-errors row.
+over the mismatch samples of the search-errors row. The codes are picked on the schematic; none has been picked
+on the drawn word, and with the drawn word in the macro the trimmed code 1 can read a full match as a miss at ss
+and fs and leaves a margin under the specification's 150 mV at every corner but tt.
 
 <!-- trim: begin (written by scripts/datasheet.py) -->
 | corner | samples | code | smallest deciding code | errors | margin, least (mV) | full match above REF, least (mV) | replica margin at 27 C, 1.2 V (mV) |
@@ -163,14 +169,24 @@ temperature ranges. The margin is the least of the array at the held code and at
 
 ## Margin model and search error rate
 
-These figures come from the model (`model/margin.py`), not from a transistor run of the macro. Its parameters
-come from block simulations that the model bench runs at each corner: the precharge level and PRE's step from a
-word, the stack, replica and leakage currents from DC sweeps, both lines' capacitance from a ramp, LAT of every
-code from the timer, delay line and searchline drivers with the core's loads, the latch's input offset from 16
-fixed-seed mismatch copies of the sense amplifier (bisection on ML), the offsets of the precharge pair, compare
-stack and replica from 16 copies each, and the latch's input noise from `.noise` at its integrating bias. That
-noise is an estimate, since ngspice has no periodic noise analysis. The model's margin is compared with the
-replica search at the same corner (schematic) over the codes that the trim can pick.
+These figures come from the model (`model/margin.py`), not from a transistor run of the macro, except the
+array margins, which the model bench simulates for its comparison. The model describes two searches. The
+clocked search follows another search at the 5 ns period: EMP has emptied every line, and each line starts where
+PRE's high phase at that code leaves it. The first search after an idle starts from the level at which the weak
+bleed holds a line with PRE high. The margins against the code are the clocked search's, and the search error
+rate, S3's distance and the guard are those of the worse of the two searches.
+
+The parameters come from block simulations that the model bench runs at each corner: two searches one period
+apart at every code from the timer, delay line and searchline drivers with the core's loads, which give LAT and
+the edges of PRE, EMP, the searchlines and the replica gate; a full-match word replayed through the first search
+from its operating point and, at each code, through the second from emptied lines, which gives each search's
+precharge level and steps; the stack, replica and leakage currents from DC sweeps; both lines' capacitance from
+a ramp; the latch's input offset from 16 fixed-seed mismatch copies of the sense amplifier (bisection on ML);
+the offsets of the precharge pair (at the operating point with PRE held high, used for both searches), compare
+stack and replica from 16 copies each; and the latch's input noise from `.noise` at its integrating bias. That
+noise is an estimate, since ngspice has no periodic noise analysis. The clocked search is compared with the
+array bench's deck at the trimmed code and at code 4, and the first search with the replica search after reset
+over the codes that the trim can pick (schematic, same corner).
 
 The search error rate is that of a search with one full match and 15 single misses, each decision wrong when its
 offset and noise exceed its distance from REF. The trimmed code is the one the trim procedure picks at 27 C and
@@ -179,57 +195,89 @@ offset and noise exceed its distance from REF. The trimmed code is the one the t
 <!-- model: begin (written by scripts/datasheet.py) -->
 | figure | unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| model margin less the replica's, worst over the codes the trim can pick | mV | 5.147 | 7.935 | 10.18 | 6.261 | 6.856 |
+| model margin less the transistors', worse of the two searches below | mV | 21.79 | 11.92 | 23.08 | 14.25 | 15.11 |
+| clocked search: model margin less the array's, at the trimmed and the default code | mV | 21.79 | 11.92 | 23.08 | 14.25 | 15.11 |
+| first search after an idle: model margin less the replica's, worst over the codes the trim can pick | mV | 4.799 | 7.385 | 9.971 | 5.961 | 7.275 |
 | trimmed code (picked at 27 C and 1.2 V) |  | 1 | 1 | 1 | 1 | 1 |
-| offset sigma of precharge pair, latch, compare stack and replica, at the trimmed code | mV | 24.51 | 30.37 | 21 | 23.79 | 26.05 |
-| nearer line's distance from REF at the trimmed code, less the latch's mean offset | sigma | 7.035 | 4.583 | 7.252 | 5.22 | 6.705 |
-| precharge pair, ML less REF | mV | 17.26 | 20.72 | 16.36 | 17.08 | 17.93 |
-| latch input offset | mV | 5.899 | 4.64 | 7.556 | 6.449 | 5.149 |
-| latch input offset, mean | mV | 2.938 | 2.75 | 3.312 | 3.062 | 2.625 |
-| compare stack, single miss at LAT | mV | 15.88 | 21.24 | 10.4 | 14.87 | 17.63 |
-| REF replica, REF at LAT | mV | 3.968 | 4.493 | 2.846 | 3.365 | 4.463 |
-| input noise: latch (estimate from .noise) and both lines' kT/C | mV | 0.881 | 0.7921 | 0.9976 | 1.088 | 0.7852 |
-| log10 search error rate at the trimmed code, offsets alone |  | -15.85 | -9.837 | -16.38 | -10.95 | -14.27 |
-| log10 search error rate at the trimmed code, noise alone |  | -8605 | -6977 | -5286 | -2971 | -1.107e+04 |
-| guard G above the smallest deciding code for a rate under 1e-9 | codes | 0 | 1 | 0 | 0 | 0 |
-| ML precharge level | mV | 768.8 | 626.1 | 954.4 | 709 | 664.4 |
-| ML step as PRE falls | mV | -16.3 | -16.32 | -17.33 | -14.49 | -14.97 |
-| full-match ML step as the searchlines rise | mV | 0.147 | -0.4366 | -0.1793 | 0.06334 | -0.04571 |
-| ML capacitance | fF | 21.6 | 21.25 | 22.31 | 21.68 | 21.48 |
-| REF capacitance | fF | 24.47 | 24.15 | 24.43 | 24.25 | 24.53 |
-| compare stack current, ML at half its level | uA | 38.41 | 21.86 | 48.79 | 23.13 | 32.51 |
-| replica current, REF at its level at LAT | uA | 12.78 | 6.781 | 16.98 | 7.431 | 10.3 |
-| full-match leakage | nA | 0.09567 | 0.0001774 | 63.53 | 2.428 | 0.00591 |
-| model margin at code 0 | mV | 350.8 | 317.9 | 312 | 283.6 | 354.3 |
-| model margin at code 1 | mV | 380.8 | 346 | 338.3 | 306.3 | 384.8 |
-| model margin at code 2 | mV | 413.9 | 379.4 | 366.9 | 332.9 | 418.8 |
-| model margin at code 3 | mV | 458.9 | 421.7 | 409.8 | 369.8 | 461.3 |
-| model margin at code 4 | mV | 495.2 | 464.7 | 436.1 | 402 | 498.4 |
-| model margin at code 5 | mV | 561.6 | 520.7 | 507.4 | 461.8 | 551.8 |
-| model margin at code 6 | mV | 632.8 | 569.9 | 596.7 | 532.7 | 600.1 |
-| model margin at code 7 | mV | 698 | 598.7 | 715.9 | 608.7 | 632.9 |
-| log10 search error rate at code 0 |  | -13.87 | -8.697 | -14.35 | -9.657 | -12.38 |
-| log10 search error rate at code 1 |  | -15.83 | -9.827 | -16.34 | -10.91 | -14.26 |
-| log10 search error rate at code 2 |  | -18.05 | -11.32 | -18.45 | -12.47 | -16.55 |
-| log10 search error rate at code 3 |  | -21.29 | -13.49 | -21.86 | -14.84 | -19.94 |
-| log10 search error rate at code 4 |  | -24.19 | -16.35 | -24.14 | -17.13 | -23.63 |
-| log10 search error rate at code 5 |  | -30.78 | -22.32 | -31.15 | -22.04 | -30.54 |
-| log10 search error rate at code 6 |  | -40.91 | -29.42 | -42.19 | -29.47 | -37 |
-| log10 search error rate at code 7 |  | -50.47 | -25.18 | -62.48 | -41.81 | -32.46 |
+| clocked search at the trimmed code: model margin | mV | 369.7 | 306.6 | 335.6 | 287.5 | 361.5 |
+| clocked search at the trimmed code: array margin (transistors) | mV | 347.9 | 294.7 | 312.6 | 273.2 | 346.3 |
+| clocked search at code 4: array margin (transistors) | mV | 461.5 | 393.2 | 410 | 365.2 | 452.9 |
+| offset sigma of precharge pair, latch, compare stack and replica, at the trimmed code | mV | 24.2 | 29.93 | 21.03 | 23.44 | 25.79 |
+| nearer line's distance from REF at the trimmed code, less the latch's mean offset, worse search | sigma | 6.942 | 4.623 | 7.107 | 5.031 | 6.734 |
+| precharge pair, ML less REF, PRE held high | mV | 17.26 | 20.72 | 16.36 | 17.08 | 17.93 |
+| latch input offset | mV | 6.207 | 5.186 | 7.774 | 6.592 | 5.363 |
+| latch input offset, mean | mV | 2.938 | 2.812 | 3.312 | 3.125 | 2.812 |
+| compare stack, single miss at LAT | mV | 15.31 | 18.18 | 10.3 | 14.29 | 16 |
+| REF replica, REF at LAT | mV | 3.875 | 4.087 | 2.834 | 3.234 | 4.202 |
+| input noise: latch (estimate from .noise) and both lines' kT/C | mV | 0.9102 | 0.8211 | 0.9986 | 1.131 | 0.8078 |
+| log10 search error rate at the trimmed code, offsets alone, worse search |  | -15.24 | -8.016 | -15.73 | -9.939 | -13.11 |
+| log10 search error rate at the trimmed code, noise alone, worse search |  | -7662 | -6070 | -5085 | -2489 | -9744 |
+| guard G above the smallest deciding code for a rate under 1e-9 | codes | 0 | 2 | 0 | 1 | 0 |
+| ML precharge level, clocked search at the trimmed code | mV | 734.6 | 520.2 | 941.5 | 649.4 | 607.2 |
+| ML level after an idle (operating point, PRE high) | mV | 768.8 | 626.1 | 954.4 | 709 | 664.4 |
+| ML step as PRE falls, clocked search at the trimmed code | mV | -14.87 | -13.4 | -16.59 | -13.42 | -13.26 |
+| full-match ML step as the searchlines rise, clocked search at the trimmed code | mV | -0.2989 | -0.4844 | -0.2486 | -0.3583 | -0.368 |
+| ML capacitance | fF | 22.08 | 22.44 | 22.65 | 22.47 | 22.66 |
+| REF capacitance | fF | 24.52 | 24.61 | 24.44 | 24.47 | 24.56 |
+| compare stack current, ML at half its level | uA | 37.75 | 20.56 | 48.49 | 22.37 | 31.39 |
+| replica current, REF at its level at LAT | uA | 12.67 | 6.57 | 16.94 | 7.341 | 10.05 |
+| full-match leakage | nA | 0.09343 | 9.76e-05 | 63.15 | 2.336 | 0.00544 |
+| ML precharge level, clocked search at code 0 | mV | 734.9 | 520.8 | 941.5 | 649.9 | 607.6 |
+| ML precharge level, clocked search at code 1 | mV | 734.6 | 520.2 | 941.5 | 649.4 | 607.2 |
+| ML precharge level, clocked search at code 2 | mV | 734.3 | 519.6 | 941.4 | 648.8 | 606.6 |
+| ML precharge level, clocked search at code 3 | mV | 733.9 | 519.6 | 941.2 | 647.9 | 605.8 |
+| ML precharge level, clocked search at code 4 | mV | 733.5 | 520.3 | 941.1 | 647.1 | 604.9 |
+| ML precharge level, clocked search at code 5 | mV | 732.8 | 521.2 | 940.9 | 645.6 | 603.4 |
+| ML precharge level, clocked search at code 6 | mV | 731.7 | 516 | 940.5 | 643.3 | 601.2 |
+| ML precharge level, clocked search at code 7 | mV | 730 | 502.5 | 939.9 | 637.8 | 597.4 |
+| model margin, clocked search at code 0 | mV | 340.9 | 281.6 | 309.9 | 265.1 | 333.4 |
+| model margin, clocked search at code 1 | mV | 369.7 | 306.6 | 335.6 | 287.5 | 361.5 |
+| model margin, clocked search at code 2 | mV | 401.8 | 335 | 364.1 | 312.9 | 392.7 |
+| model margin, clocked search at code 3 | mV | 444.9 | 368.8 | 406.5 | 347.6 | 430.8 |
+| model margin, clocked search at code 4 | mV | 479.3 | 400.4 | 432.1 | 377.3 | 462.8 |
+| model margin, clocked search at code 5 | mV | 541.8 | 436.7 | 502.4 | 431.7 | 508.1 |
+| model margin, clocked search at code 6 | mV | 607.1 | 461 | 590.2 | 493.5 | 547 |
+| model margin, clocked search at code 7 | mV | 665.4 | 147.4 | 707 | 554.2 | 570.5 |
+| model margin, first search after an idle at code 0 | mV | 350.9 | 317.5 | 312.2 | 282.6 | 353.9 |
+| model margin, first search after an idle at code 1 | mV | 380.5 | 345.5 | 338.4 | 305.5 | 384.2 |
+| model margin, first search after an idle at code 2 | mV | 413.7 | 378.9 | 366.9 | 331.9 | 418.3 |
+| model margin, first search after an idle at code 3 | mV | 458.5 | 421.2 | 409.6 | 368.9 | 460.7 |
+| model margin, first search after an idle at code 4 | mV | 494.7 | 464 | 435.7 | 401.1 | 497.6 |
+| model margin, first search after an idle at code 5 | mV | 560.9 | 520.1 | 506.8 | 461.1 | 551.1 |
+| model margin, first search after an idle at code 6 | mV | 632.1 | 569.6 | 595.7 | 532.1 | 599.6 |
+| model margin, first search after an idle at code 7 | mV | 697.6 | 598.6 | 715 | 608.4 | 632.8 |
+| log10 search error rate at code 0, worse search |  | -13.28 | -6.906 | -13.95 | -8.732 | -11.27 |
+| log10 search error rate at code 1, worse search |  | -15.22 | -8.009 | -15.69 | -9.906 | -13.09 |
+| log10 search error rate at code 2, worse search |  | -17.45 | -9.396 | -17.71 | -11.36 | -15.33 |
+| log10 search error rate at code 3, worse search |  | -20.65 | -11.39 | -21 | -13.57 | -18.53 |
+| log10 search error rate at code 4, worse search |  | -23.53 | -13.75 | -23.18 | -15.71 | -21.74 |
+| log10 search error rate at code 5, worse search |  | -29.95 | -17.03 | -29.97 | -20.4 | -27.08 |
+| log10 search error rate at code 6, worse search |  | -38.93 | -17.17 | -40.77 | -27.63 | -30.14 |
+| log10 search error rate at code 7, worse search |  | -45.58 | -0.0663 | -61.28 | -36.51 | -24.04 |
 <!-- model: end -->
 
 ![Margin and error rate against the code](plots/model.png)
 
 The model's margin and search error rate against the trim code at every corner, drawn by
-`python3 scripts/plots.py` from the same runs. The dashed lines are the margin row's 150 mV and the
-stretch row's 1e-9.
+`python3 scripts/plots.py` from the same runs. The solid margins are the clocked search's and the dashed ones
+of the same colour the first search after an idle; the rate is that of the worse search. The grey dashed lines
+are the margin row's 150 mV and the stretch row's 1e-9.
 
-The latch's input offset is 4.6 to 7.6 mV sigma, with a mean of 2.6 to 3.3 mV, taken by copies that run
-2.15 ns after LAT so that each decides near its offset. After trim the rate is 10^-9.8 at ss and under 1e-10
-elsewhere, at the trim's guard of one code, which is also the model's guard at ss; the rate row of the nascam
-specification (below 1e-9 after trim), a stretch row, is met. The precharge pair (17 to 21 mV) and the compare
-stack (10 to 21 mV) set the combined sigma: without the old 2 uA bleeds, which held every line at one
-equilibrium, the precharge level follows each device's threshold more closely.
+The clocked model is 11.9 to 23.1 mV optimistic against the array at every corner, mostly in the single
+miss's distance below REF, and the first search lies within 4.8 to 10.0 mV of the replica. The latch's input
+offset is 5.2 to 7.8 mV sigma, with a mean of 2.8 to 3.3 mV, taken by copies that run 2.15 ns after LAT so
+that each decides near its offset. After trim the rate is 10^-8.0 at ss, 10^-9.9 at sf and under 1e-13
+elsewhere, so the rate row of the nascam specification (below 1e-9 after trim), a stretch row, is missed at ss.
+The model's guard is 2 codes at ss and 1 at sf, and the trim's fixed guard of one code falls short of it at ss.
+The precharge pair (16 to 21 mV) and the compare stack (10 to 18 mV) set the combined sigma: without the old
+2 uA bleeds, which held every line at one equilibrium, the precharge level follows each device's threshold more
+closely.
+
+At ss, codes 5 to 7, EMP is still high when PRE falls for the next search, which opens each word's emptying
+path again. At codes 5 and 6 EMP falls before the pull-downs start and the model's margins hold. At code 7 the
+path stays open into the evaluation and drains the lines: the clocked model's margin at code 7 falls to 147 mV
+and its rate to 10^-0.07 at ss. The other corners keep EMP low at least 0.65 ns before PRE falls at every code.
+Until the timer ends EMP in time, code 7 is not for back-to-back searches at the slow corner.
 
 ## Layout
 
@@ -268,4 +316,10 @@ other figure on this sheet is the schematic's.
 
 ## Not characterised yet
 
-- the extracted word within the macro, and every row on it
+- the extracted word within the macro, and every row on it. With the drawn word in the macro at the trimmed
+  code 1 a full match can be read as a miss at ss and fs, and the full-match minus single-miss margin is under
+  the specification's 150 mV at every corner but tt. The project's benches read the macro on the schematic and
+  the drawn word at code 4 alone, so none of them runs that case yet.
+- a trim code picked on the drawn word: the trimmed codes above are the schematic's
+- the energy and search time on the drawn word, where a search costs more energy and takes longer than the
+  schematic's figures on this sheet

@@ -18,8 +18,10 @@ EMP and the searchline of each code's second search on a full-match word that st
 code's line starts where its own clocked precharge ends. The first search after an idle is kept from the
 operating point. The margin row now judges both searches (the clocked one against the array at the trimmed and
 the default code, the first one against the replica), and the error rate, S3's distance and the guard take the
-worse of the two. At ss the model then gave 307.2 and 401.0 mV against the array's 294.7 and 393.2 mV, within
-12.5 mV (same bench, schematic).
+worse of the two. In the `.ci/run` of 1fa62be (model bench, schematic) the model gave 306.6 and 400.4 mV at ss
+against the array's 294.7 and 393.2 mV, and the clocked search lay within 11.9 to 23.1 mV of the array at every
+corner, still optimistic, mostly in the single miss's distance below REF. The rate after trim at ss became
+10^-8.0 (10^-9.8 before) and the guard 2 codes (1 before).
 
 The clocked replay also showed that at ss, codes 5 to 7, EMP is still high when PRE falls for the next search,
 so each word's emptying path drains its lines during that search (`search_timer-emp-overlaps-next-search.md`).

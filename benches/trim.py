@@ -88,6 +88,12 @@ def simulate(folder, name, text):
     return folder
 
 
+def array_at(folder, header, netlist, code, array, vdd, root):
+    """The array deck at one code in folder/array<code>: the figures of its measured search."""
+    place = simulate(folder / f"array{code}", "array", deck(f"array at code {code}", header, netlist, BENCHES / "array.sp", code, root))
+    return measure.array_figures(measure.read_waveforms(place / "array.dat"), array, vdd)
+
+
 def main(argv):
     if len(argv) > 2 or argv[1:] not in ([], ["held"]):
         print("usage: trim.py [held]  (run by signoff)", file=sys.stderr)
@@ -121,8 +127,7 @@ def main(argv):
         # ARRAY AT THE HELD CODE, AND AT THE DEFAULT CODE FOR THE HELD ROWS
         runs = {}
         for run in [code] + ([array.trim] if held and array.trim != code else []):
-            place = simulate(folder / f"array{run}", "array", deck(f"array at code {run}", header, netlist, BENCHES / "array.sp", run, root))
-            runs[run] = measure.array_figures(measure.read_waveforms(place / "array.dat"), array, vdd)
+            runs[run] = array_at(folder, header, netlist, run, array, vdd, root)
     except (TrimError, measure.WaveformError, pattern.PatternError, OSError) as error:
         print(f"trim.py: {error}", file=sys.stderr)
         return 1

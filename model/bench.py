@@ -518,20 +518,6 @@ def compared_codes(seen, smallest, code):
     return [c for c in sorted(seen) if c >= smallest and seen[c]["edge_done_ns"] <= trim.WINDOW_NS]
 
 
-def clocked_searches(folder, header, netlist, vdd, codes):
-    """The array bench's measured search, which follows a set-up search at the 5 ns period, at each code.
-
-    Returns {code: the array's figures}.
-    """
-    array = pattern.load(ROOT / "benches" / "array.pattern")
-    found = {}
-    for code in sorted(set(codes)):
-        place = folder / f"array{code}"
-        run(place, "array", trim.deck(f"array at code {code}", header, netlist, ROOT / "benches" / "array.sp", code, ROOT))
-        found[code] = measure.array_figures(measure.read_waveforms(place / "array.dat"), array, vdd)
-    return found
-
-
 def margin_error(model, transistors, codes):
     """The worst absolute difference of the model's margin from the transistors' over the codes, in mV."""
     if not codes:
@@ -678,10 +664,9 @@ def model_bench(folder, header, netlist, vdd, temp):
             replica_gate=margin.Waveform(time, measure.signal(timing[c], f"v(xsa.{gate})")),
             replica_excess=margin.Waveform(t_held + shift + moved, excess), replica_hold=v_hold,
             start=times_of["start"], lat={c: times_of["lat"]})
-    nominal = {kind: {c: margin.levels(params[c, kind])[c] for c in CODES} for kind in KINDS}
 
     # MISMATCH AND NOISE at the trimmed code's REF in the clocked search
-    v_cm = nominal["clocked"][code]["ref"]
+    v_cm = margin.levels(params[code, "clocked"])[code]["ref"]
     v_eval = lines[code, "clocked"]["ml_start"]
     log = run(folder / "mismatch", "mismatch", deck("mismatch of the precharge pair, replica and compare stack",
                                                     mismatch_header(header), netlist, mismatch_deck(gate, v_cm, v_eval / 2)))
@@ -715,9 +700,10 @@ def model_bench(folder, header, netlist, vdd, temp):
     rates = {c: worse[c]["ser_log10"] for c in CODES}
     guard = margin.guard(smallest if smallest is not None else code, rates)
 
-    # TRANSISTORS: the clocked search of the array at the trimmed and the default code
-    default = pattern.load(ROOT / "benches" / "array.pattern").trim
-    clocked = clocked_searches(folder, header, netlist, vdd, [code, default])
+    # TRANSISTORS: the array's clocked search, which follows a set-up search, at the trimmed and the default code
+    array = pattern.load(ROOT / "benches" / "array.pattern")
+    default = array.trim
+    clocked = {c: trim.array_at(folder, header, netlist, c, array, vdd, ROOT) for c in sorted({code, default})}
     codes = compared_codes(seen["nominal"], smallest, code)
 
     trimmed = params[code, "clocked"]

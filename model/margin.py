@@ -287,9 +287,10 @@ def lines(params, scale_miss=1.0, scale_replica=1.0):
     return full, miss, ref
 
 
-def levels(params):
-    """Every code's full-match, single-miss and REF levels at LAT, margin and distances. Returns {code: figures}."""
-    full, miss, ref = lines(params)
+def levels(params, traces=None):
+    """Every code's full-match, single-miss and REF levels at LAT, margin and distances, from the lines of
+    params (or from traces, lines(params) already run). Returns {code: figures}."""
+    full, miss, ref = traces or lines(params)
     figures = {}
     for code, at in sorted(params.lat.items()):
         v_full, v_miss, v_ref = (level_at(*line, at) for line in (full, miss, ref))
@@ -301,8 +302,8 @@ def levels(params):
 
 def predict(params, scale=0.01):
     """levels, and every code's sigmas and error rates. Returns {code: figures}."""
-    figures = levels(params)
     full, miss, ref = lines(params)
+    figures = levels(params, (full, miss, ref))
     _, miss_fast, _ = lines(params, scale_miss=1 + scale)
     _, _, ref_fast = lines(params, scale_replica=1 + scale)
     noise = combined_sigma(params.noise_latch, kt_over_c_noise(params.capacitance_ml(full[1][0]), params.temp_c),
